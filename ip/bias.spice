@@ -1,0 +1,52 @@
+.subckt bias IBIAS PD VBN_CA VBNC_CA VBPC_CA VBP_CA VBN_LP VBNC_LP VBPC_LP VBP_LP VDD VSS
+* POWER-DOWN
+XPDN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPDP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XOFF1 IBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XOFF2 NCASC PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XOFF3 PREF PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XOFF4 PCASC PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* NFET REFERENCE
+* IBIAS itself is the VBN node (wide-swing cascode), 10 uA at 2 uA/um
+XN1 NSRC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XN1C IBIAS NCASC NSRC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* NFET CASCODE GATE
+* 1 uA into a cascode replica over a triode device that stands for the held drain
+XN2S NCASC PREF VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XN2 NCASC NCASC NTRI VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XN2T NTRI NCASC VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* PFET REFERENCE
+* The sink cascode is an LVT device on VBN rather than on NCASC, so the loop through NCASC
+* cannot hold itself off at start-up. Its source then sits near the reference's drain level.
+XP1S PSINK IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XP1SC PREF IBIAS PSINK VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=4 as=4.35 ad=2.9 ps=31.74 pd=21.16
+XP1C PREF PCASC PSRC VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58
+XP1 PSRC PREF VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58
+
+* PFET CASCODE GATE
+XP2S PCASC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XP2 PCASC PCASC PTRI VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XP2T PTRI PCASC VDD VDD sky130_fd_pr__pfet_01v8 L=4.4 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* DISTRIBUTION
+* Each OTA gets its own RC-filtered copy, so switching kicks on one bias line stay away from the other OTA.
+XRN1 IBIAS VBN_CA VSS sky130_fd_pr__res_high_po W=0.35 L=20
+XRN2 IBIAS VBN_LP VSS sky130_fd_pr__res_high_po W=0.35 L=20
+XRN3 NCASC VBNC_CA VSS sky130_fd_pr__res_high_po W=0.35 L=20
+XRN4 NCASC VBNC_LP VSS sky130_fd_pr__res_high_po W=0.35 L=20
+XRP1 PREF VBP_CA VSS sky130_fd_pr__res_high_po W=0.35 L=20
+XRP2 PREF VBP_LP VSS sky130_fd_pr__res_high_po W=0.35 L=20
+XRP3 PCASC VBPC_CA VSS sky130_fd_pr__res_high_po W=0.35 L=20
+XRP4 PCASC VBPC_LP VSS sky130_fd_pr__res_high_po W=0.35 L=20
+XCN1 VBN_CA VSS sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+XCN2 VBN_LP VSS sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+XCN3 VBNC_CA VSS sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+XCN4 VBNC_LP VSS sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+XCP1 VBP_CA VDD sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+XCP2 VBP_LP VDD sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+XCP3 VBPC_CA VDD sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+XCP4 VBPC_LP VDD sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+.ends bias

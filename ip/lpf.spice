@@ -1,0 +1,130 @@
+* SWITCHES
+
+* Both devices are LVT with their bodies tied to A, which removes the body
+* effect that holds a plain gate off at mid-rail in slow_cold. A is placed on
+* the side that stays near VMID, and the NMOS needs a deep n-well.
+.subckt lpf_tg A B G GB
+* 6 um for the output chopper, which sits in the OTA's loop; the 1.05 pF parts need far less
+XN A G B A sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XP A GB B A sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
+.ends lpf_tg
+
+* choppers at the OTA gates and the CMFB, small charges only
+.subckt lpf_tg_small A B G GB
+XN A G B A sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XP A GB B A sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+.ends lpf_tg_small
+
+* OTA
+
+.subckt lpf_ota INP INN OUTP OUTN CMC CH CHB VBN VBNC VBPC VBP VDD VSS
+
+* input chopper
+XI1 INP GP CH CHB lpf_tg_small
+XI2 INN GN CH CHB lpf_tg_small
+XI3 INP GN CHB CH lpf_tg_small
+XI4 INN GP CHB CH lpf_tg_small
+CwGP GP VSS 5f  $ wire estimate
+CwGN GN VSS 5f  $ wire estimate
+
+* input pair, gm/ID 20
+XM1 FA GP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=20.5 as=5.95 ad=5.95 ps=41.58 pd=41.58
+XM2 FB GN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=20.5 as=5.95 ad=5.95 ps=41.58 pd=41.58
+XM0 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 as=1.45 ad=2.9 ps=11.16 pd=21.16
+
+* PMOS sources, 20 uA each
+* Current sources use 5 um fingers like the bias replicas, because the kit's
+* narrow-width shift moves the current density by 2x between 1 and 20 um.
+XM3 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4 as=2.9 ad=3.63 ps=21.74 pd=27.9
+XM4 FB VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4 as=2.9 ad=3.63 ps=21.74 pd=27.9
+
+* cascodes, 10 uA per branch
+XM5 OA VBPC FA VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 as=1.45 ad=2.9 ps=11.16 pd=21.16
+XM6 OB VBPC FB VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 as=1.45 ad=2.9 ps=11.16 pd=21.16
+XM7 OA VBNC SA VSS sky130_fd_pr__nfet_01v8 L=0.5 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM8 OB VBNC SB VSS sky130_fd_pr__nfet_01v8 L=0.5 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* sinks, gate from the CMFB at about VBN
+XM9 SA CMC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM10 SB CMC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* Output chopper. With the input chopper it moves the offset and flicker noise
+* of every core device to 500 kHz. Swapping the high-impedance outputs leaves
+* the charge on C2 untouched, because the summing nodes float while the OTA
+* holds.
+XO1 OUTN OA CH CHB lpf_tg
+XO2 OUTP OB CH CHB lpf_tg
+XO3 OUTP OA CHB CH lpf_tg
+XO4 OUTN OB CHB CH lpf_tg
+CwOA OA VSS 5f  $ wire estimate
+CwOB OB VSS 5f  $ wire estimate
+CwOP OUTP VSS 10f  $ wire estimate
+CwON OUTN VSS 10f  $ wire estimate
+.ends lpf_ota
+
+* CMFB
+
+* Each share cap is charged to VMID - VBN outside S3 and shared with the sense
+* caps during S3, while the OTA only holds.
+.subckt lpf_cmfb OUTP OUTN CMC VMID VBN S3 S3B VSS
+XCP OUTP CMC sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XCN OUTN CMC sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XCSP SPT SPB sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCSN SNT SNB sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XC1 VMID SPT S3B S3 lpf_tg_small
+XC2 VBN SPB S3B S3 lpf_tg_small
+XC3 VMID SNT S3B S3 lpf_tg_small
+XC4 VBN SNB S3B S3 lpf_tg_small
+XC5 SPT OUTP S3 S3B lpf_tg_small
+XC6 SPB CMC S3 S3B lpf_tg_small
+XC7 SNT OUTN S3 S3B lpf_tg_small
+XC8 SNB CMC S3 S3B lpf_tg_small
+CwCMC CMC VSS 5f  $ wire estimate
+.ends lpf_cmfb
+
+* SWITCHED-CAPACITOR NETWORK
+
+* One side: three input parts and the integrating cap C2. During XF each held
+* part is flipped across C2 (top plate to OUT, bottom plate to SUM), so the
+* charge divides between C1 and C2 by their ratio. The division does not
+* depend on how far the OTA has settled when XF ends, which a transfer into a
+* virtual ground with a separate damping cap would need.
+.subckt lpf_side IN SUM OUT VMID S1 S1B S2 S2B S3 S3B XF XFB VSS
+
+* input parts, 1.05 pF each, small enough for the charge amplifier to settle in a window
+XP1 T1 B1 sky130_fd_pr__cap_mim_m3_1 W=22.76 L=22.76
+XP2 T2 B2 sky130_fd_pr__cap_mim_m3_1 W=22.76 L=22.76
+XP3 T3 B3 sky130_fd_pr__cap_mim_m3_1 W=22.76 L=22.76
+XS1T IN T1 S1 S1B lpf_tg
+XS1B VMID B1 S1 S1B lpf_tg
+XS2T IN T2 S2 S2B lpf_tg
+XS2B VMID B2 S2 S2B lpf_tg
+XS3T IN T3 S3 S3B lpf_tg
+XS3B VMID B3 S3 S3B lpf_tg
+XX1T OUT T1 XF XFB lpf_tg
+XX1B B1 SUM XF XFB lpf_tg
+XX2T OUT T2 XF XFB lpf_tg
+XX2B B2 SUM XF XFB lpf_tg
+XX3T OUT T3 XF XFB lpf_tg
+XX3B B3 SUM XF XFB lpf_tg
+
+* C2 of 48.6 pF, half on each MIM layer
+XI1 OUT SUM sky130_fd_pr__cap_mim_m3_1 W=110 L=110
+XI2 OUT SUM sky130_fd_pr__cap_mim_m3_2 W=110 L=110
+CwSUM SUM VSS 10f  $ wire estimate
+.ends lpf_side
+
+* The positive input charges the summing node of OUTP, which the OTA sees at
+* its inverting input.
+.subckt lpf_network INP INN SUMP SUMN OUTP OUTN VMID S1 S1B S2 S2B S3 S3B XF XFB VSS
+XP INP SUMP OUTP VMID S1 S1B S2 S2B S3 S3B XF XFB VSS lpf_side
+XN INN SUMN OUTN VMID S1 S1B S2 S2B S3 S3B XF XFB VSS lpf_side
+.ends lpf_network
+
+* LOW-PASS
+
+.subckt lpf INP INN OUTP OUTN VMID S1 S1B S2 S2B S3 S3B XF XFB CH CHB VBN VBNC VBPC VBP VDD VSS
+XNET INP INN SUMP SUMN OUTP OUTN VMID S1 S1B S2 S2B S3 S3B XF XFB VSS lpf_network
+XOTA SUMN SUMP OUTP OUTN CMC CH CHB VBN VBNC VBPC VBP VDD VSS lpf_ota
+XCMFB OUTP OUTN CMC VMID VBN S3 S3B VSS lpf_cmfb
+.ends lpf

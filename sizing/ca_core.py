@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gmid import device  # noqa: E402
+
+# CURRENTS AND BIAS DENSITIES
+TAIL = 135e-6
+BRANCH = 25e-6
+SIDE = TAIL / 2
+VBN_DENSITY = 2e-6     # A/um, nfet_01v8 L = 1 at VBN
+VBP_DENSITY = 1e-6     # A/um, pfet_01v8 L = 1 at VBP
+
+# CAPACITOR MODEL (cap_mim_m3_1)
+DENSITY = 2e-15        # F/um^2
+EDGE = 0.15            # um
+CAP_CORNERS = {"tt": (1.0, 0.0), "high": (1.115, 0.095), "low": (0.89, -0.095)}
+
+# SENSOR AND CHANNEL
+CS_REST = 25.7e-15
+CP = 10e-15
+CARRIER = 0.5          # V, VREFH - VREFL
+GAIN_TARGET = 25e-3    # V per fF of Cs - Cr, Q/Cf
+TRIM_SPAN = 8e-15
+CODES = 32
+
+
+def mim(width, length=None, corner="tt"):
+    length = width if length is None else length
+    scale, edge = CAP_CORNERS[corner]
+    return DENSITY * scale * (width + EDGE + edge) * (length + EDGE + edge)
+
+
+def square_for(capacitance):
+    return math.sqrt(capacitance / DENSITY) - EDGE
+
+
+def snap(value, grid=0.005):
+    return round(value / grid) * grid
+
+
+def junction(width, fingers=1):
+    """as, ad, ps, pd for fingers with 0.29 um source and drain strips."""
+    finger = width / fingers
+    drains = fingers // 2 + fingers % 2
+    sources = fingers + 1 - drains
+    area = lambda strips: strips * 0.29 * finger
+    perimeter = lambda strips: strips * 2 * (finger + 0.29)
+    return (f"as={area(sources):.4g} ad={area(drains):.4g} "
+            f"ps={perimeter(sources):.4g} pd={perimeter(drains):.4g}")
+
+
+# INPUT PAIR
+# Charge noise goes as (Ctot + Cgs) times vn, and vn carries the folded current sources
+# too, so the pair is swept over gm/ID and the minimum is taken rather than the largest gm.
+PAIR_L = 0.35
+C_FIXED = 96e-15       # INP node without the pair: Cs, Cp, Cr, bridge, Cf, wire
+
+
+def source_gm():
+    top = (SIDE + BRANCH) * 10.5          # pfet L = 1 at 1 uA/um sits at gm/ID 10.5
+    bottom = BRANCH * 13.9                # nfet L = 1 at 2 uA/um sits at gm/ID 13.9
+    return top + bottom
+
+
+def noise_figure(gm_id):
+    op = device("nfet_01v8_lvt", PAIR_L, gm_id)
+    width = SIDE / op["id_per_um"]
+    cgs = 0.65 * op["cgg_per_um"] * width
+    gm = gm_id * SIDE
+    excess = 1 + source_gm() / gm
+    return math.sqrt(excess / gm) * (C_FIXED + cgs), width, cgs, gm
+
+
+def main():
+    print("INPUT PAIR (nfet_01v8_lvt, L = 0.35)")
+    print(" gm/ID   W um   Cgs fF   gm mS   relative charge noise")
+    reference = noise_figure(18)[0]
+    for gm_id in (14, 16, 17, 18, 19, 20, 22):
+        figure, width, cgs, gm = noise_figure(gm_id)
+        print(f" {gm_id:5.1f} {width:6.1f} {cgs * 1e15:8.1f} {gm * 1e3:7.3f}   {figure / reference:.3f}")
+    pair_gm_id = 18
+    _, pair_w, pair_cgs, pair_gm = noise_figure(pair_gm_id)
+    pair_vgs = device("nfet_01v8_lvt", PAIR_L, pair_gm_id)["vgs"]
+    print(f"chosen gm/ID {pair_gm_id}: W = {pair_w:.1f} um, gm = {pair_gm * 1e3:.2f} mS, "
+          f"Vgs = {pair_vgs:.3f} V, tail node {0.9 - pair_vgs:.3f} V at tt")
+
+    print("\nCURRENT SOURCES (widths from the bias densities)")
+    sources = {
+        "tail nfet L=1": TAIL / VBN_DENSITY,
+        "top pfet L=1": (SIDE + BRANCH) / VBP_DENSITY,
+        "pfet cascode L=0.5": BRANCH / VBP_DENSITY,
+        "nfet cascode L=0.5": BRANCH / VBN_DENSITY,
+        "bottom nfet L=1": BRANCH / VBN_DENSITY,
+    }
+    for name, width in sources.items():
+        print(f" {name:20s} W = {width:6.2f} um")
+
+    print("\nJUNCTIONS")
+    # L = 1 fingers of 4 to 5 um, the width bin of the bias references
+    fingers = {"input pair": (27.0, 6), "tail": (sources["tail nfet L=1"], 14),
+               "top pfet": (sources["top pfet L=1"], 19), "pfet cascode": (sources["pfet cascode L=0.5"], 4),
+               "nfet cascode": (sources["nfet cascode L=0.5"], 2), "bottom nfet": (sources["bottom nfet L=1"], 3),
+               "reset nfet": (0.84, 1), "reset pfet": (0.84, 1)}
+    for name, (width, count) in fingers.items():
+        print(f" {name:14s} W={width:g} nf={count} {junction(width, count)}")
+
+    # TRIM BRIDGE
+    unit = 2.0
+    coupling = 2.0
+    lsb_target = TRIM_SPAN / (CODES - 1)
+
+    def bridge(shunt_w, corner):
+        cu = mim(unit, corner=corner)
+        cc = mim(coupling, corner=corner)
+        cx = mim(shunt_w, corner=corner)
+        total = (CODES - 1) * cu + cc + cx
+        return cu * cc / total, cc * (total - cc) / total
+
+    low, high = 1.0, 20.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if bridge(middle, "tt")[0] > lsb_target:
+            low = middle
+        else:
+            high = middle
+    shunt_w = snap(low)
+
+    def residuals(fixed_w, corner):
+        lsb = bridge(shunt_w, corner)[0]
+        fixed = mim(fixed_w, corner=corner)
+        return CS_REST - fixed, CS_REST - fixed - (CODES - 1) * lsb, lsb, fixed
+
+    low, high = 1.0, 6.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        spread = -residuals(middle, "high")[0] - residuals(middle, "low")[1]
+        if spread > 0:
+            high = middle
+        else:
+            low = middle
+    fixed_w = snap(low, 0.005)
+
+    print("\nTRIM BRIDGE")
+    print(f" unit {unit} x {unit} um = {mim(unit) * 1e15:.3f} fF, coupling {coupling} x {coupling} um, "
+          f"shunt {shunt_w:.2f} x {shunt_w:.2f} um = {mim(shunt_w) * 1e15:.2f} fF")
+    print(f" LSB at tt {bridge(shunt_w, 'tt')[0] * 1e15:.4f} fF (target {lsb_target * 1e15:.4f}), "
+          f"load on INP {bridge(shunt_w, 'tt')[1] * 1e15:.2f} fF")
+    print(f" fixed part {fixed_w:.3f} x {fixed_w:.3f} um = {mim(fixed_w) * 1e15:.2f} fF at tt")
+    print("\nRESIDUAL OFFSET Cs - Cr, Cs = 25.7 fF")
+    print(" cap corner   fixed fF   LSB fF   code 0 fF   code 31 fF   best code   best residual fF")
+    for corner in ("tt", "high", "low"):
+        at_zero, at_full, lsb, fixed = residuals(fixed_w, corner)
+        best = min(CODES - 1, max(0, round((CS_REST - fixed) / lsb)))
+        left = CS_REST - fixed - best * lsb
+        print(f" {corner:10s} {fixed * 1e15:9.2f} {lsb * 1e15:8.4f} {at_zero * 1e15:11.3f} "
+              f"{at_full * 1e15:12.3f} {best:10d} {left * 1e15:16.3f}")
+
+    # FEEDBACK AND HOLD CAPACITORS
+    bridge_load = bridge(shunt_w, "tt")[1]
+    cr_mid = mim(fixed_w) + 14 * bridge(shunt_w, "tt")[0]
+    wire = 3e-15
+    feedback = 20e-15
+    for _ in range(20):
+        ctot = CS_REST + CP + cr_mid + bridge_load + pair_cgs + wire + feedback
+        hold = 250 * feedback
+        feedback = CARRIER * 1e-15 / (GAIN_TARGET * (1 + ctot / (hold + feedback)))
+    feedback_w = snap(square_for(feedback))
+    hold_w = snap(square_for(250 * mim(feedback_w)), 0.1)
+    cf = mim(feedback_w)
+    ch = mim(hold_w)
+    ctot = CS_REST + CP + cr_mid + bridge_load + pair_cgs + wire + cf
+    gain = CARRIER * 1e-15 / cf / (1 + ctot / (ch + cf))
+    print("\nFEEDBACK")
+    print(f" Cf {feedback_w:.2f} x {feedback_w:.2f} um = {cf * 1e15:.2f} fF, "
+          f"Ch {hold_w:.1f} x {hold_w:.1f} um = {ch * 1e12:.2f} pF, INP total {ctot * 1e15:.1f} fF")
+    print(f" Q/Cf with the hold term {gain * 1e3:.2f} mV/fF at tt")
+    for corner in ("high", "low"):
+        cf_c = mim(feedback_w, corner=corner)
+        print(f" cap {corner}: Cf {cf_c * 1e15:.2f} fF, Q/Cf {CARRIER * 1e-15 / cf_c * 1e3:.2f} mV/fF")
+    beta = cf / ctot
+    print(f" feedback factor at INP {beta:.3f}, DM loop gm {pair_gm * beta / 2 * 1e3:.3f} mS")
+
+    # COMMON-MODE FEEDBACK
+    sense_w, refresh_w = 7.0, 4.0
+    gate = 2 * sources["bottom nfet L=1"] * 5.2e-15
+    sense = mim(sense_w)
+    refresh = mim(refresh_w)
+    print("\nCOMMON-MODE FEEDBACK")
+    print(f" sense {sense_w} um = {sense * 1e15:.1f} fF, refresh {refresh_w} um = {refresh * 1e15:.1f} fF, "
+          f"control gate load {gate * 1e15:.0f} fF, divider {2 * sense / (2 * sense + gate):.2f}, "
+          f"refresh step {refresh / (refresh + sense):.2f}")
+
+
+if __name__ == "__main__":
+    main()
