@@ -31,3 +31,7 @@ signoff: clkgen
 
 clean:
 	rm -rf build
+
+# DESIGN-REVIEW RUNS
+review: clkgen
+	$(PYTHON) scripts/review.py

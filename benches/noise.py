@@ -1,4 +1,3 @@
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,9 +7,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from sanquil.measure import MeasureError, window_mean
+from sanquil.noise import folded_density, mim_corner, sampling_density, subckt_mim_total
 from sanquil.spice import ROOT, TIMEOUT_S, Corner, Run, run_deck, simulate_all
 
-BOLTZMANN = 1.380649e-23
 SAMPLE_RATE = 2e6                 # LPF transfers per second
 HALF_SLOT = 62.5e-9               # spacing of the three releases
 CARRIER_HZ = 1e6
@@ -18,9 +17,6 @@ ODD_LINES = 150                   # 1, 3, ... 299 MHz
 LOW_FF, HIGH_FF = 20.7, 30.7
 LEVEL = 40e-6
 AVERAGE = 5e-6
-
-# kit MIM density (F/um^2) and edge bias (um) by cap corner
-MIM = {"nom": (2.0e-15, 0.15), "high": (2.23e-15, 0.245), "low": (1.78e-15, 0.055)}
 
 # charge amplifier in one window, switches held in that phase's state
 WINDOW_DECK = """Sanquil noise: charge amplifier and demodulator in window {phase}
@@ -74,30 +70,6 @@ wrdata window.dat onoise_spectrum
 """
 
 
-def mim_corner(header: Path) -> str:
-    found = re.search(r"parameters_cap_(\w+)\.spice", header.read_text())
-    if not found or found.group(1) not in MIM:
-        raise MeasureError(f"{header} names no MIM corner")
-    return found.group(1)
-
-
-def lpf_input_capacitance(netlist: Path, corner: str) -> float:
-    """C1 per side: the three input parts of lpf_side, from the netlist's MIM sizes."""
-    text = netlist.read_text()
-    block = re.search(r"\.subckt lpf_side\b(.*?)\.ends", text, re.S | re.I)
-    if not block:
-        raise MeasureError(f"{netlist} holds no lpf_side")
-    density, edge = MIM[corner]
-    total = 0.0
-    parts = re.findall(r"^XP\d\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_[12]\s+w=([\d.]+)\s+l=([\d.]+)",
-                       block.group(1), re.M | re.I)
-    if len(parts) != 3:
-        raise MeasureError(f"expected three input parts in lpf_side, found {len(parts)}")
-    for width, length in parts:
-        total += density * (float(width) + edge) * (float(length) + edge)
-    return total
-
-
 def window_spectrum(corner: Corner, phase: str) -> np.ndarray:
     """One-sided noise density (V^2/Hz) at the LPF input, at 1, 3, 5 ... MHz."""
     states = {"w1": dict(car="on", carb="off", w1="on", w1b="off", w2="off", w2b="on"),
@@ -123,16 +95,6 @@ def window_spectrum(corner: Corner, phase: str) -> np.ndarray:
     return frequency, density ** 2
 
 
-def folded_density(frequency, psd):
-    """Baseband density after three releases, the demodulator and two samples a period.
-
-    The alternating sign moves the band around 1 MHz and its odd multiples to DC.
-    """
-    omega = 2 * np.pi * frequency
-    average = np.abs((1 + np.exp(-1j * omega * HALF_SLOT) + np.exp(-2j * omega * HALF_SLOT)) / 3) ** 2
-    return 2 * np.sum(psd * average)
-
-
 def main():
     corner = Corner.from_environment()
 
@@ -146,12 +108,12 @@ def main():
         raise MeasureError(f"channel gain {gain:g} V/F is not positive")
 
     # CHARGE AMPLIFIER AND DEMODULATOR, FOLDED
-    ca_psd = np.mean([folded_density(*window_spectrum(corner, phase)) for phase in ("w1", "w2")])
+    ca_psd = np.mean([folded_density(*window_spectrum(corner, phase), HALF_SLOT, CARRIER_HZ)
+                      for phase in ("w1", "w2")])
 
     # LPF SAMPLING, FROM THE NETLIST'S C1
-    temp_k = corner.temp + 273.15
-    c1 = lpf_input_capacitance(corner.netlist, mim_corner(corner.header))
-    sampling_psd = 2 * (2 * BOLTZMANN * temp_k / c1) / SAMPLE_RATE
+    c1 = subckt_mim_total(corner.netlist.read_text(), "lpf_side", "XP", mim_corner(corner.header.read_text()), 3)
+    sampling_psd = sampling_density(c1, corner.temp, SAMPLE_RATE)
 
     # LPF OTA, CHOPPED
     figures = dict(run_deck(corner, ROOT / "benches" / "lpf_noise.sp"))

@@ -33,20 +33,21 @@ XP2T PTRI PCASC VDD VDD sky130_fd_pr__pfet_01v8 L=4.4 W=0.5 as=0.145 ad=0.145 ps
 
 * DISTRIBUTION
 * Each OTA gets its own RC-filtered copy, so switching kicks on one bias line stay away from the other OTA.
-XRN1 IBIAS VBN_CA VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRN2 IBIAS VBN_LP VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRN3 NCASC VBNC_CA VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRN4 NCASC VBNC_LP VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRP1 PREF VBP_CA VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRP2 PREF VBP_LP VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRP3 PCASC VBPC_CA VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRP4 PCASC VBPC_LP VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XCN1 VBN_CA VSS sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
-XCN2 VBN_LP VSS sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
-XCN3 VBNC_CA VSS sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
-XCN4 VBNC_LP VSS sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
-XCP1 VBP_CA VDD sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
-XCP2 VBP_LP VDD sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
-XCP3 VBPC_CA VDD sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
-XCP4 VBPC_LP VDD sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+* The 80 kHz pole keeps the reference devices' noise at 1 MHz, which the demodulator folds to DC, off the OTAs.
+XRN1 IBIAS VBN_CA VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
+XRN2 IBIAS VBN_LP VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
+XRN3 NCASC VBNC_CA VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
+XRN4 NCASC VBNC_LP VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
+XRP1 PREF VBP_CA VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
+XRP2 PREF VBP_LP VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
+XRP3 PCASC VBPC_CA VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
+XRP4 PCASC VBPC_LP VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
+XCN1 VBN_CA VSS sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
+XCN2 VBN_LP VSS sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
+XCN3 VBNC_CA VSS sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
+XCN4 VBNC_LP VSS sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
+XCP1 VBP_CA VDD sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
+XCP2 VBP_LP VDD sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
+XCP3 VBPC_CA VDD sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
+XCP4 VBPC_LP VDD sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
 .ends bias

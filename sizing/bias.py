@@ -14,7 +14,8 @@ VBP_DENSITY = 1e-6     # A/um, pfet_01v8 L = 1
 MARGIN = 0.1           # V above the saturation voltage of the L = 1 device
 PFET_REFERENCE = 10e-6
 CASCODE_GATE = 1e-6    # A in each cascode-gate generator
-RESISTOR = 20e3        # ohm, distribution filter
+RESISTOR = 200e3       # ohm, distribution filter
+FILTER_CAP = 10e-12    # F, MIM to the rail; the pole sits far below the 1 MHz carrier
 SHEET = 325.0          # ohm/sq, res_high_po body
 HEAD = 2 * 345.8       # ohm, both contact heads of a 0.35 um resistor
 
@@ -59,7 +60,10 @@ def main():
 
     print("\nDISTRIBUTION")
     length = (RESISTOR - HEAD) / SHEET * 0.35
-    print(f" res_high_po W=0.35 L={length:.1f} um for about {RESISTOR / 1e3:.0f} kOhm, 0.5 pF MIM to the rail")
+    side = (FILTER_CAP / 2e-15) ** 0.5 - 0.15
+    pole = 1 / (2 * 3.141592653589793 * RESISTOR * FILTER_CAP)
+    print(f" res_high_po W=0.35 L={length:.1f} um for about {RESISTOR / 1e3:.0f} kOhm, "
+          f"{FILTER_CAP * 1e12:.0f} pF MIM ({side:.1f} um square) to the rail, pole {pole / 1e3:.0f} kHz")
 
     total = IBIAS + PFET_REFERENCE + 2 * CASCODE_GATE
     print(f"\nBUDGET {total * 1e6:.0f} uA with IBIAS (limit 25 uA)")
