@@ -8,8 +8,8 @@ from sanquil.spice import Corner, Run, simulate_all
 
 CONDITIONS = [(1.62, -40), (1.62, 105), (1.98, -40), (1.98, 105), (1.8, 27)]
 LOW_FF, HIGH_FF = 20.7, 30.7
-STEP_AT = 50e-6
-STOP = 100e-6
+STEP_AT = 70e-6
+STOP = 120e-6
 AVERAGE = 10e-6
 
 

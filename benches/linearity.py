@@ -7,7 +7,7 @@ from sanquil.measure import best_fit_inl, window_mean
 from sanquil.spice import Corner, Run, simulate_all
 
 CS_FF = [15.7, 20.7, 25.7, 30.7, 35.7]
-STOP = 50e-6
+STOP = 60e-6
 AVERAGE = 10e-6
 
 

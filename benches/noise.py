@@ -15,7 +15,7 @@ HALF_SLOT = 62.5e-9               # spacing of the three releases
 CARRIER_HZ = 1e6
 ODD_LINES = 150                   # 1, 3, ... 299 MHz
 LOW_FF, HIGH_FF = 20.7, 30.7
-LEVEL = 40e-6
+LEVEL = 60e-6
 AVERAGE = 5e-6
 
 # charge amplifier in one window, switches held in that phase's state

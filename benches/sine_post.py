@@ -10,8 +10,8 @@ from sanquil.wave import read_wrdata
 TONE_HZ = 10e3
 SWING_FF = 5.6
 POLE_HZ = 20e3
-FIT_START = 52e-6
-FIT_STOP = 152e-6
+FIT_START = 72e-6
+FIT_STOP = 172e-6
 
 
 def main():

@@ -187,7 +187,9 @@ def period_average(time, value, period, resolution=1e-9):
         raise MeasureError("period must be positive and longer than two grid steps")
     if time[-1] - time[0] < 2 * period:
         raise MeasureError("the waveform is shorter than two periods")
-    grid = np.arange(time[0], time[-1], resolution)
+    points = int(round((time[-1] - time[0]) / resolution)) + 1
+    grid = np.linspace(time[0], time[-1], points)
+    resolution = grid[1] - grid[0]
     sampled = np.interp(grid, time, value)
     width = int(round(period / resolution))
     cumulative = np.concatenate([[0.0], np.cumsum(sampled)])

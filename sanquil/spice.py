@@ -62,9 +62,9 @@ def channel_deck(corner: Corner, run: Run) -> str:
         lines.append(f".temp {run.temp}")
     vdd = corner.vdd if run.vdd is None else run.vdd
     lines += [f".param vdd={vdd}",
-              f".param code={run.code} pd_release={run.pd_release}",
               top_level_text(),
               f".include {ROOT / 'benches' / 'channel.inc'}",
+              f".param code={run.code} pd_release={run.pd_release}",
               run.cs_source,
               *run.extra,
               f".tran 5n {run.stop} 0 20n",

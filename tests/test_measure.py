@@ -65,6 +65,7 @@ def test_period_average_removes_square_ripple():
     value = 0.1 + 0.02 * np.sign(np.sin(2 * np.pi * 1e6 * time))
     grid, mean = measure.period_average(time, value, 1e-6)
     assert grid[0] == pytest.approx(1e-6, abs=2e-9)
+    assert grid[-1] == time[-1]
     assert np.max(np.abs(mean[10:] - 0.1)) < 1e-3
 
 

@@ -45,5 +45,41 @@ a factor of two (PMOS, 1 um against 20 um) at the same gate voltage. Every curre
 
 The first whole-channel run took about 6 s of CPU per simulated microsecond (`benches/supply.sp`, tt, 22 us in
 128 s), so a 152 us sine took 9 to 15 minutes. It held 370 transistors, 142 of them in `clkdrv`, and ngspice
-took about 1100 time points per microsecond, most of them capped by the 5 ns print step and by the charge
-tolerance on femtocoulomb charges.
+took about 1100 time points per microsecond. Two causes: the 5 ns print step of `.tran` also capped the
+internal step, and the default charge tolerance (10 fC) forced small steps around every femtocoulomb
+transfer.
+
+Fixes: `clkdrv` went to 85 transistors and `carrier` to 8 single-device switches (293 in the channel), every
+channel deck sets a 20 ns step ceiling, and `benches/channel.inc` sets `chgtol` to 0.1 pC. The 10 kHz sine at
+tt (schematic) gave 24.595 mV/fF with the default tolerance and 24.655 mV/fF with the larger one, a 0.24%
+difference, and the run took 5.9 instead of 10.3 minutes (two runs side by side on a loaded machine).
+
+## Sensor current from ddt() leaked charge
+
+The first sensor model drove the current `ddt(Cs V)` from a B source. Two sine runs at tt that differed only
+in the charge tolerance gave 16.0 and 26.0 mV/fF. A bench of the model alone (a square wave on the plate,
+Cs moving, the sense node on 1 pF) showed that the charge moved by the ddt() source depended on the time
+step. ngspice differentiates the expression on its own grid, not with the integration formula of its
+capacitors.
+
+Fix: `benches/channel.inc` puts Cs V on a 1 fF integrator node and returns that capacitor's current to the
+plate and sense nodes through an F source, so the charge moved is exactly Cs V at any step.
+
+## Noise far over the limit: bias lines and common-mode conversion
+
+The first noise estimate (`noise` bench, tt, schematic) was 31.9 zF/rtHz against the 4.0 limit. The `.noise`
+run of the charge amplifier in its window configuration showed 533 nV/rtHz at the LPF input at 1 MHz, the
+frequency that the demodulator folds to DC. The largest contributors were the bias block's reference devices
+and its 20 kOhm distribution resistors (375, 276 and 218 nV/rtHz), then the amplifier's tail, bottom and top
+current sources (107, 83 and 66 nV/rtHz), and only then the input pair (64 nV/rtHz per device). Two causes:
+
+- The bias lines were filtered at 16 MHz (20 kOhm, 0.5 pF), so reference noise at 1 MHz reached every
+  current source.
+- INN is held by Ch and INP is not, so output common-mode noise returns through Cf+ as a differential input
+  and appears almost one to one at the differential output. Tail and bias noise, which a symmetric amplifier
+  would reject, are converted.
+
+Attempt 1: the distribution filters are now 200 kOhm and 10 pF (80 kHz). The charge-amplifier term fell from
+31.8 to 12.0 zF/rtHz (same `.noise` run, tt). The row stays pending. Next steps are longer, lower-gm current
+sources in the amplifier, a CMFB with more loop gain at 1 MHz, and the LPF precharge buffer that would let C1
+grow back toward 12.6 pF.
