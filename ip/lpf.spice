@@ -4,10 +4,17 @@
 * effect that holds a plain gate off at mid-rail in slow_cold. A is placed on
 * the side that stays near VMID, and the NMOS needs a deep n-well.
 .subckt lpf_tg A B G GB
-* 6 um for the output chopper, which sits in the OTA's loop; the 1.05 pF parts need far less
+* 6 um for the output chopper, which sits in the OTA's loop
 XN A G B A sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XP A GB B A sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
 .ends lpf_tg
+
+* Input and transfer switches of the 1.05 pF parts. They open with signal on both sides, so
+* their channel charge lands on the part; 2 um keeps it small and R C under 6 ns at slow_cold.
+.subckt lpf_tg_part A B G GB
+XN A G B A sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP A GB B A sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+.ends lpf_tg_part
 
 * choppers at the OTA gates and the CMFB, small charges only
 .subckt lpf_tg_small A B G GB
@@ -95,18 +102,18 @@ CwCMC CMC VSS 5f  $ wire estimate
 XP1 T1 B1 sky130_fd_pr__cap_mim_m3_1 W=22.76 L=22.76
 XP2 T2 B2 sky130_fd_pr__cap_mim_m3_1 W=22.76 L=22.76
 XP3 T3 B3 sky130_fd_pr__cap_mim_m3_1 W=22.76 L=22.76
-XS1T IN T1 S1 S1B lpf_tg
-XS1B VMID B1 S1 S1B lpf_tg
-XS2T IN T2 S2 S2B lpf_tg
-XS2B VMID B2 S2 S2B lpf_tg
-XS3T IN T3 S3 S3B lpf_tg
-XS3B VMID B3 S3 S3B lpf_tg
-XX1T OUT T1 XF XFB lpf_tg
-XX1B B1 SUM XF XFB lpf_tg
-XX2T OUT T2 XF XFB lpf_tg
-XX2B B2 SUM XF XFB lpf_tg
-XX3T OUT T3 XF XFB lpf_tg
-XX3B B3 SUM XF XFB lpf_tg
+XS1T IN T1 S1 S1B lpf_tg_part
+XS1B VMID B1 S1 S1B lpf_tg_part
+XS2T IN T2 S2 S2B lpf_tg_part
+XS2B VMID B2 S2 S2B lpf_tg_part
+XS3T IN T3 S3 S3B lpf_tg_part
+XS3B VMID B3 S3 S3B lpf_tg_part
+XX1T OUT T1 XF XFB lpf_tg_part
+XX1B B1 SUM XF XFB lpf_tg_part
+XX2T OUT T2 XF XFB lpf_tg_part
+XX2B B2 SUM XF XFB lpf_tg_part
+XX3T OUT T3 XF XFB lpf_tg_part
+XX3B B3 SUM XF XFB lpf_tg_part
 
 * C2 of 48.6 pF, half on each MIM layer
 XI1 OUT SUM sky130_fd_pr__cap_mim_m3_1 W=110 L=110

@@ -109,10 +109,12 @@ def switches() -> dict:
     caps = capacitors()
     part = caps["c1_pf"] * 1e-12 / PARTS
     ron_target = HALF_SLOT / SWITCH_TAU_SHARE / part
-    width = max(math.ceil(TG_RON_UM_SLOW / ron_target), math.ceil(TG_RON_UM_SLOW / CHOPPER_RON))
+    part_width = math.ceil(TG_RON_UM_SLOW / ron_target)
+    chopper_width = math.ceil(TG_RON_UM_SLOW / CHOPPER_RON)
     return {
-        "ron_target_ohm": ron_target, "tg_w_um": width,
-        "tg_ron_slow_ohm": TG_RON_UM_SLOW / width,
+        "ron_target_ohm": ron_target, "part_tg_w_um": part_width,
+        "part_tg_ron_slow_ohm": TG_RON_UM_SLOW / part_width,
+        "chopper_tg_w_um": chopper_width, "chopper_tg_ron_slow_ohm": TG_RON_UM_SLOW / chopper_width,
     }
 
 

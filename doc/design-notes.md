@@ -83,3 +83,17 @@ Attempt 1: the distribution filters are now 200 kOhm and 10 pF (80 kHz). The cha
 31.8 to 12.0 zF/rtHz (same `.noise` run, tt). The row stays pending. Next steps are longer, lower-gm current
 sources in the amplifier, a CMFB with more loop gain at 1 MHz, and the LPF precharge buffer that would let C1
 grow back toward 12.6 pF.
+
+## Gain moved 3% with supply and temperature at tt
+
+The first `gainvt` run at tt (schematic) gave 23.99 mV/fF at 1.62 V and -40 C and 24.73 mV/fF at 1.98 V and
+105 C, a 3.0% spread against the 2% row. The charge amplifier alone (`benches/ca_block.sp`, tt) moved its
+Q/Cf gain by 0.25% between 1.62 and 1.98 V, and the LPF alone (`benches/lpf_block.sp`, tt) moved its DC
+gain by 0.13%, so the loss came from the joint of the two. The LPF input parts are released with their
+input and VMID switches opening together, and the 6 um switches left a signal-dependent share of their
+channel charge on each 1.05 pF part. That share depends on supply and threshold.
+
+Attempt 1: the input and transfer switches of the parts are now 2 um (`lpf_tg_part`), which still gives an
+R C under 6 ns at slow_cold. The same `gainvt` run at tt gave 24.40 to 24.83 mV/fF, a 1.75% spread. Bottom-
+plate sampling (the VMID switch opening a few ns before the input switch) would take the signal-dependent
+charge out altogether and is the next step.
