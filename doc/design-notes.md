@@ -97,3 +97,12 @@ Attempt 1: the input and transfer switches of the parts are now 2 um (`lpf_tg_pa
 R C under 6 ns at slow_cold. The same `gainvt` run at tt gave 24.40 to 24.83 mV/fF, a 1.75% spread. Bottom-
 plate sampling (the VMID switch opening a few ns before the input switch) would take the signal-dependent
 charge out altogether and is the next step.
+
+## Start-up held back by a slow wander of the output
+
+With the bias filters at 80 kHz the channel needs about 20 us after PD falls before the output moves, and it
+reaches 99% of its final value (231 mV at Cs = 35.7 fF) about 70 us after the release (`startup`, tt,
+schematic). After the LPF part switches went to 2 um the output then wandered by about 2 mV over tens of
+microseconds, so the 0.5% band was entered only after 117.6 us at tt and 107.6 us at slow_cold. The same
+wander, about 0.1 fF, is the likely floor of the static benches (`linearity` gave 0.44% FS at tt). Its source
+is not yet isolated. The row stays pending.
