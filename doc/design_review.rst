@@ -23,50 +23,58 @@ plan, and each was checked against the built circuit. Figures name their run (be
        (22.24 fF) is centred for equal residuals. ``sizing/ca_core.py`` still leaves -0.536 fF at code 0
        (cap high) and +0.541 fF at code 31 (cap low) before mismatch. The row stays pending at those
        corners.
-     - ``offset`` bench at slow_cold and fast_hot; ``sizing/ca_core.py`` residual table
+     - ``trim_ends`` (``make review``): -0.534 fF at code 0 at slow_cold, +0.560 fF at code 31 at fast_hot.
+       ``offset`` row, mean and 3 sigma of 10 samples: -0.78 to -0.45 fF at slow_cold, 0.33 to 0.89 fF at
+       fast_hot, -0.38 to 0.34 fF at tt. Pending.
    * - R2
      - The charge amplifier's sampled noise folds by about 3, so the total is 4.5 to 6 zF/rtHz at fast_hot.
      - serious
      - Three staggered releases per window, the largest input-pair gm the current allows, a chopped LPF
        OTA. C1 had to shrink to 3.15 pF per side (see S1), which raises the LPF's kT/C share.
-     - ``noise`` bench at fast_hot
+     - ``noise`` row: 12.2 zF/rtHz at fast_hot, 12.1 at tt, 13.3 at slow_cold (estimates). Pending.
    * - R3
      - The LPF OTA's flicker noise sits outside the chopper, about 34 zF/rtHz at 10 Hz.
      - serious
      - The LPF OTA is chopped at its input and output by CH, so every OTA device is inside the chopper.
-     - ``make review`` runs ``benches/lpf_noise.sp`` at 10 Hz in both chopper states
+     - ``lpf_noise`` (``make review``, tt): the static run shows 3.1 uV/rtHz of flicker at 10 Hz, and with the
+       chopped devices' flicker taken out 27 nV/rtHz (1.08 zF/rtHz) remains at the output in both chopper
+       states, above the 0.5 zF/rtHz aim.
    * - R4
      - A 1 pF hold on INN leaves INP short of a virtual ground: gain 19 mV/fF at slow_cold and 0.22 to
        0.30% FS of nonlinearity.
      - serious
      - Ch is 4.9 pF (250 Cf) and Cf (19.5 fF) is sized for the real transfer.
-     - ``sine`` bench at tt and slow_cold; ``linearity`` bench
+     - ``sine``: 24.61 mV/fF at tt, 20.92 at slow_cold. ``linearity``: 0.44, 0.31 and 0.20% FS at tt,
+       slow_cold and fast_hot.
    * - R5
      - Plain gates passing 0.9 V are off at slow_cold.
      - serious
      - LVT devices everywhere a switch passes mid-rail. The demodulator and carrier wells follow the signal
        while on. The reset gates tie their wells to the switched side.
-     - ``make review`` runs ``benches/switch_ron.sp`` at every corner
+     - ``switch_ron`` (``make review``), worst over 0.6 to 1.2 V at slow_cold: carrier 1470, demodulator 461,
+       reset 15980 and LPF 1756 Ohm. Every switch conducts at every corner.
    * - R6
      - Windows of 120 to 180 ns cannot charge the LPF input capacitor.
      - serious
      - W1 spans h1 to h6 and W2 h9 to h14, releases at 312.5, 375 and 437.5 ns, reset in h15.
-     - ``gainvt`` bench at slow_cold and fast_hot
+     - ``gainvt``: 1.75% at tt, 1.49% at slow_cold, 5.38% at fast_hot. Pending at fast_hot.
    * - R7
      - A settling band of 0.5% of the final value never closes for a release toward a small value.
      - serious
      - Both settle rows use 0.5% of the output step. The overload case is released to 15.7 fF.
-     - ``settle`` bench at every corner
+     - ``settle_overload``: 41.3, 41.1 and 43.2 us. ``settle_high`` (``make review``, released to 35.7 fF):
+       39.6, 42.5 and 40.5 us, at tt, slow_cold and fast_hot.
    * - R8
      - The supply budget is tight.
      - minor
      - Budgeted per block, measured at tt.
-     - ``supply`` bench
+     - ``supply``: 246.1 uA at tt.
    * - R9
      - CI time.
      - minor
      - Command benches run their transients side by side, and long sweeps are make targets.
-     - the timed ``signoff run``
+     - The first clean-clone ``signoff run`` spent 4505 s in its benches while the machine also ran other
+       simulations, far over the 30-minute aim. The offset search (30 runs) is most of it.
    * - S1
      - The charge amplifier cannot settle a 12.6 pF LPF input part set within the window.
      - serious
@@ -89,8 +97,8 @@ plan, and each was checked against the built circuit. Figures name their run (be
      - Held. ``clkdrv`` delays every turn-on through a poly resistor and a MIM capacitor, so a phase that
        turns on follows any phase that turns off at the same CLK8 edge. The routed logic does not exist yet,
        so its skew is not applied.
-     - ``phase_gap`` row (``benches/phases.sp``) at every corner; the routed skew is listed in
-       ``signoff/pending``
+     - ``phase_gap`` row: 9.95, 13.70 and 7.51 ns at tt, slow_cold and fast_hot. The routed skew is listed in
+       ``signoff/pending``.
    * - S4
      - The trim range leaves no room for mismatch at the MIM corners.
      - serious

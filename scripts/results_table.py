@@ -38,7 +38,7 @@ def main() -> int:
         rows = values.get(spec["name"], [])
         cells = []
         for corner in CORNERS:
-            found = [r for r in rows if r["where"].split()[0] == corner]
+            found = [r for r in rows if r["where"].split(",")[0].strip() == corner]
             cells.append(", ".join(f"{float(r['value']):.4g}" for r in found) if found else "not run")
         view = sorted({r["netlist"] for r in rows}) or ["none"]
         bench = spec["figure"].split(".")[0]

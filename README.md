@@ -70,7 +70,49 @@ it by at least 5 ns.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet). Unless marked otherwise it comes from a
+clean-clone `signoff run signoff/sanquil.toml`, which runs every bench at tt (1.8 V, 27 C), slow_cold (ss,
+1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low). The offset rows give the
+mean minus and plus 3 sigma of 10 fixed-seed mismatch samples. In that run the `gainvt` bench hit the
+30-minute limit of a run on the loaded machine, so its row carries figures from `signoff sim
+signoff/sanquil.toml gainvt` at each corner on the same netlist. The noise row is an estimate from `.noise`
+in each clock phase, folded at the release instants, plus kT/C of the LPF input parts from the netlist's
+capacitors. The table is printed by `scripts/results_table.py` from the run's `values.csv`.
+
+| row | bench | limit | unit | tt | slow_cold | fast_hot | view |
+|---|---|---|---|---|---|---|---|
+| gain_drift | gainvt | <= 2 | % | 1.754 | 1.493 | 5.381 | schematic (single-bench runs) |
+| linearity | linearity | <= 0.5 | % FS | 0.4359 | 0.3106 | 0.2034 | schematic |
+| offset_trimmed | offset | >= -0.5 and <= 0.5 | fF | -0.3756, 0.3405 | -0.7789, -0.4487 | 0.3297, 0.8875 | schematic |
+| offset_untrimmed | offset | reported (stretch) | fF | -0.8474, -0.4971 | -6.803, -5.303 | 2.999, 4.243 | schematic |
+| noise | noise | <= 4 | zF/rtHz | 12.07 | 13.35 | 12.25 | schematic |
+| settle_step | settle | <= 50 | us | 44.08 | 46.03 | 42.52 | schematic |
+| settle_overload | settle | <= 50 | us | 41.35 | 41.06 | 43.18 | schematic |
+| supply | supply | <= 280 | uA | 246.1 | not run | not run | schematic |
+| snr_stretch | model | >= 34 (stretch) | dB | not run | not run | not run | none |
+| gain_drift_stretch | gainvt | <= 0.5 (stretch) | % | 1.754 | 1.493 | 5.381 | schematic (single-bench runs) |
+| model_agreement | agree | <= 3 | % | not run | not run | not run | none |
+| function_typical | sine | >= 22.5 and <= 27.5 | mV/fF | 24.61 | not run | not run | schematic |
+| function_corners | sine | >= 18.75 and <= 31.25 | mV/fF | 24.61 | 20.92 | 29.15 | schematic |
+| stability_ca_dm | stability | >= 60 | deg | 83.15 | 85 | 87.17 | schematic |
+| stability_ca_cm | stability | >= 45 | deg | 69.25 | 69 | 79.1 | schematic |
+| stability_lpf_dm | stability | >= 60 | deg | 85.55 | 77.78 | 86.34 | schematic |
+| stability_lpf_cm | stability | >= 45 | deg | 89.56 | 89.41 | 89.62 | schematic |
+| startup | startup | <= 100 | us | 117.6 | 107.6 | 62.01 | schematic |
+| logic_bench | clkgen_bench | <= 0 |  | not run | not run | not run | none |
+| logic_reset | clkgen_reset | <= 0 |  | not run | not run | not run | none |
+| flow_violations | flow | <= 0 |  | not run | not run | not run | none |
+| flow_setup | flow | >= 0 | ns | not run | not run | not run | none |
+| flow_hold | flow | >= 0 | ns | not run | not run | not run | none |
+| phase_gap | phases | >= 5 | ns | 9.952 | 13.7 | 7.509 | schematic |
+| phase_pattern | phases | <= 0 |  | 0 | 0 | 0 | schematic |
+
+Met: the 10 kHz gain at every corner (24.6 mV/fF at tt), linearity, both settling rows, supply current,
+the four phase margins, and the phase gap and pattern. Open, and listed with their reasons in
+`signoff/pending`: noise (about three times the limit), gain drift at fast_hot, trimmed offset at the two MIM
+cap corners, start-up at tt and slow_cold, and every row of the model, the logic bench and the flow, which
+are not built yet.
+
 
 ## Using it
 
@@ -83,7 +125,7 @@ last line is SIGNOFF PASS is signed off.
 | `make run` | builds the logic, runs the whole channel at typical with the 10 kHz sine, prints the gain and writes `build/run/sine_tt.png` |
 | `make check` | everything CI runs: the logic build, the measurement tests and `signoff run signoff/sanquil.toml` |
 | `make tables` | remakes the gm/ID, switch and delay tables |
-| `make review` | the design-review runs that are not sign-off rows; results go to `doc/design_review.rst` |
+| `make review` | runs the design-review benches that no sign-off row judges and writes `doc/review-runs.md`; their figures are quoted in `doc/design_review.rst` |
 
 `.ci/run` installs the packages and calls `make check`. What is not met yet is listed in `signoff/pending`,
 which CI prints.
