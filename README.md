@@ -114,6 +114,12 @@ cap corners, start-up at tt and slow_cold, and every row of the model, the logic
 are not built yet.
 
 
+![10 kHz sine at tt](doc/img/sine_tt.png)
+
+The plot is the `sine` bench at tt on the schematic, written by `benches/sine_post.py` through `make run`.
+The channel wakes about 20 us after PD falls. The output carries the 1 MHz chopping ripple of the two
+windows, which the 10 kHz fit and the settling benches average out over whole periods.
+
 ## Using it
 
 The project needs ngspice 45 with Verilator for d_cosim, the SKY130 kit under `$PDK_ROOT`, Python 3 with
