@@ -1,31 +1,42 @@
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sanquil.toml
-JOBS ?= $(shell nproc)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: all run check test signoff tables review clean
+# the benches that signoff starts as python3 find the venv first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all setup run check test signoff tables review clean
 
 all: clkgen
 
 include rtl/build.mk
 
+# PYTHON PACKAGES
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+	touch $@
+
 # SIZING TABLES
-tables:
+tables: setup
 	$(PYTHON) sizing/tables.py
 
 # ONE SINE AT TYPICAL
-run: clkgen
+run: setup clkgen
 	mkdir -p build/run
 	SANQUIL_PLOT=$(CURDIR)/build/run/sine_tt.png $(SIGNOFF) sim $(CONFIG) sine --corner tt
 	@echo "plot: build/run/sine_tt.png"
 
 # WHAT CI RUNS
-check: clkgen test signoff
+check: setup clkgen test signoff
 
-test:
+test: setup
 	$(PYTHON) -m pytest
 
-signoff: clkgen
+signoff: setup clkgen
 	@echo "== signoff/pending"; cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
@@ -33,5 +44,5 @@ clean:
 	rm -rf build
 
 # DESIGN-REVIEW RUNS
-review: clkgen
+review: setup clkgen
 	$(PYTHON) scripts/review.py

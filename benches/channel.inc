@@ -1,38 +1,42 @@
 * DEFAULTS, OVERRIDDEN BY LATER .param LINES
-.param code=16 pd_release=1u supply_ramp=10n
-
-* A charge tolerance of 0.1 pC lets the step grow between edges. It moved the 10 kHz gain at tt
-* by 0.24% against the default and cut the run time by 40%.
-.option chgtol=1e-13
+* The defaults start awake: the supply is up and PD is low, so the operating point is the running
+* channel. A start-up run sets supply_start=0 (ramp from 0 V) or pd_start=1 (PD released later).
+.param supply_start=1 supply_ramp=10n pd_start=0 pd_release=0
 
 * SUPPLY AND REFERENCES
-Vsupply vsupply 0 pwl(0 0 {supply_ramp} {vdd})
+* Every source that drives a pin follows the supply while it ramps, as a board's would.
+Vsupply vsupply 0 pwl(0 {supply_start * vdd} {supply_ramp} {vdd})
 Rsupply vsupply vdd 0.5
 Csupply vdd 0 100n
-Vrefh_source refh_source 0 1.15
+Brefh_source refh_source 0 v = 1.15 * v(vsupply) / {vdd}
 Rrefh refh_source vrefh 20
 Crefh vrefh 0 10n
-Vrefl_source refl_source 0 0.65
+Brefl_source refl_source 0 v = 0.65 * v(vsupply) / {vdd}
 Rrefl refl_source vrefl 20
 Crefl vrefl 0 10n
 
 * BIAS CURRENT INTO THE PIN
-Ibias 0 ibias dc 10u
+* A PMOS-like source from the supply: 10 uA until its pin comes within about 0.1 V of the
+* supply, and never above it, at power-up either. Its current is part of i(Vsupply).
+Bibias vsupply ibias i = 10u * tanh(max(v(vsupply, ibias), 0) / 0.05)
 Ribias ibias 0 10meg
 Cibias ibias 0 2p
 
 * CLOCK AND POWER-DOWN
-Vclock clock_source 0 pulse(0 {vdd} 0 2n 2n 60.5n 125n)
+Vclock_unit clock_unit 0 pulse(0 1 0 2n 2n 60.5n 125n)
+Bclock clock_source 0 v = v(vsupply) * v(clock_unit)
 Rclock clock_source clk8 50
-Vpd pd_source 0 pwl(0 {vdd} {pd_release} {vdd} {pd_release + 2n} 0)
+Vpd_unit pd_unit 0 pwl(0 {pd_start} {pd_release + 1n} {pd_start} {pd_release + 3n} 0)
+Bpd pd_source 0 v = v(vsupply) * v(pd_unit)
 Rpd pd_source pd 1k
 
 * TRIM PINS
-Vtrim4 trim4_source 0 {vdd * floor(code / 16)}
-Vtrim3 trim3_source 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-Vtrim2 trim2_source 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-Vtrim1 trim1_source 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-Vtrim0 trim0_source 0 {vdd * (code - 2 * floor(code / 2))}
+* The run writes Vtrim4_unit .. Vtrim0_unit, 0 or 1 for each bit, as steps in time.
+Btrim4 trim4_source 0 v = v(vsupply) * v(trim4_unit)
+Btrim3 trim3_source 0 v = v(vsupply) * v(trim3_unit)
+Btrim2 trim2_source 0 v = v(vsupply) * v(trim2_unit)
+Btrim1 trim1_source 0 v = v(vsupply) * v(trim1_unit)
+Btrim0 trim0_source 0 v = v(vsupply) * v(trim0_unit)
 Rtrim4 trim4_source trim4 1k
 Rtrim3 trim3_source trim3 1k
 Rtrim2 trim2_source trim2 1k

@@ -3,46 +3,39 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sanquil.measure import trim_code, window_mean
-from sanquil.spice import Corner, Run, simulate, simulate_all
+from sanquil.measure import settled_output
+from sanquil.spice import CODE_BITS, Corner, Run, cpu_seconds, simulate
 
-REST_FF = 25.7
-PROBE_FF = 26.7
 MID_CODE = 16
-WEIGHT_CODE = 24
-WAKE = 60e-6                  # PD release, bias filters and five LPF time constants
-PROBE = 40e-6
-AVERAGE = 5e-6
-
-
-def level(time, output, end):
-    return window_mean(time, output, end - AVERAGE, end)
+FIT_START = 2e-6
+SEGMENT = 10e-6
 
 
 def main():
     corner = Corner.from_environment()
-    step = f"Vcs cs_ff 0 pwl(0 {REST_FF} {WAKE} {REST_FF} {WAKE + 1e-9} {PROBE_FF})"
-    rest = f"Vcs cs_ff 0 dc {REST_FF}"
+    design = corner.design
 
-    # mid code with a 1 fF probe step, and the LSB weight
-    mid, weight = simulate_all(corner, [
-        Run(name="mid_code", cs_source=step, stop=WAKE + PROBE, code=MID_CODE),
-        Run(name="weight_code", cs_source=rest, stop=WAKE, code=WEIGHT_CODE),
-    ])
-    offset_v = level(mid[0], mid[1][0], WAKE)
-    gain_v_ff = (level(mid[0], mid[1][0], WAKE + PROBE) - offset_v) / (PROBE_FF - REST_FF)
-    lsb_v = (level(weight[0], weight[1][0], WAKE) - offset_v) / (WEIGHT_CODE - MID_CODE)
-    code = trim_code(offset_v, lsb_v, MID_CODE)
+    # Both figures are referred to the input with the gain of the corner's nominal Cf; mismatch and
+    # the LPF move the real gain by a few percent, a few hundredths of a femtofarad here.
+    gain_v_ff = design.gain_v_ff
+    stop = FIT_START + SEGMENT
 
-    # check run at the chosen code
-    time, (output,) = simulate(corner, Run(name="trimmed", cs_source=rest, stop=WAKE, code=code))
-    residual_v = level(time, output, WAKE)
+    # mid code
+    time, (output,) = simulate(corner, Run(name="mid_code", code=MID_CODE, stop=stop))
+    untrimmed_ff = settled_output(time, output, FIT_START, stop) / gain_v_ff
 
-    print(f"gain_mv_ff = {gain_v_ff * 1e3:.4f}")
-    print(f"lsb_ff = {lsb_v / gain_v_ff:.4f}")
+    # A negative offset means Cr is too large, so the code falls. The corner's own LSB gives the
+    # code, and one run checks it.
+    code = min(max(MID_CODE + round(untrimmed_ff / design.lsb_ff), 0), 2 ** CODE_BITS - 1)
+    time, (output,) = simulate(corner, Run(name="trimmed", code=code, stop=stop))
+    trimmed_ff = settled_output(time, output, FIT_START, stop) / gain_v_ff
+
+    print(f"design_gain_mv_ff = {gain_v_ff * 1e3:.4f}")
+    print(f"lsb_ff = {design.lsb_ff:.4f}")
     print(f"code = {code}")
-    print(f"untrimmed_ff = {offset_v / gain_v_ff:.4f}")
-    print(f"trimmed_ff = {residual_v / gain_v_ff:.4f}")
+    print(f"untrimmed_ff = {untrimmed_ff:.4f}")
+    print(f"trimmed_ff = {trimmed_ff:.4f}")
+    print(f"ngspice_cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -4,23 +4,27 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sanquil.measure import period_average, settle_time
-from sanquil.spice import Corner, Run, simulate_all
+from sanquil.measure import period_average, settle_time, settled_output
+from sanquil.spice import Corner, Run, cpu_seconds, simulate_all
 
 BAND = 0.005
 CARRIER = 1e-6
-FINAL = 5e-6
-UP_AT, DOWN_AT, STEP_STOP = 60e-6, 125e-6, 190e-6
+OBSERVE = 55e-6               # the row allows 50 us
+TAIL = 20e-6                  # fitted for the final value
 LOW_FF, HIGH_FF = 20.7, 30.7
-RAMP_START, RAMP_STOP, RELEASE_AT, OVERLOAD_STOP = 25e-6, 45e-6, 70e-6, 135e-6
+UP_AT = 3e-6
+DOWN_AT = UP_AT + OBSERVE
 REST_FF, OVERLOAD_FF = 15.7, 50.0
+RELEASE_AT = 8e-6
 
 
-def settled(result, step_at, final_stop):
+def settled(result, step_time):
     # the 1 MHz chopping ripple is taken out by a running mean over one carrier period
     time, (output,) = result
+    stop = step_time + OBSERVE
+    final = settled_output(time, output, stop - TAIL, stop)
     time, output = period_average(time, output, CARRIER)
-    return settle_time(time, output, step_at, BAND, final_stop - FINAL, final_stop)
+    return settle_time(time, output, step_time, BAND, stop - TAIL, stop, final=final)
 
 
 def main():
@@ -30,22 +34,23 @@ def main():
     args = parser.parse_args()
     corner = Corner.from_environment()
 
-    overload = (f"Vcs cs_ff 0 pwl(0 {args.release_ff} {RAMP_START} {args.release_ff} {RAMP_STOP} "
-                f"{OVERLOAD_FF} {RELEASE_AT} {OVERLOAD_FF} {RELEASE_AT + 1e-9} {args.release_ff})")
-    runs = [Run(name="overload", cs_source=overload, stop=OVERLOAD_STOP)]
+    # The LPF starts at its overload output, the slowest case to recover from.
+    runs = [Run(coarse=True, name="overload", cs=((0, OVERLOAD_FF), (RELEASE_AT, args.release_ff)),
+                stop=RELEASE_AT + OBSERVE)]
     if not args.overload_only:
-        steps = (f"Vcs cs_ff 0 pwl(0 {LOW_FF} {UP_AT} {LOW_FF} {UP_AT + 1e-9} {HIGH_FF} "
-                 f"{DOWN_AT} {HIGH_FF} {DOWN_AT + 1e-9} {LOW_FF})")
-        runs.append(Run(name="steps", cs_source=steps, stop=STEP_STOP))
+        runs.append(Run(coarse=True, name="steps", cs=((0, LOW_FF), (UP_AT, HIGH_FF), (DOWN_AT, LOW_FF)),
+                        stop=DOWN_AT + OBSERVE))
     results = simulate_all(corner, runs)
 
-    print(f"overload_us = {settled(results[0], RELEASE_AT, OVERLOAD_STOP) * 1e6:.3f}")
+    print(f"code = {corner.design.code}")
+    print(f"overload_us = {settled(results[0], RELEASE_AT) * 1e6:.3f}")
     if not args.overload_only:
-        up = settled(results[1], UP_AT, DOWN_AT)
-        down = settled(results[1], DOWN_AT, STEP_STOP)
+        up = settled(results[1], UP_AT)
+        down = settled(results[1], DOWN_AT)
         print(f"step_up_us = {up * 1e6:.3f}")
         print(f"step_down_us = {down * 1e6:.3f}")
         print(f"step_us = {max(up, down) * 1e6:.3f}")
+    print(f"ngspice_cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -78,11 +78,12 @@ def sine_gain(time, output, cs_ff, frequency, swing_ff, pole, start, stop):
     return sign * amplitude / swing_ff / first_order_gain(frequency, pole), float(lag)
 
 
-def settle_time(time, value, step_time, band_fraction, final_start, final_stop, initial=None):
+def settle_time(time, value, step_time, band_fraction, final_start, final_stop, initial=None, final=None):
     """Time after `step_time` until the waveform stays within band_fraction of the step from its final value.
 
-    The final value is the mean over [final_start, final_stop]; the step is final minus `initial`, or minus the
-    value just before step_time when `initial` is None.
+    The final value is `final`, or else the mean over [final_start, final_stop]; the step is final minus
+    `initial`, or minus the value just before step_time when `initial` is None. The waveform is judged up to
+    final_stop.
     """
     time, value = _check(time, value)
     if not 0 < band_fraction < 1:
@@ -90,7 +91,8 @@ def settle_time(time, value, step_time, band_fraction, final_start, final_stop, 
     earliest_ok = time[0] <= step_time if initial is not None else time[0] < step_time
     if not (earliest_ok and step_time < final_start):
         raise MeasureError("the step must come after the start and before the final window")
-    final = window_mean(time, value, final_start, final_stop)
+    if final is None:
+        final = window_mean(time, value, final_start, final_stop)
     before = float(np.interp(step_time, time, value)) if initial is None else initial
     step = final - before
     if abs(step) == 0:
@@ -195,3 +197,48 @@ def period_average(time, value, period, resolution=1e-9):
     cumulative = np.concatenate([[0.0], np.cumsum(sampled)])
     mean = (cumulative[width:] - cumulative[:-width]) / width
     return grid[width - 1:], mean
+
+
+def period_means(time, value, start, period, count):
+    """Means over `count` consecutive whole periods from `start`."""
+    time, value = _check(time, value)
+    if count < 1:
+        raise MeasureError("count of periods must be at least 1")
+    return np.array([window_mean(time, value, start + k * period, start + (k + 1) * period)
+                     for k in range(count)])
+
+
+def settled_level(time, value, start, stop, period, ratios=np.linspace(0.3, 0.97, 1341)):
+    """Final value of a first-order settling seen over [start, stop], and its ratio per period.
+
+    The period means y[k] are fitted with y_end + a r^k: for each trial ratio r the level and
+    amplitude follow by least squares, and the best r wins. The fit's worst residual is returned
+    too, so that a bench can refuse a waveform that is not a first-order settling.
+    """
+    count = int(round((stop - start) / period))
+    if count < 5:
+        raise MeasureError("settling fit needs at least five periods")
+    means = period_means(time, value, start, period, count)
+    index = np.arange(count)
+    span = np.ptp(means)
+    if span == 0:
+        return float(means[-1]), 0.0, 0.0
+    best = None
+    for ratio in ratios:
+        basis = np.column_stack([np.ones(count), ratio ** index])
+        solution, *_ = np.linalg.lstsq(basis, means, rcond=None)
+        error = float(np.max(np.abs(basis @ solution - means)))
+        if best is None or error < best[0]:
+            best = (error, float(solution[0]), float(ratio))
+    error, level, ratio = best
+    return level, ratio, error
+
+
+def settled_output(time, value, start, stop, period=1e-6, tolerance=1e-3):
+    """Final value of a first-order settling over [start, stop]; fails when the fit misses by more
+    than `tolerance` (in the waveform's unit) in any period."""
+    level, ratio, error = settled_level(time, value, start, stop, period)
+    if error > tolerance:
+        raise MeasureError(f"settling over {start:g}..{stop:g} s is not first order: "
+                           f"the fit misses a period mean by {error:g}")
+    return level

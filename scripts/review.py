@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "signoff/sanquil.toml"
+CONFIG = "review/sanquil-review.toml"
 VALUES = ROOT / "build" / "signoff" / "sanquil" / "spec" / "values.csv"
 OUTPUT = ROOT / "doc" / "review-runs.md"
 
@@ -46,7 +46,7 @@ def run_bench(bench: str, corner: str, collect: bool = False) -> tuple[str, dict
     # each run empties the bench's folder, so its log is kept under build/review
     kept = ROOT / "build" / "review" / f"{bench}.{corner}.log"
     if not collect:
-        folder = ROOT / "build" / "signoff" / f"sanquil.sim.{bench}" / "spec" / bench / corner
+        folder = ROOT / "build" / "signoff" / f"sanquil-review.sim.{bench}" / "spec" / bench / corner
         logs = [folder / name for name in ("run.log", "command.log") if (folder / name).exists()]
         kept.parent.mkdir(parents=True, exist_ok=True)
         kept.write_text("".join(log.read_text() for log in logs))

@@ -1,9 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from sanquil import measure
-from sanquil.measure import MeasureError
-from sanquil.wave import read_wrdata
+from sanquil.measure import MeasureError, settled_level
+from sanquil.wave import read_ascii_raw, read_wrdata
 
 
 def sine_record(gain_v_ff=0.025, sign=1.0, ripple=0.01):
@@ -207,3 +209,64 @@ def test_wrdata_column_count_checked(tmp_path):
 def test_non_monotonic_time_fails():
     with pytest.raises(MeasureError, match="monotonic"):
         measure.window_mean([0, 2, 1, 3], [0, 0, 0, 0], 0.5, 1.5)
+
+
+def test_settled_level_extrapolates_a_first_order_settling():
+    # 8 us time constant sampled over 10 periods of 1 us, with a 1 MHz ripple on top
+    time = np.linspace(0, 12e-6, 12001)
+    ratio = np.exp(-1 / 8)
+    value = 0.25 - 0.04 * np.exp(-time / 8e-6) + 0.01 * np.sin(2 * np.pi * 1e6 * time)
+    level, fitted, error = settled_level(time, value, 2e-6, 12e-6, 1e-6)
+    assert level == pytest.approx(0.25, abs=2e-5)
+    assert fitted == pytest.approx(ratio, abs=2e-3)
+    assert error < 1e-5
+
+
+def test_settled_level_keeps_the_sign_of_a_falling_settling():
+    time = np.linspace(0, 12e-6, 12001)
+    value = -0.1 + 0.05 * np.exp(-time / 8e-6)
+    level, _, _ = settled_level(time, value, 2e-6, 12e-6, 1e-6)
+    assert level == pytest.approx(-0.1, abs=2e-5)
+
+
+def test_settled_level_needs_five_periods():
+    time = np.linspace(0, 12e-6, 1201)
+    with pytest.raises(MeasureError):
+        settled_level(time, np.zeros_like(time), 2e-6, 5e-6, 1e-6)
+
+
+def test_settled_level_refuses_a_window_outside_the_run():
+    time = np.linspace(0, 12e-6, 1201)
+    with pytest.raises(MeasureError):
+        settled_level(time, np.zeros_like(time), 5e-6, 15e-6, 1e-6)
+
+
+def test_settle_time_takes_a_given_final_value():
+    # a slow tail that is 0.3% of the step short of the true final value at the end of the run
+    time = np.linspace(0, 60e-6, 60001)
+    value = np.where(time < 10e-6, 0.0, 1.0 - np.exp(-(time - 10e-6) / 8.6e-6))
+    given = measure.settle_time(time, value, 10e-6, 0.005, 55e-6, 60e-6, final=1.0)
+    assert given == pytest.approx(8.6e-6 * np.log(200), rel=2e-3)
+    from_window = measure.settle_time(time, value, 10e-6, 0.005, 55e-6, 60e-6)
+    assert from_window < given
+
+
+def test_ascii_raw_gives_names_and_points():
+    names, data = read_ascii_raw(Path(__file__).parent / "cases" / "two_nodes.raw")
+    assert names == ["time", "v(vdd)", "v(xdut.ca_outp)"]
+    assert data.shape == (3, 3)
+    assert data[1, 2] == pytest.approx(2.1)
+    assert data[2, 2] == pytest.approx(-0.1)
+    assert data[2, 0] == pytest.approx(2e-9)
+
+
+def test_ascii_raw_with_missing_values_fails(tmp_path):
+    text = (Path(__file__).parent / "cases" / "two_nodes.raw").read_text().splitlines()
+    (tmp_path / "short.raw").write_text("\n".join(text[:-2]) + "\n")
+    with pytest.raises(MeasureError):
+        read_ascii_raw(tmp_path / "short.raw")
+
+
+def test_ascii_raw_that_is_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_ascii_raw(tmp_path / "none.raw")

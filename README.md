@@ -116,22 +116,23 @@ are not built yet.
 
 ![10 kHz sine at tt](doc/img/sine_tt.png)
 
-The plot is the `sine` bench at tt on the schematic, written by `benches/sine_post.py` through `make run`.
+The plot is the `sine` bench at tt on the schematic, written by `benches/sine.py` through `make run`.
 The channel wakes about 20 us after PD falls. The output carries the 1 MHz chopping ripple of the two
 windows, which the 10 kHz fit and the settling benches average out over whole periods.
 
 ## Using it
 
-The project needs ngspice 45 with Verilator for d_cosim, the SKY130 kit under `$PDK_ROOT`, Python 3 with
-numpy, scipy and matplotlib, and `signoff`, the sign-off command installed on the machine. Only a run whose
-last line is SIGNOFF PASS is signed off.
+The project needs ngspice 45 with Verilator for d_cosim, the SKY130 kit under `$PDK_ROOT`, Python 3, and
+`signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is
+signed off. `make setup`, which every target below calls first, installs numpy, scipy, matplotlib and pytest
+from `requirements.txt` into a venv under `build/venv`.
 
 | command | what it does |
 |---|---|
 | `make run` | builds the logic, runs the whole channel at typical with the 10 kHz sine, prints the gain and writes `build/run/sine_tt.png` |
 | `make check` | everything CI runs: the logic build, the measurement tests and `signoff run signoff/sanquil.toml` |
 | `make tables` | remakes the gm/ID, switch and delay tables |
-| `make review` | runs the design-review benches that no sign-off row judges and writes `doc/review-runs.md`; their figures are quoted in `doc/design_review.rst` |
+| `make review` | runs the design-review benches of `review/sanquil-review.toml`, which no sign-off row judges and CI does not run, and writes `doc/review-runs.md` |
 
-`.ci/run` installs the packages and calls `make check`. What is not met yet is listed in `signoff/pending`,
+`.ci/run` installs the system packages and calls `make check`. What is not met yet is listed in `signoff/pending`,
 which CI prints.

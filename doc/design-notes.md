@@ -106,3 +106,56 @@ schematic). After the LPF part switches went to 2 um the output then wandered by
 microseconds, so the 0.5% band was entered only after 117.6 us at tt and 107.6 us at slow_cold. The same
 wander, about 0.1 fF, is the likely floor of the static benches (`linearity` gave 0.44% FS at tt). Its source
 is not yet isolated. The row stays pending.
+
+## Bench bias source drove 60 V into the chip at power-up
+
+The first `benches/channel.inc` fed IBIAS from an ideal 10 uA source with a 10 MOhm shunt. At t = 0 the
+supply was still at 0 V, so the operating point pushed the bias lines and both CMC nodes to about 60 V, the
+supply carried -3.3 A at 10 ns, and every channel transient spent its first 15 to 20 us discharging that
+state. Part of the first start-up figure was this artefact.
+
+Fix: the bias source is a B source from the supply whose current falls to zero as its pin comes within
+about 0.1 V of the supply (10 uA x tanh(V(supply, ibias) / 50 mV)), so it cannot pull its pin above VDD.
+The references, the clock, PD and the trim pins are scaled by the supply as it ramps. The `startup` bench
+saves every node for the first microsecond of an awake run, a PD release and a supply ramp from 0 V, and
+prints the largest excursion outside 0 V to VDD.
+
+## Static benches spent most of their time waking up
+
+Every channel bench started with PD released and the LPF at mid-rail, and then waited for the bias
+filters and the 20 kHz pole. Each bench that is not about start-up now begins awake: the supply is up
+and PD low at t = 0, so the operating point is the running channel, and `.ic` places the LPF outputs at
+the output the design expects for the first Cs (Q/Cf from the corner's own Cf and Cr, less 4%). The
+trim code is computed in each bench from a short AC run of three `ca_core` copies with the corner's
+nominal capacitors (codes 0 and 31, and Cf), so no bench reads another's result.
+
+A whole-channel run at tt with every node saved (25.7 fF, schematic, 16 us) showed that what still
+moves after 4 us is the common mode of the LPF summing nodes (0.902 V at 4 us, 0.897 V at 16 us), which
+only the charge of each transfer sets, and the charge amplifier's output common mode in its first
+8 us (0.885 V to 0.892 V). The differential output follows with about 0.1 mV per microsecond, so static
+figures are taken by fitting the period means with a first-order settling rather than by reading the last
+period.
+
+## Static figures moved with the charge tolerance
+
+A charge tolerance of 0.1 pC (`chgtol=1e-13`) halves the time points of a channel run, so we checked
+once at tt (schematic, `signoff sim` with `SANQUIL_CHGTOL` forcing each setting) whether the static
+figures hold with it. They do not:
+
+| bench | default (10 fC) | coarse (0.1 pC) |
+|---|---|---|
+| `linearity` | 0.308% FS | 0.714% FS |
+| `gainvt` | 2.74% (24.12 to 24.79 mV/fF) | 4.65% (23.98 to 25.12 mV/fF) |
+| `offset`, nominal sample | code 14, -0.540 fF untrimmed, -0.024 fF trimmed | code 13, -0.655 fF untrimmed, +0.306 fF trimmed |
+
+With the coarse setting the period means jump by about 0.3 mV from period to period, and the
+first-order fit of a 10 us window turns that into errors of a few millivolts. The default setting gives
+smooth settling. The three static benches therefore run with the default tolerance, at about twice the
+CPU time. Settling, start-up, supply current and the 10 kHz sine keep the coarse setting, because their
+figures come from long windows or whole-period averages (the first cut's sine gain moved by 0.24%).
+
+The same offset runs showed that the first offset bench turned the code the wrong way (code 18 in
+place of 14 at tt, a trimmed offset of -1.15 fF). A negative untrimmed offset means Cr is too large, so
+the code must fall. The bench now adds the offset in LSBs to the mid code. Its 1 fF probe step for the
+gain was also dropped: from a 10 us window it gave 19.9 to 23.7 mV/fF across samples, so both figures are
+now referred to the input with the gain of the corner's nominal Cf.
