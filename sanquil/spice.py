@@ -227,11 +227,17 @@ def run_ngspice(folder: Path, deck: Path):
     (folder / "ngspice.log").write_text(output)
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed on {deck} (exit {result.returncode})")
+    check_log(output, deck)
+    return output
+
+
+def check_log(output, deck):
+    """Fails on an error line, and on a d_cosim model that did not load, which ngspice only reports."""
     for line in output.splitlines():
         lowered = line.lower()
-        if "error" in lowered and "simulation interrupted" not in lowered and "error(s)" not in lowered:
+        failed = "error" in lowered and "simulation interrupted" not in lowered and "error(s)" not in lowered
+        if failed or "failed to load" in lowered or "cannot open shared library" in lowered:
             raise MeasureError(f"ngspice reported an error on {deck}: {line.strip()}")
-    return output
 
 
 def cpu_seconds():

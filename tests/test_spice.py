@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from sanquil.measure import MeasureError
-from sanquil.spice import Corner, Design, Run, channel_deck, step_source, trim_sources
+from sanquil.spice import Corner, Design, Run, channel_deck, check_log, step_source, trim_sources
 
 
 def corner():
@@ -70,3 +70,14 @@ def test_trim_bits_follow_the_code_msb_first():
     assert lines[0] == "Vtrim4_unit trim4_unit 0 pwl(0 1 1e-05 1 1.0001e-05 0)"
     assert lines[2] == "Vtrim2_unit trim2_unit 0 pwl(0 0 1e-05 0 1.0001e-05 1)"
     assert lines[4] == "Vtrim0_unit trim0_unit 0 pwl(0 0 1e-05 0 1.0001e-05 1)"
+
+
+def test_a_logic_model_that_did_not_load_fails():
+    log = ("Instance: a.xdut.aclkgen   Message: d_cosim failed to load simulation binary clkgen.so.\n"
+           "No. of Data Rows : 20\n")
+    with pytest.raises(MeasureError, match="failed to load"):
+        check_log(log, "supply.sp")
+
+
+def test_a_clean_log_passes():
+    check_log("Note: Dynamic gmin stepping completed\nNo. of Data Rows : 20\n", "supply.sp")
