@@ -42,11 +42,15 @@ Rsca_dcnm sca_inn sca_vmid 1T
 Esca_cm sca_cmset 0 vol='(v(sca_outp) + v(sca_outn)) / 2 - v(sca_vmid) + v(sca_vbn)'
 Rsca_cm sca_cmset sca_cmc 1T
 
-* window load, opened for the unloaded case
+* window load, the demodulator's resistance and three 7.3 pF parts a side, opened for the unloaded case
 Rsca_lp sca_outp sca_lpfp 500
 Rsca_ln sca_outn sca_lpfn 500
-Csca_lp sca_lpfp 0 3.15p
-Csca_ln sca_lpfn 0 3.15p
+Xsca_lp1 sca_lpfp sca_vmid sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
+Xsca_lp2 sca_lpfp sca_vmid sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
+Xsca_lp3 sca_lpfp sca_vmid sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
+Xsca_ln1 sca_lpfn sca_vmid sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
+Xsca_ln2 sca_lpfn sca_vmid sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
+Xsca_ln3 sca_lpfn sca_vmid sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
 * END CIRCUIT
 
 .control

@@ -6,18 +6,36 @@ XN A G B A sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 as=0.2436 ad=0.2436 ps=2.26
 XP A GB B B sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 .ends ca_reset_tg
 
+* OUTPUT RESET SWITCH
+* The outputs clip near the rails in overload, so the wells of this gate follow A only while it
+* is on and sit on the gate lines while it is off (p-well on G at VSS, n-well on GB at VDD). The
+* NMOS sits in a deep n-well.
+.subckt ca_out_reset A B G GB
+XN A G B PWELL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XP A GB B NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* well switches
+XNON PWELL G A PWELL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNOFF PWELL GB G PWELL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPON NWELL GB A NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPOFF NWELL G GB NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+.ends ca_out_reset
+
 * FOLDED-CASCODE OTA
 .subckt ca_ota INP INN OUTP OUTN CMC VBN VBNC VBPC VBP VDD VSS
-* input pair, gm/ID 18 for the lowest charge noise with Cgs counted
-XM1 FOLDN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=27 nf=6 as=5.22 ad=3.915 ps=38.32 pd=28.74
-XM2 FOLDP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=27 nf=6 as=5.22 ad=3.915 ps=38.32 pd=28.74
-* Current-source fingers are 4 to 5 um like the bias references, because the model's width
-* bins and finger terms move the current by several percent at equal gate voltage.
-XM3 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=67.5 nf=14 as=11.19 ad=9.787 ps=81.78 pd=71.56    ; 135 uA
+* input pair, short LVT for a small gate load on INP
+XM1 FOLDN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9.84 nf=2 as=2.854 ad=1.427 ps=20.84 pd=10.42
+XM2 FOLDP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9.84 nf=2 as=2.854 ad=1.427 ps=20.84 pd=10.42
 
-* top sources, 67.5 + 25 uA
-XM4 FOLDN VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=92.5 nf=19 as=14.12 ad=14.12 ps=103.2 pd=103.2
-XM5 FOLDP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=92.5 nf=19 as=14.12 ad=14.12 ps=103.2 pd=103.2
+* tail, 135 uA, two L = 1 devices in series for four times the area against flicker at 1 MHz
+XM3 TAIL VBN TAILS VSS sky130_fd_pr__nfet_01v8 L=1 W=135 nf=28 as=20.97 ad=19.57 ps=153.3 pd=143.1
+XM3S TAILS VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=135 nf=28 as=20.97 ad=19.57 ps=153.3 pd=143.1
+
+* top sources, 67.5 + 25 uA, stacked like the tail
+XM4 FOLDN VBP TOPN VDD sky130_fd_pr__pfet_01v8 L=1 W=185 nf=38 as=28.24 ad=26.82 ps=206.3 pd=196
+XM4S TOPN VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=185 nf=38 as=28.24 ad=26.82 ps=206.3 pd=196
+XM5 FOLDP VBP TOPP VDD sky130_fd_pr__pfet_01v8 L=1 W=185 nf=38 as=28.24 ad=26.82 ps=206.3 pd=196
+XM5S TOPP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=185 nf=38 as=28.24 ad=26.82 ps=206.3 pd=196
 
 * cascodes
 XM6 OUTN VBPC FOLDN VDD sky130_fd_pr__pfet_01v8 L=0.5 W=25 nf=4 as=5.438 ad=3.625 ps=39.24 pd=26.16
@@ -26,8 +44,14 @@ XM8 OUTN VBNC SINKN VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12.5 nf=2 as=3.625 ad=1.
 XM9 OUTP VBNC SINKP VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12.5 nf=2 as=3.625 ad=1.813 ps=26.16 pd=13.08
 
 * bottom sources under common-mode control, 25 uA at CMC = VBN
-XM10 SINKN CMC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=12.5 nf=3 as=2.417 ad=2.417 ps=17.83 pd=17.83
-XM11 SINKP CMC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=12.5 nf=3 as=2.417 ad=2.417 ps=17.83 pd=17.83
+XM10 SINKN CMC BOTN VSS sky130_fd_pr__nfet_01v8 L=1 W=25 nf=6 as=4.833 ad=3.625 ps=35.65 pd=26.74
+XM10S BOTN CMC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=25 nf=6 as=4.833 ad=3.625 ps=35.65 pd=26.74
+XM11 SINKP CMC BOTP VSS sky130_fd_pr__nfet_01v8 L=1 W=25 nf=6 as=4.833 ad=3.625 ps=35.65 pd=26.74
+XM11S BOTP CMC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=25 nf=6 as=4.833 ad=3.625 ps=35.65 pd=26.74
+
+* bias line decoupling, with the 10 pF in bias a 40 kHz pole against resistor noise at 1 MHz
+XDN VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=120 nf=12 as=20.3 ad=17.4 ps=144.1 pd=123.5
+XDP VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 L=10 W=120 nf=12 as=20.3 ad=17.4 ps=144.1 pd=123.5
 
 CwOUTP OUTP VSS 5f    ; wire estimate
 CwOUTN OUTN VSS 5f    ; wire estimate
@@ -37,10 +61,10 @@ CwOUTN OUTN VSS 5f    ; wire estimate
 * Sense caps hold OUT - CMC. During CM the refresh caps, charged to VMID - VBN during CMB,
 * are shared onto them.
 .subckt ca_cmfb OUTP OUTN CMC VMID VBN CM CMB VSS
-XCSP OUTP CMC sky130_fd_pr__cap_mim_m3_1 W=7 L=7
-XCSN OUTN CMC sky130_fd_pr__cap_mim_m3_1 W=7 L=7
-XCRP TOPP BOTP sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XCRN TOPN BOTN sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCSP OUTP CMC sky130_fd_pr__cap_mim_m3_1 W=28 L=28
+XCSN OUTN CMC sky130_fd_pr__cap_mim_m3_1 W=28 L=28
+XCRP TOPP BOTP sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+XCRN TOPN BOTN sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 
 XS1 TOPP OUTP CM CMB ca_reset_tg
 XS2 TOPP VMID CMB CM ca_reset_tg
@@ -119,8 +143,8 @@ XB4 TRIM4 PLATE4 CRB VMID VDD VSS ca_trim_bit
 * The bridge is reset while CRB is high, so it only swings below VMID.
 XRINP INP VMID RST RSTB ca_reset_tg
 XRINN INN VMID RST RSTB ca_reset_tg
-XROUTP OUTP VMID RST RSTB ca_reset_tg
-XROUTN OUTN VMID RST RSTB ca_reset_tg
+XROUTP OUTP VMID RST RSTB ca_out_reset
+XROUTN OUTN VMID RST RSTB ca_out_reset
 XRBR BRIDGE VMID RST RSTB ca_reset_tg
 
 CwINP INP VSS 3f          ; wire estimate

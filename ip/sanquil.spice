@@ -20,7 +20,7 @@ Abridge_out [car_d rst_d w1_d w2_d s1_d s2_d s3_d xf_d ch_d]
 
 * SIGNAL PATH
 Xcarrier CAR CARB VREFH VREFL PLATE CRB VDD VSS carrier
-Xca SENSE INN CA_OUTP CA_OUTN CRB VMID TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST RSTB XF XFB
+Xca SENSE INN CA_OUTP CA_OUTN CRB VMID TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST RSTB RST RSTB
 + VBN_CA VBNC_CA VBPC_CA VBP_CA VDD VSS ca_core
 Xdemod CA_OUTP CA_OUTN LP_INP LP_INN W1 W1B W2 W2B VDD VSS demod
 Xlpf LP_INP LP_INN OUTP OUTN VMID S1 S1B S2 S2B S3 S3B XF XFB CH CHB

@@ -59,3 +59,80 @@ def subckt_mim_total(netlist_text, subckt, prefix, corner, count):
         raise MeasureError(f"expected {count} {prefix} capacitors in {subckt}, found {len(found)}")
     density, edge = MIM[corner]
     return sum(density * (float(w) + edge) * (float(l) + edge) for w, l in found)
+
+
+def read_noise_raw(path):
+    """Frequency and every density (V^2/Hz) of an ASCII rawfile written from ngspice's noise1 plot."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path} cannot be read: {error}") from error
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise MeasureError(f"{path} is not an ASCII rawfile") from error
+    names = [lines[start + k].split()[1] for k in range(count)]
+    numbers = " ".join(lines[values_at:]).split()
+    if len(numbers) != points * (count + 1):
+        raise MeasureError(f"{path} holds {len(numbers)} numbers, expected {points * (count + 1)}")
+    table = np.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
+    if names[0] != "frequency":
+        raise MeasureError(f"{path} does not start with frequency")
+    return table[:, 0], {name: table[:, k] ** 2 for k, name in enumerate(names) if k > 0}
+
+
+def device_densities(densities):
+    """Per-device densities (V^2/Hz), each split into flicker and the rest.
+
+    ngspice names a transistor's generators with dots (onoise.m.x1.xm1.msky...id) and a
+    resistor's with underscores (onoise_r.x1.xr1.rbody_thermal).
+    """
+    names = {re.sub(r"^onoise[._]", "", name): psd for name, psd in densities.items()
+             if re.match(r"onoise[._]", name) and name not in ("onoise_spectrum", "onoise.spectrum")}
+    devices = {}
+    for name, psd in names.items():
+        base, _, suffix = name.rpartition("_" if name.endswith(("_1overf", "_thermal")) else ".")
+        if base in names and suffix == "1overf":
+            devices.setdefault(base, {})["flicker"] = psd
+        elif base in names and suffix in GENERATORS:
+            continue
+        else:
+            devices.setdefault(name, {})["total"] = psd
+    for device, parts in devices.items():
+        if "total" not in parts:
+            raise MeasureError(f"the noise run gave no total for {device}")
+        parts.setdefault("flicker", np.zeros_like(parts["total"]))
+        parts["thermal"] = np.maximum(parts["total"] - parts["flicker"], 0.0)
+    return devices
+
+
+# generator suffixes ngspice adds below a device's total
+GENERATORS = {"id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs", "thermal"}
+
+
+def group_terms(devices, groups):
+    """Sum device densities into named terms.
+
+    `groups` holds (pattern, term, flicker term) rows. A device goes to the first row whose
+    pattern matches its name; its flicker goes to the flicker term when the row names one. A
+    device that matches no row fails, so that no source is dropped unseen.
+    """
+    terms = {}
+    for _, term, flicker in groups:
+        terms.setdefault(term, 0.0)
+        if flicker:
+            terms.setdefault(flicker, 0.0)
+    for device, parts in devices.items():
+        row = next((row for row in groups if re.search(row[0], device)), None)
+        if row is None:
+            raise MeasureError(f"no noise term takes {device}")
+        _, term, flicker = row
+        if flicker:
+            terms[term] = terms[term] + parts["thermal"]
+            terms[flicker] = terms[flicker] + parts["flicker"]
+        else:
+            terms[term] = terms[term] + parts["total"]
+    return terms

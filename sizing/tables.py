@@ -19,9 +19,9 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 
 DEVICES = {
-    "nfet_01v8": ("n", [0.15, 0.25, 0.5, 1.0, 2.0]),
-    "nfet_01v8_lvt": ("n", [0.35, 0.5, 1.0, 2.0]),
-    "pfet_01v8": ("p", [0.15, 0.25, 0.5, 1.0, 2.0]),
+    "nfet_01v8": ("n", [0.15, 0.25, 0.5, 1.0, 2.0, 4.0]),
+    "nfet_01v8_lvt": ("n", [0.15, 0.25, 0.35, 0.5, 1.0, 2.0]),
+    "pfet_01v8": ("p", [0.15, 0.25, 0.5, 1.0, 2.0, 4.0]),
 }
 WIDTH = 10.0   # um, table values are per um where it matters
 VDS = 0.6      # |Vds| of a device in a cascode stack

@@ -1,0 +1,187 @@
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import numpy as np
+
+from sanquil.measure import MeasureError
+from sanquil.noise import device_densities, folded_density, group_terms, read_noise_raw
+
+ROOT = Path(__file__).resolve().parents[1]
+CARRIER_HZ = 1e6
+HALF_SLOT = 62.5e-9
+ODD_LINES = 150
+CS = 25.7e-15
+PLATE_STEP = 0.5
+
+# PART LOAD
+# Three 7.3 pF parts a side, top plate on the LPF input and bottom plate on VMID, as in a window.
+PART_W = 60.27
+
+TERMS = [
+    (r"^m\.xota\.xm[12]\.", "pair_thermal", "pair_flicker"),
+    (r"^m\.xota\.xm3\.|^m\.xbias\.|^r\.xbias\.|^m\.xcmfb\.", "common_mode", None),
+    (r"^m\.xota\.|^m\.xnet\.|^m\.xicm\.", "ca_other", None),
+    (r"^m\.xdemod\.|^m\.xpart", "window_switches", None),
+    (r"^m\.xvmid\.|^r\.xvmid\.|^m\.xcarrier\.|^r", "references", None),
+]
+
+DECK = """CA window noise, {variant} input, {phase}
+.include {header}
+{cells}
+
+* SUPPLIES, REFERENCES AND BIAS
+Vdd vdd 0 {{vdd}}
+Vrefh_source refh_source 0 1.15
+Rrefh refh_source vrefh 20
+Vrefl_source refl_source 0 0.65
+Rrefl refl_source vrefl 20
+Ibias 0 ibias 10u
+Vpd pd 0 0
+Xvmid vrefh vrefl vmid 0 vmid
+Xbias ibias pd vbn vbnc vbpc vbp lp_vbn lp_vbnc lp_vbpc lp_vbp vdd 0 bias
+
+* STATIC PHASES
+Von on 0 {{vdd}}
+Voff off 0 0
+Xcarrier {car} {carb} vrefh vrefl plate crb vdd 0 carrier
+
+* SENSOR AND CHARGE AMPLIFIER
+Vsignal plate plate_cs dc 0 ac 1
+Csensor plate_cs sense 25.7f
+Cparasitic sense 0 10f
+Xota sense inn ca_outp ca_outn cmc vbn vbnc vbpc vbp vdd 0 ca_ota
+Xnet sense inn ca_outp ca_outn crb vmid on off off off off off on vdd 0 {network}
+Xcmfb ca_outp ca_outn cmc vmid vbn off on 0 ca_cmfb
+
+* DEMODULATOR AND PARTS
+Xdemod ca_outp ca_outn lp_inp lp_inn {w1} {w1b} {w2} {w2b} vdd 0 demod
+{parts}
+
+* DC OPERATING POINT ONLY
+* Held nodes have no DC path; noiseless teraohm paths and a CM level shift set the clocked
+* bias point and leave the circuit open above 1 Hz.
+Rdcp ca_outn sense 1T noisy=0
+Rdcn ca_outp inn 1T noisy=0
+Ecm cmset 0 vol='(v(ca_outp) + v(ca_outn)) / 2 - v(vmid) + v(vbn)'
+Rcm cmset cmc 1T noisy=0
+
+.control
+set num_threads=1
+ac lin 1 10k 10k
+let transfer = abs(v(lp_inp) - v(lp_inn))
+print transfer
+noise v(lp_inp, lp_inn) Vsignal lin {lines} 1meg {top}meg 1
+setplot noise1
+set filetype=ascii
+write window.raw
+.endc
+.end
+"""
+
+STATES = {"w1": dict(car="on", carb="off", w1="on", w1b="off", w2="off", w2b="on"),
+          "w2": dict(car="off", carb="on", w1="off", w1b="on", w2="on", w2b="off")}
+
+
+def parts_text():
+    lines = []
+    for side, node in (("p", "lp_inp"), ("n", "lp_inn")):
+        for index in (1, 2, 3):
+            top, bottom = f"top{side}{index}", f"bot{side}{index}"
+            lines += [f"Xpart{side}{index} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 W={PART_W} L={PART_W}",
+                      f"Xpart{side}{index}t {node} {top} on off demod_tg",
+                      f"Xpart{side}{index}b vmid {bottom} on off demod_tg"]
+    return "\n".join(lines)
+
+
+def balanced_network(core_text, feedback_w, balance_w):
+    """ca_network with the hold capacitor replaced by a capacitor matched to INP's total."""
+    block = re.search(r"\.subckt ca_network\b.*?\.ends ca_network", core_text, re.S).group(0)
+    changed = block.replace(".subckt ca_network", ".subckt ca_network_balanced")
+    changed = changed.replace(".ends ca_network", ".ends ca_network_balanced")
+    changed = re.sub(r"^(XCF[PN] \S+ \S+ \S+) W=\S+ L=\S+", rf"\1 W={feedback_w} L={feedback_w}", changed,
+                     flags=re.M)
+    changed, count = re.subn(r"^XCH INN VSS \S+ W=\S+ L=\S+", f"XCB INN VSS sky130_fd_pr__cap_mim_m3_1 "
+                             f"W={balance_w} L={balance_w}", changed, flags=re.M)
+    if count != 1:
+        raise MeasureError("ca_network has no XCH to replace")
+    return changed
+
+
+def run_window(folder, header, cells, variant, phase):
+    folder.mkdir(parents=True, exist_ok=True)
+    network = "ca_network" if variant == "held" else "ca_network_balanced"
+    deck = DECK.format(variant=variant, phase=phase, header=header, cells=cells, network=network,
+                       parts=parts_text(), lines=ODD_LINES, top=2 * ODD_LINES - 1, **STATES[phase])
+    (folder / "window.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "window.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=1800)
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    found = re.search(r"^transfer\s*=\s*(\S+)", result.stdout, re.M)
+    if result.returncode != 0 or not found or not (folder / "window.raw").exists():
+        raise MeasureError(f"noise run failed in {folder}")
+    frequency, densities = read_noise_raw(folder / "window.raw")
+    return float(found.group(1)), frequency, densities
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("header")
+    parser.add_argument("--variant", choices=("held", "balanced"), default="held")
+    parser.add_argument("--feedback-w", type=float, default=2.086)
+    parser.add_argument("--balance-w", type=float, default=8.0)
+    parser.add_argument("--devices", type=int, default=0, help="print the largest devices too")
+    parser.add_argument("--out", default=str(ROOT / "build" / "ca_noise"))
+    arguments = parser.parse_args()
+
+    core = (ROOT / "ip" / "ca_core.spice").read_text()
+    cells = [core] + [(ROOT / "ip" / f"{name}.spice").read_text() for name in ("bias", "vmid", "carrier", "demod")]
+    if arguments.variant == "balanced":
+        cells.append(balanced_network(core, arguments.feedback_w, arguments.balance_w))
+    header = Path(arguments.header).resolve()
+    base = Path(arguments.out) / f"{header.stem}_{arguments.variant}"
+
+    folded = {}
+    by_device = {}
+    line_one = {}
+    gains = []
+    first_line = {}
+    for phase in ("w1", "w2"):
+        transfer, frequency, densities = run_window(base / phase, header, "\n".join(cells),
+                                                    arguments.variant, phase)
+        gains.append(transfer)
+        devices = device_densities(densities)
+        for name, parts in devices.items():
+            psd = np.broadcast_to(parts["total"], frequency.shape)
+            by_device[name] = by_device.get(name, 0.0) + folded_density(frequency, psd, HALF_SLOT, CARRIER_HZ) / 2
+            line_one[name] = line_one.get(name, 0.0) + parts["total"][0] / 2
+        for term, psd in group_terms(devices, TERMS).items():
+            psd = np.broadcast_to(psd, frequency.shape)
+            folded[term] = folded.get(term, 0.0) + folded_density(frequency, psd, HALF_SLOT, CARRIER_HZ) / 2
+        if phase == "w1":
+            first_line = {name: parts for name, parts in devices.items() if re.match(r"m\.xota\.xm1\.", name)}
+
+    # Q/Cf per farad of Cs - Cr: the window's sample is the plate transfer over Cs times half the step
+    gain = PLATE_STEP * np.mean(gains) / CS / 2
+    print(f"estimate from .noise in each window, {arguments.variant} input, parts of 7.3 pF a side")
+    print(f"gain_mv_ff = {gain * 1e-12:.4f}")
+    for name, parts in first_line.items():
+        print(f"pair_device_thermal_1mhz_nv_rthz = {np.sqrt(parts['thermal'][0]) * 1e9:.3f}")
+        print(f"pair_device_flicker_1mhz_nv_rthz = {np.sqrt(parts['flicker'][0]) * 1e9:.3f}")
+    total = 0.0
+    for term, psd in folded.items():
+        print(f"{term}_zf_rthz = {np.sqrt(psd) / gain * 1e21:.4f}")
+        if term != "window_switches":
+            total += psd
+    print(f"ca_total_zf_rthz = {np.sqrt(total) / gain * 1e21:.4f}")
+    for name in sorted(by_device, key=by_device.get, reverse=True)[:arguments.devices]:
+        print(f"  {name:50s} {np.sqrt(by_device[name]) / gain * 1e21:7.4f} zF/rtHz folded, "
+              f"{np.sqrt(line_one[name]) * 1e9:7.2f} nV/rtHz at 1 MHz")
+
+
+if __name__ == "__main__":
+    main()
