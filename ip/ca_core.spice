@@ -87,6 +87,35 @@ XON PLATE CRB TRIM TRIMB ca_reset_tg
 XOFF PLATE VMID TRIMB TRIM ca_reset_tg
 .ends ca_trim_bit
 
+* BRIDGE CAPACITORS
+.subckt ca_unit A B
+XC A B sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+.ends ca_unit
+
+.subckt ca_units8 A B
+XC1 A B sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+XC2 A B sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+XC3 A B sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+XC4 A B sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+XC5 A B sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+XC6 A B sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+XC7 A B sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+XC8 A B sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+.ends ca_units8
+
+.subckt ca_shunt10 A B
+XC1 A B sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XC2 A B sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XC3 A B sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XC4 A B sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XC5 A B sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XC6 A B sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XC7 A B sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XC8 A B sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XC9 A B sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XC10 A B sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+.ends ca_shunt10
+
 * INPUT NETWORK
 .subckt ca_network INP INN OUTP OUTN CRB VMID TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST RSTB VDD VSS
 * feedback, sized with the hold term for 25 mV/fF at tt
@@ -96,43 +125,57 @@ XCFN INN OUTP sky130_fd_pr__cap_mim_m3_1 W=2.98 L=2.98
 * hold on INN, 250 Cf
 XCH INN VSS sky130_fd_pr__cap_mim_m3_1 W=49.3 L=49.3
 
-* fixed reference, centred for equal residuals at both cap corners
-XCR CRB INP sky130_fd_pr__cap_mim_m3_1 W=3.185 L=3.185
+* reference bridge, LSB 0.257 fF and fixed part 22.1 fF at tt
+* Cr is the bridge's transfer from CRB to INP. The 1 um shunt plates carry more edge per
+* femtofarad than the 2.5 um units and the coupling plate, so the plate-edge corner of the kit
+* cancels in that transfer and Cr and its LSB follow the MIM density alone.
+XCC BRIDGE INP sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3
+XFIX1 BRIDGE CRB ca_units8
+XFIX2 BRIDGE CRB ca_units8
+XFIX3 BRIDGE CRB ca_units8
+XFIX4 BRIDGE CRB ca_units8
+XFIX5 BRIDGE CRB ca_units8
+XFIX6 BRIDGE CRB ca_units8
+XFIX7 BRIDGE CRB ca_units8
+XFIX8 BRIDGE CRB ca_units8
+XFIX9 BRIDGE CRB ca_units8
+XFIX10 BRIDGE CRB ca_units8
+XFIXA BRIDGE CRB ca_unit
+XFIXB BRIDGE CRB ca_unit
+XFIXC BRIDGE CRB ca_unit
+XFIXD BRIDGE CRB ca_unit
+XFIXE BRIDGE CRB ca_unit
+XFIXF BRIDGE CRB ca_unit
+XSH1 BRIDGE VMID ca_shunt10
+XSH2 BRIDGE VMID ca_shunt10
+XSH3 BRIDGE VMID ca_shunt10
+XSH4 BRIDGE VMID ca_shunt10
+XSH5 BRIDGE VMID ca_shunt10
+XSH6 BRIDGE VMID ca_shunt10
+XSH7 BRIDGE VMID ca_shunt10
+XSH8 BRIDGE VMID ca_shunt10
+XSH9 BRIDGE VMID ca_shunt10
+XSH10 BRIDGE VMID ca_shunt10
+XSH11 BRIDGE VMID ca_shunt10
+XSH12 BRIDGE VMID ca_shunt10
+XSH13 BRIDGE VMID ca_shunt10
+XSH14 BRIDGE VMID ca_shunt10
+XSH15 BRIDGE VMID ca_shunt10
+XSH16 BRIDGE VMID ca_shunt10
+XSH17 BRIDGE VMID ca_shunt10
+XSH18 BRIDGE VMID ca_shunt10
 
-* trim bridge, LSB 0.258 fF at tt
-XCC BRIDGE INP sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCX BRIDGE VMID sky130_fd_pr__cap_mim_m3_1 W=4.05 L=4.05
-XU0 BRIDGE PLATE0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU1A BRIDGE PLATE1 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU1B BRIDGE PLATE1 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU2A BRIDGE PLATE2 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU2B BRIDGE PLATE2 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU2C BRIDGE PLATE2 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU2D BRIDGE PLATE2 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU3A BRIDGE PLATE3 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU3B BRIDGE PLATE3 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU3C BRIDGE PLATE3 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU3D BRIDGE PLATE3 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU3E BRIDGE PLATE3 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU3F BRIDGE PLATE3 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU3G BRIDGE PLATE3 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU3H BRIDGE PLATE3 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU4A BRIDGE PLATE4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU4B BRIDGE PLATE4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU4C BRIDGE PLATE4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU4D BRIDGE PLATE4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU4E BRIDGE PLATE4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU4F BRIDGE PLATE4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU4G BRIDGE PLATE4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU4H BRIDGE PLATE4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU4I BRIDGE PLATE4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU4J BRIDGE PLATE4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU4K BRIDGE PLATE4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU4L BRIDGE PLATE4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU4M BRIDGE PLATE4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU4N BRIDGE PLATE4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU4O BRIDGE PLATE4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XU4P BRIDGE PLATE4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+* trim bank, 2^n units on bit n
+XU0 BRIDGE PLATE0 ca_unit
+XU1A BRIDGE PLATE1 ca_unit
+XU1B BRIDGE PLATE1 ca_unit
+XU2A BRIDGE PLATE2 ca_unit
+XU2B BRIDGE PLATE2 ca_unit
+XU2C BRIDGE PLATE2 ca_unit
+XU2D BRIDGE PLATE2 ca_unit
+XU3 BRIDGE PLATE3 ca_units8
+XU4A BRIDGE PLATE4 ca_units8
+XU4B BRIDGE PLATE4 ca_units8
 XB0 TRIM0 PLATE0 CRB VMID VDD VSS ca_trim_bit
 XB1 TRIM1 PLATE1 CRB VMID VDD VSS ca_trim_bit
 XB2 TRIM2 PLATE2 CRB VMID VDD VSS ca_trim_bit
@@ -149,7 +192,7 @@ XRBR BRIDGE VMID RST RSTB ca_reset_tg
 
 CwINP INP VSS 3f          ; wire estimate
 CwINN INN VSS 2f          ; wire estimate
-CwBRIDGE BRIDGE VSS 2f    ; wire estimate
+CwBRIDGE BRIDGE VSS 8f    ; wire estimate, across the bridge array
 .ends ca_network
 
 * CHARGE AMPLIFIER
