@@ -63,8 +63,8 @@ CwOUTN OUTN VSS 5f    ; wire estimate
 .subckt ca_cmfb OUTP OUTN CMC VMID VBN CM CMB VSS
 XCSP OUTP CMC sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 XCSN OUTN CMC sky130_fd_pr__cap_mim_m3_1 W=28 L=28
-XCRP TOPP BOTP sky130_fd_pr__cap_mim_m3_1 W=6 L=6
-XCRN TOPN BOTN sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+XCRP TOPP BOTP sky130_fd_pr__cap_mim_m3_1 W=14 L=14    ; a fifth of the sense cap per refresh, about 5 periods to settle
+XCRN TOPN BOTN sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
 XS1 TOPP OUTP CM CMB ca_reset_tg
 XS2 TOPP VMID CMB CM ca_reset_tg
