@@ -4,13 +4,13 @@
 .include $ROOT/ip/demod.spice
 
 .param precharge=0 pre1p=0.9 pre1n=0.9 pre2p=0.9 pre2n=0.9
+.param code=14    ; the corner's trim code: tt 14, slow_cold 2, fast_hot 29
 
 * SUPPLIES AND REFERENCES
 Vddl vddl 0 {vdd}
 Vddu vddu 0 {vdd}
 Vddb vddb 0 {vdd}
 Vmid mid 0 0.9
-Vzero zero 0 0
 
 * CLOCKS
 * One carrier period is 1 us with the rising edge at t = 0. RST (and the CMFB refresh) covers
@@ -44,7 +44,21 @@ Vs3tb s3tbsrc 0 pulse({vdd} 0 67.5n 1n 1n 368.5n 500n)
 Vs3b s3bsrc 0 pulse(0 {vdd} 67.5n 1n 1n 365.5n 500n)
 Vs3bb s3bbsrc 0 pulse({vdd} 0 67.5n 1n 1n 365.5n 500n)
 Vpd pd 0 0
-Vtrimhi trimhi 0 {vdd}
+Vtrim4 trim4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+Vtrim3 trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+Vtrim2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+Vtrim1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+Vtrim0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
+
+* COMMON-MODE START
+* The CMFB node has no DC path, so for the first 2 us a bench switch of 10 kOhm holds each
+* copy's CMC where the CMFB will keep it, and the 8 us run then starts near its settled state.
+Vcmstart cmstart 0 pulse(1 0 2u 1n 1n 1 2)
+.model cmstart_switch sw(vt=0.5 vh=0.1 ron=10k roff=1e15)
+Ecm_l cmset_l 0 vol='(v(outp_l) + v(outn_l)) / 2 - v(vmid_l) + v(vbn_l)'
+Scm_l cmset_l xca_l.cmc cmstart 0 cmstart_switch
+Ecm_u cmset_u 0 vol='(v(outp_u) + v(outn_u)) / 2 - v(vmid_u) + v(vbn_u)'
+Scm_u cmset_u xca_u.cmc cmstart 0 cmstart_switch
 
 * LOADED COPY
 Iref_l 0 ibias_l 10u
@@ -56,7 +70,7 @@ Rrst_l rstsrc rst_l 100
 Rrstb_l rstbsrc rstb_l 100
 Csl plate_l inp_l 25.7f
 Cpl inp_l 0 10f
-Xca_l inp_l inn_l outp_l outn_l crb_l vmid_l trimhi zero zero zero zero rst_l rstb_l rst_l rstb_l
+Xca_l inp_l inn_l outp_l outn_l crb_l vmid_l trim4 trim3 trim2 trim1 trim0 rst_l rstb_l rst_l rstb_l
 + vbn_l vbnc_l vbpc_l vbp_l vddl 0 ca_core
 
 * DEMODULATOR AND PARTS
@@ -113,21 +127,24 @@ Xxn3t vmid_l tn3 xf xfb demod_tg
 Xxn3b vmid_l bn3 xf xfb demod_tg
 
 * PRECHARGE STAND-IN
-* Bench device only: large capacitors preset by .ic to the value that the unloaded copy settles
-* to, shared onto the parts in h1 and h9. The parts then start each window near their final value.
+* Bench sources behind 50 Ohm and a switch set the parts in h1 and h9 to the level that the
+* unloaded copy reaches at the last release, so the amplifier settles only the remainder.
 Rpre1 pre1src pre1 100
 Rpre1b pre1bsrc pre1b 100
 Rpre2 pre2src pre2 100
 Rpre2b pre2bsrc pre2b 100
-Cres1p res1p 0 100n
-Cres1n res1n 0 100n
-Cres2p res2p 0 100n
-Cres2n res2n 0 100n
-Xpre1p res1p lpfp pre1 pre1b demod_tg
-Xpre1n res1n lpfn pre1 pre1b demod_tg
-Xpre2p res2p lpfp pre2 pre2b demod_tg
-Xpre2n res2n lpfn pre2 pre2b demod_tg
-.ic v(res1p)={pre1p} v(res1n)={pre1n} v(res2p)={pre2p} v(res2n)={pre2n}
+Vlev1p lev1p_src 0 {pre1p}
+Vlev1n lev1n_src 0 {pre1n}
+Vlev2p lev2p_src 0 {pre2p}
+Vlev2n lev2n_src 0 {pre2n}
+Rlev1p lev1p_src lev1p 50
+Rlev1n lev1n_src lev1n 50
+Rlev2p lev2p_src lev2p 50
+Rlev2n lev2n_src lev2n 50
+Xpre1p lev1p lpfp pre1 pre1b demod_tg
+Xpre1n lev1n lpfn pre1 pre1b demod_tg
+Xpre2p lev2p lpfp pre2 pre2b demod_tg
+Xpre2n lev2n lpfn pre2 pre2b demod_tg
 
 * UNLOADED COPY
 Iref_u 0 ibias_u 10u
@@ -139,7 +156,7 @@ Rrst_u rstsrc rst_u 100
 Rrstb_u rstbsrc rstb_u 100
 Csu plate_u inp_u 25.7f
 Cpu inp_u 0 10f
-Xca_u inp_u inn_u outp_u outn_u crb_u vmid_u trimhi zero zero zero zero rst_u rstb_u rst_u rstb_u
+Xca_u inp_u inn_u outp_u outn_u crb_u vmid_u trim4 trim3 trim2 trim1 trim0 rst_u rstb_u rst_u rstb_u
 + vbn_u vbnc_u vbpc_u vbp_u vddu 0 ca_core
 
 .control

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import numpy as np  # noqa: E402
 from gmid import device  # noqa: E402
 
 # CURRENTS AND BIAS DENSITIES
@@ -23,7 +24,7 @@ CS_REST = 25.7e-15
 CP = 10e-15
 CARRIER = 0.5          # V, VREFH - VREFL
 GAIN_TARGET = 25e-3    # V per fF of Cs - Cr, Q/Cf
-TRIM_SPAN = 8e-15
+TRIM_LSB = 0.25e-15
 CODES = 32
 
 
@@ -107,60 +108,48 @@ def main():
     for name, (width, count) in fingers.items():
         print(f" {name:14s} W={width:g} nf={count} {junction(width, count)}")
 
-    # TRIM BRIDGE
-    unit = 2.0
-    coupling = 2.0
-    lsb_target = TRIM_SPAN / (CODES - 1)
+    # REFERENCE BRIDGE
+    # Cr and its LSB are the bridge's transfer from CRB to INP. The shunt plates are 1 um
+    # squares, whose edge share is large, so the sizes are searched for the widest margin
+    # to Cs at code 0 (cap high) and code 31 (cap low) rather than for the nominal value.
+    wire = 8e-15
 
-    def bridge(shunt_w, corner):
+    def bridge(unit, fixed_units, coupling_w, shunts, corner):
         cu = mim(unit, corner=corner)
-        cc = mim(coupling, corner=corner)
-        cx = mim(shunt_w, corner=corner)
-        total = (CODES - 1) * cu + cc + cx
-        return cu * cc / total, cc * (total - cc) / total
+        cc = mim(coupling_w, corner=corner)
+        total = cc + (fixed_units + CODES - 1) * cu + shunts * mim(1.0, corner=corner) + wire
+        return cc * fixed_units * cu / total, cc * cu / total, cc * (total - cc) / total
 
-    low, high = 1.0, 20.0
-    for _ in range(60):
-        middle = (low + high) / 2
-        if bridge(middle, "tt")[0] > lsb_target:
-            low = middle
-        else:
-            high = middle
-    shunt_w = snap(low)
+    candidates = []
+    for unit in (2.0, 2.5, 3.0):
+        for coupling_w in np.arange(3.5, 5.01, 0.1):
+            for fixed_units in range(80, 95):
+                for shunts in range(0, 201, 10):
+                    fixed, lsb, load = bridge(unit, fixed_units, coupling_w, shunts, "tt")
+                    if abs(lsb - TRIM_LSB) > 0.008e-15 or load > 40e-15:
+                        continue
+                    high = CS_REST - bridge(unit, fixed_units, coupling_w, shunts, "high")[0]
+                    low_fixed, low_lsb, _ = bridge(unit, fixed_units, coupling_w, shunts, "low")
+                    low = low_fixed + (CODES - 1) * low_lsb - CS_REST
+                    candidates.append((min(high, low), unit, round(coupling_w, 2), fixed_units, shunts))
+    _, unit, coupling_w, fixed_units, shunts = max(candidates)
+    fixed, lsb, bridge_load = bridge(unit, fixed_units, coupling_w, shunts, "tt")
 
-    def residuals(fixed_w, corner):
-        lsb = bridge(shunt_w, corner)[0]
-        fixed = mim(fixed_w, corner=corner)
-        return CS_REST - fixed, CS_REST - fixed - (CODES - 1) * lsb, lsb, fixed
-
-    low, high = 1.0, 6.0
-    for _ in range(60):
-        middle = (low + high) / 2
-        spread = -residuals(middle, "high")[0] - residuals(middle, "low")[1]
-        if spread > 0:
-            high = middle
-        else:
-            low = middle
-    fixed_w = snap(low, 0.005)
-
-    print("\nTRIM BRIDGE")
-    print(f" unit {unit} x {unit} um = {mim(unit) * 1e15:.3f} fF, coupling {coupling} x {coupling} um, "
-          f"shunt {shunt_w:.2f} x {shunt_w:.2f} um = {mim(shunt_w) * 1e15:.2f} fF")
-    print(f" LSB at tt {bridge(shunt_w, 'tt')[0] * 1e15:.4f} fF (target {lsb_target * 1e15:.4f}), "
-          f"load on INP {bridge(shunt_w, 'tt')[1] * 1e15:.2f} fF")
-    print(f" fixed part {fixed_w:.3f} x {fixed_w:.3f} um = {mim(fixed_w) * 1e15:.2f} fF at tt")
+    print("\nREFERENCE BRIDGE")
+    print(f" coupling {coupling_w} um, {fixed_units} fixed and {CODES - 1} switched units of {unit} um, "
+          f"{shunts} shunt plates of 1 um")
+    print(f" fixed part {fixed * 1e15:.2f} fF, LSB {lsb * 1e15:.4f} fF, load on INP {bridge_load * 1e15:.2f} fF at tt")
     print("\nRESIDUAL OFFSET Cs - Cr, Cs = 25.7 fF")
     print(" cap corner   fixed fF   LSB fF   code 0 fF   code 31 fF   best code   best residual fF")
     for corner in ("tt", "high", "low"):
-        at_zero, at_full, lsb, fixed = residuals(fixed_w, corner)
-        best = min(CODES - 1, max(0, round((CS_REST - fixed) / lsb)))
-        left = CS_REST - fixed - best * lsb
-        print(f" {corner:10s} {fixed * 1e15:9.2f} {lsb * 1e15:8.4f} {at_zero * 1e15:11.3f} "
-              f"{at_full * 1e15:12.3f} {best:10d} {left * 1e15:16.3f}")
+        fixed_c, lsb_c, _ = bridge(unit, fixed_units, coupling_w, shunts, corner)
+        best = min(CODES - 1, max(0, round((CS_REST - fixed_c) / lsb_c)))
+        left = CS_REST - fixed_c - best * lsb_c
+        print(f" {corner:10s} {fixed_c * 1e15:9.2f} {lsb_c * 1e15:8.4f} {(CS_REST - fixed_c) * 1e15:11.3f} "
+              f"{(CS_REST - fixed_c - (CODES - 1) * lsb_c) * 1e15:12.3f} {best:10d} {left * 1e15:16.3f}")
 
     # FEEDBACK AND HOLD CAPACITORS
-    bridge_load = bridge(shunt_w, "tt")[1]
-    cr_mid = mim(fixed_w) + 14 * bridge(shunt_w, "tt")[0]
+    cr_mid = fixed + 14 * lsb
     wire = 3e-15
     feedback = 20e-15
     for _ in range(20):
