@@ -56,8 +56,8 @@ def junction(width, fingers=1):
 # INPUT PAIR
 # Charge noise goes as (Ctot + Cgs) times vn, and vn carries the folded current sources
 # too, so the pair is swept over gm/ID and the minimum is taken rather than the largest gm.
-PAIR_L = 0.35
-C_FIXED = 96e-15       # INP node without the pair: Cs, Cp, Cr, bridge, Cf, wire
+PAIR_L = 0.15
+C_FIXED = 99e-15       # INP node without the pair: Cs, Cp, Cr, bridge, Cf, wire
 
 
 def source_gm():
@@ -76,7 +76,7 @@ def noise_figure(gm_id):
 
 
 def main():
-    print("INPUT PAIR (nfet_01v8_lvt, L = 0.35)")
+    print(f"INPUT PAIR (nfet_01v8_lvt, L = {PAIR_L})")
     print(" gm/ID   W um   Cgs fF   gm mS   relative charge noise")
     reference = noise_figure(18)[0]
     for gm_id in (14, 16, 17, 18, 19, 20, 22):
@@ -101,7 +101,7 @@ def main():
 
     print("\nJUNCTIONS")
     # L = 1 fingers of 4 to 5 um, the width bin of the bias references
-    fingers = {"input pair": (27.0, 6), "tail": (sources["tail nfet L=1"], 14),
+    fingers = {"input pair": (9.84, 2), "tail": (sources["tail nfet L=1"], 14),
                "top pfet": (sources["top pfet L=1"], 19), "pfet cascode": (sources["pfet cascode L=0.5"], 4),
                "nfet cascode": (sources["nfet cascode L=0.5"], 2), "bottom nfet": (sources["bottom nfet L=1"], 3),
                "reset nfet": (0.84, 1), "reset pfet": (0.84, 1)}
@@ -173,7 +173,7 @@ def main():
     print(f" feedback factor at INP {beta:.3f}, DM loop gm {pair_gm * beta / 2 * 1e3:.3f} mS")
 
     # COMMON-MODE FEEDBACK
-    sense_w, refresh_w = 7.0, 4.0
+    sense_w, refresh_w = 28.0, 14.0
     gate = 2 * sources["bottom nfet L=1"] * 5.2e-15
     sense = mim(sense_w)
     refresh = mim(refresh_w)
