@@ -106,3 +106,95 @@ schematic). After the LPF part switches went to 2 um the output then wandered by
 microseconds, so the 0.5% band was entered only after 117.6 us at tt and 107.6 us at slow_cold. The same
 wander, about 0.1 fF, is the likely floor of the static benches (`linearity` gave 0.44% FS at tt). Its source
 is not yet isolated. The row stays pending.
+
+## Charge amplifier: window noise, the INN hold and the reference bridge
+
+### Window noise
+
+The charge amplifier's sampled noise was estimated by `.noise` of the amplifier in W1 and W2, with the
+switches held in each window's state, folded at the three releases and referred to the input at the
+variant's own gain. The load is the demodulator and three 7.3 pF parts a side (`benches/ca_noise.py`,
+schematic). The input pair is the short LVT pair (L = 0.15 um, W = 9.84 um a side).
+
+| INN | Cf | corner | gain mV/fF | pair thermal | pair flicker | converted CM | current sources | references | amplifier total |
+|---|---|---|---|---|---|---|---|---|---|
+| held on Ch | 19.6 fF | tt | 24.88 | 2.12 | 0.52 | 0.98 | 2.01 | 0.42 | 3.15 |
+| held on Ch | 19.6 fF | fast_hot | 29.41 | 2.17 | 0.48 | 0.82 | 2.02 | 0.35 | 3.14 |
+| balanced | 10.0 fF | tt | 24.85 | 2.04 | 0.50 | 0.05 | 1.75 | 0.42 | 2.77 |
+| balanced | 10.0 fF | fast_hot | 29.33 | 2.11 | 0.46 | 0.01 | 1.85 | 0.35 | 2.87 |
+
+Figures are zF/rtHz, before the reference bridge below. The balanced input replaces Ch with a
+68 fF capacitor matched to INP's total, and its bias point is set by teraohm paths only.
+
+We keep the held INN. The balanced input is 0.27 zF/rtHz lower at fast_hot, but that figure contains
+no input common-mode loop. Without one, the input common mode follows Q and gives the square-law
+error that the held input avoids. Such a loop is a second amplifier on INP and INN, whose own noise,
+settling and bias pins are not in the figure. With the held input the converted common-mode term
+is 0.8 to 1.0 zF/rtHz, within its budget line, so the pin list of `ca_core` stays as it is.
+
+The current sources on the OUTP side (bottom sink and top source) give about twice the noise of the
+OUTN side, because only OUTN feeds back to INP. They are sized at the bias densities, so their gm
+at a given current is fixed by the bias lines.
+
+The pair's flicker noise at 1 MHz is 7.7 nV/rtHz per device against 33.9 nV/rtHz thermal at fast_hot,
+and 7.1 against 27.9 at tt, so flicker stays below thermal noise at the carrier.
+
+### Reference bridge
+
+The first cut drew Cr as one 3.2 um plate and the bank as 2 um units behind a 2 um coupling plate.
+At the cap corners the plate edge adds about 5% to the 11.5% density spread, and the 7.75 fF span
+could not reach 25.7 fF at both corners (0.53 fF at code 0 at slow_cold and 0.56 fF at code 31 at
+fast_hot, offset bench). Large plates alone did not help, because the coupling plate at INP sets
+both the edge share and the load on INP. A 2% edge share needs a 10 um coupling plate, which puts
+about 200 fF on INP.
+
+Fix: Cr and the bank share one bridge. The coupling plate (4.3 um) connects the bridge node to INP.
+On the bridge node sit 86 fixed units to CRB, 31 switched units (2^n on bit n) and 180 shunt
+plates of 1 um to VMID, plus the reset switch. The units are 2.5 um squares. Cr is the transfer from
+CRB to INP through the bridge. The 1 um shunt plates have a larger edge share than the units and
+the coupling plate, so at the cap corners the shunt grows faster than the path, and the edge terms
+largely cancel in the transfer. The sizes were searched in `sizing/ca_core.py` for the widest margin
+at both corners. The AC transfer from CRB to INP with INP held (ngspice, no amplifier) gives:
+
+| corner | MIM | fixed part fF | LSB fF | Cr at code 31 fF | code for 25.7 fF |
+|---|---|---|---|---|---|
+| tt | nominal | 22.06 | 0.2565 | 30.01 | 14 |
+| slow_cold | high | 25.18 | 0.2927 | 34.25 | 2 |
+| fast_hot | low | 19.17 | 0.2229 | 26.08 | 29 |
+
+This leaves 0.52 fF at code 0 (cap high) and 0.38 fF at code 31 (cap low) for mismatch and the
+amplifier's own offset. The network loads INP with 63.3 fF instead of 55.7 fF (same AC run, tt),
+which raises the amplifier's window noise at fast_hot from 3.14 to 3.18 zF/rtHz (held INN,
+`benches/ca_noise.py`).
+
+### CMFB too slow to settle
+
+With the refresh in the reset only, 75 fF refresh caps on 1.6 pF sense caps moved the CMFB by under
+5% a period. `benches/ca_block.sp` (tt, schematic) still had its outputs at 0.40 V common mode after
+8 us and gave 16.7 mV/fF. In the channel it was worse. The bench's bias source starts the operating
+point with about 60 V on VBN and on CMC (the compliance fault of the first-cut review), and CMC has no
+DC path, so the sense caps held that charge. The `noise` bench's channel transients (tt) moved only
+after about 49 us and gave 3.7 and then 13.3 mV/fF at 60 us.
+
+Attempt 1: refresh caps of 14 um (400 fF), so each refresh moves a fifth of the error. That still
+needs some 50 periods from 60 V.
+
+Fix: CMC is switched to VBN during the reset, while the reset switches hold the outputs at VMID, so
+the sense caps take VMID - VBN every period. The step this leaves is held through W1 and W2 and
+cancels in the demodulator like the other reset terms. The CA stability deck now keeps the CMFB in
+its window state (sense caps only) and gives 89.1 deg DM and 71.1 deg CM at tt (`stability`,
+schematic).
+
+### Gain and remainder into the window load
+
+`benches/ca_block.sp` runs a loaded and an unloaded copy of `ca_core` for 8 us at the corner's trim
+code. The loaded copy drives the demodulator and three 7.3 pF parts a side, released at 312.5, 375
+and 437.5 ns after each carrier edge with the VMID side 3 ns ahead. Bench sources behind 50 Ohm and
+a demodulator switch preset the parts in h1 and h9 to the unloaded copy's level at the last
+release, in place of the precharge buffer. The remainder is the part's sampled step over Cs = 20.7
+to 30.7 fF against the unloaded copy's step (schematic).
+
+| corner | code | Q/Cf mV/fF | offset at the code fF | remainder without precharge % | remainder with bench precharge % | output CM V | supply uA |
+|---|---|---|---|---|---|---|---|
+| tt | 14 | 24.81 | 0.047 | -49.1, -35.3, -19.4 | -0.10, 0.17, 0.51 | 0.88 | 171.5 |
+| fast_hot | 29 | 29.41 | 0.057 | -55.3, -42.3, -26.2 | 0.27, 0.37, 0.31 | 0.90 | 174.0 |
