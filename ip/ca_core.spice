@@ -59,7 +59,7 @@ CwOUTN OUTN VSS 5f    ; wire estimate
 
 * SWITCHED-CAPACITOR CMFB
 * Sense caps hold OUT - CMC. During CM the refresh caps, charged to VMID - VBN during CMB,
-* are shared onto them. CM is the reset phase.
+* are shared onto them.
 .subckt ca_cmfb OUTP OUTN CMC VMID VBN CM CMB VSS
 XCSP OUTP CMC sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 XCSN OUTN CMC sky130_fd_pr__cap_mim_m3_1 W=28 L=28
@@ -74,11 +74,6 @@ XS5 TOPN OUTN CM CMB ca_reset_tg
 XS6 TOPN VMID CMB CM ca_reset_tg
 XS7 BOTN CMC CM CMB ca_reset_tg
 XS8 BOTN VBN CMB CM ca_reset_tg
-
-* CMC is set to VBN while the outputs sit at VMID in reset, so the sense caps take their target
-* every period. Without it CMC kept any start-up charge (tens of volts when the bias line starts
-* high) and the refresh caps needed some 50 periods to remove it.
-XS9 CMC VBN CM CMB ca_reset_tg
 
 CwCMC CMC VSS 2f    ; wire estimate
 .ends ca_cmfb
