@@ -50,6 +50,16 @@ Vtrim2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 Vtrim1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Vtrim0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
 
+* COMMON-MODE START
+* The CMFB node has no DC path, so for the first 2 us a bench switch of 10 kOhm holds each
+* copy's CMC where the CMFB will keep it, and the 8 us run then starts near its settled state.
+Vcmstart cmstart 0 pulse(1 0 2u 1n 1n 1 2)
+.model cmstart_switch sw(vt=0.5 vh=0.1 ron=10k roff=1e15)
+Ecm_l cmset_l 0 vol='(v(outp_l) + v(outn_l)) / 2 - v(vmid_l) + v(vbn_l)'
+Scm_l cmset_l xca_l.cmc cmstart 0 cmstart_switch
+Ecm_u cmset_u 0 vol='(v(outp_u) + v(outn_u)) / 2 - v(vmid_u) + v(vbn_u)'
+Scm_u cmset_u xca_u.cmc cmstart 0 cmstart_switch
+
 * LOADED COPY
 Iref_l 0 ibias_l 10u
 Xbias_l ibias_l pd vbn_l vbnc_l vbpc_l vbp_l lpn_l lpnc_l lppc_l lpp_l vddb 0 bias
