@@ -174,16 +174,22 @@ With the refresh in the reset only, 75 fF refresh caps on 1.6 pF sense caps move
 8 us and gave 16.7 mV/fF. In the channel it was worse. The bench's bias source starts the operating
 point with about 60 V on VBN and on CMC (the compliance fault of the first-cut review), and CMC has no
 DC path, so the sense caps held that charge. The `noise` bench's channel transients (tt) moved only
-after about 49 us and gave 3.7 and then 13.3 mV/fF at 60 us.
+after about 49 us and gave 3.7 mV/fF at 60 us (13.3 mV/fF with the refresh caps of attempt 1).
 
 Attempt 1: refresh caps of 14 um (400 fF), so each refresh moves a fifth of the error. That still
 needs some 50 periods from 60 V.
 
-Fix: CMC is switched to VBN during the reset, while the reset switches hold the outputs at VMID, so
-the sense caps take VMID - VBN every period. The step this leaves is held through W1 and W2 and
-cancels in the demodulator like the other reset terms. The CA stability deck now keeps the CMFB in
-its window state (sense caps only) and gives 89.1 deg DM and 71.1 deg CM at tt (`stability`,
-schematic).
+Attempt 2: CMC switched to VBN during the reset, while the reset switches hold the outputs at VMID.
+It failed. The 3.2 pF of sense caps dumped CMC's window excursion onto VBN every period, a
+switched-capacitor load of about 300 kOhm on a line filtered through 200 kOhm. VBN moved, and
+`benches/ca_block.sp` (tt, schematic, no start switch) gave 3.3 mV/fF with the outputs at 0.62 V
+common mode. The switch was removed.
+
+We keep the 400 fF refresh caps. The CA stability deck gives 90.1 deg DM and 71.1 deg CM at tt with
+them (`stability`, schematic). The block bench holds each copy's CMC at its target for the first
+2 us through a 10 kOhm bench switch, so that its 8 us run starts settled. The channel still needs
+a bias source that does not start the operating point at 60 V, because no refresh can remove that
+charge within a short run.
 
 ### Gain and remainder into the window load
 
@@ -197,4 +203,10 @@ to 30.7 fF against the unloaded copy's step (schematic).
 | corner | code | Q/Cf mV/fF | offset at the code fF | remainder without precharge % | remainder with bench precharge % | output CM V | supply uA |
 |---|---|---|---|---|---|---|---|
 | tt | 14 | 24.81 | 0.047 | -49.1, -35.3, -19.4 | -0.10, 0.17, 0.51 | 0.88 | 171.5 |
+| slow_cold | 2 | 21.02 | -0.066 | -45.6, -31.3, -15.8 | -0.92, -0.40, 0.19 | 0.88 | 172.4 |
 | fast_hot | 29 | 29.41 | 0.057 | -55.3, -42.3, -26.2 | 0.27, 0.37, 0.31 | 0.90 | 174.0 |
+
+The amplifier alone cannot settle 22 pF a side inside a window, so the precharge is needed. With
+the bench precharge the mean remainder of the three parts is 0.19% at tt, -0.38% at slow_cold and
+0.32% at fast_hot. The bench precharge is ideal in level, so the precharge buffer's own error adds
+to these figures.
