@@ -210,3 +210,33 @@ The amplifier alone cannot settle 22 pF a side inside a window, so the precharge
 the bench precharge the mean remainder of the three parts is 0.19% at tt, -0.38% at slow_cold and
 0.32% at fast_hot. The bench precharge is ideal in level, so the precharge buffer's own error adds
 to these figures.
+
+### Noise estimate
+
+The `noise` bench prints each term on its own, referred to the input over the channel gain that two
+static-Cs transients measure. The charge amplifier's terms come from `.noise` in W1 and W2, folded at
+the releases, with the window load built from the netlist's LPF parts. The sampled terms come from
+the netlist's capacitors: the CMFB refresh step that survives between W1 and W2, the precharge
+residue (kT/C of the parts, doubled for the buffer, times the fraction left at the releases with the
+window's measured time constant), and kT/C of the LPF parts. The chopped LPF OTA comes from
+`benches/lpf_noise.sp`. All of it is an estimate, since ngspice has no periodic noise analysis.
+
+On this branch the LPF parts are still 1.05 pF, and the channel transients do not settle within their
+60 us (see the CMFB section above), so the figure is not yet the design's:
+
+| term (tt, schematic) | zF/rtHz |
+|---|---|
+| pair thermal | 8.06 |
+| pair flicker | 1.93 |
+| converted common mode | 4.15 |
+| amplifier current sources and switches | 7.82 |
+| VMID and references | 1.53 |
+| CMFB refresh | 0.00 |
+| precharge residue | 0.12 |
+| LPF parts | 3.87 |
+| LPF OTA | 2.04 |
+| total | 12.98 |
+
+The measured gain was 13.27 mV/fF against 24.81 mV/fF from the block bench, and the window time
+constant into 3.15 pF a side is 60 ns. The CMFB refresh term is zero to the printed precision because
+its step has the same transfer in W1 and W2 (1.91 V/V at the LPF input) and cancels.
