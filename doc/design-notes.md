@@ -138,6 +138,8 @@ at a given current is fixed by the bias lines.
 
 The pair's flicker noise at 1 MHz is 7.7 nV/rtHz per device against 33.9 nV/rtHz thermal at fast_hot,
 and 7.1 against 27.9 at tt, so flicker stays below thermal noise at the carrier.
+A wider pair (15 um a side) gave 3.15 against 3.18 zF/rtHz for the amplifier at fast_hot with the
+bridge below, so the pair stays at 9.84 um.
 
 ### Reference bridge
 
