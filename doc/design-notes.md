@@ -242,3 +242,25 @@ On this branch the LPF parts are still 1.05 pF, and the channel transients do no
 The measured gain was 13.27 mV/fF against 24.81 mV/fF from the block bench, and the window time
 constant into 3.15 pF a side is 60 ns. The CMFB refresh term is zero to the printed precision because
 its step has the same transfer in W1 and W2 (1.91 V/V at the LPF input) and cancels.
+
+The same bench was run once at fast_hot on the channel with the enlarged LPF parts (3 x 6.48 pF a
+side at cap low) and the precharge buffer, with this `ca_core` (schematic):
+
+| term (fast_hot, schematic) | zF/rtHz |
+|---|---|
+| pair thermal | 2.62 |
+| pair flicker | 0.64 |
+| converted common mode | 1.22 |
+| amplifier current sources and switches | 2.57 |
+| VMID and references | 0.46 |
+| CMFB refresh | 0.00 |
+| precharge residue | 0.65 |
+| LPF parts | 1.00 |
+| LPF OTA | 1.46 |
+| total | 4.37 |
+
+This misses the 4.0 limit. The channel gain in that run was 23.10 mV/fF, against 29.41 mV/fF from
+the block bench at fast_hot, so part of the miss is the channel's unsettled start (the same terms
+over 29.4 mV/fF give 3.44). The window time constant into the large parts is 317 ns, which leaves 46%
+of the precharge error at the releases, and the LPF OTA term is above its 1.0 budget line. The pair's
+flicker noise at 1 MHz is 7.9 nV/rtHz against 31.5 nV/rtHz thermal.
