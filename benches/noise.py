@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from sanquil.measure import MeasureError, window_mean
+from sanquil.measure import MeasureError, settled_output
 from sanquil.noise import (BOLTZMANN, device_densities, folded_density, group_terms, mim_corner, read_noise_raw,
                            sampling_density, subckt_mim_total)
 from sanquil.spice import ROOT, TIMEOUT_S, Corner, Run, run_deck, simulate_all
@@ -20,8 +20,8 @@ RELEASES = (312.5e-9, 375e-9, 437.5e-9)
 PRECHARGE_EXCESS = 2.0            # buffer noise taken equal to the parts' own kT/C
 ODD_LINES = 150                   # 1, 3, ... 299 MHz
 LOW_FF, HIGH_FF = 20.7, 30.7
-LEVEL = 60e-6
-AVERAGE = 5e-6
+LEVEL = 12e-6
+FIT_START = 2e-6
 MIN_GAIN = 5e12                   # V/F, a fifth of the design's gain
 
 # A device goes to the first row that matches its name.
@@ -171,11 +171,11 @@ def main():
     kt = BOLTZMANN * (corner.temp + 273.15)
 
     # GAIN FROM TWO STATIC CS
-    runs = [Run(name=f"gain_{cs:.1f}".replace(".", "p"), cs_source=f"Vcs cs_ff 0 dc {cs}", stop=LEVEL)
+    runs = [Run(name=f"gain_{cs:.1f}".replace(".", "p"), cs=((0, cs),), stop=LEVEL)
             for cs in (LOW_FF, HIGH_FF)]
     (t_low, (v_low,)), (t_high, (v_high,)) = simulate_all(corner, runs)
-    gain = (window_mean(t_high, v_high, LEVEL - AVERAGE, LEVEL)
-            - window_mean(t_low, v_low, LEVEL - AVERAGE, LEVEL)) / ((HIGH_FF - LOW_FF) * 1e-15)
+    gain = (settled_output(t_high, v_high, FIT_START, LEVEL)
+            - settled_output(t_low, v_low, FIT_START, LEVEL)) / ((HIGH_FF - LOW_FF) * 1e-15)
     if gain < MIN_GAIN:
         raise MeasureError(f"channel gain {gain * 1e-12:.4g} mV/fF: the channel is not running")
 
