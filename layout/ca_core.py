@@ -1,0 +1,401 @@
+import pathlib
+import sys
+
+import gdstk
+
+# LAYERS (GDS layer, datatype)
+NWELL = (64, 20)
+DNWELL = (64, 18)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+NPC = (95, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LVTN = (125, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+
+# DEVICE SIZES (ip/ca_core.spice)
+# Each entry is (total W, L, nf) as in the schematic; the layout draws nf fingers of W/nf.
+OTA_INPUT = (9.84, 0.15, 2)
+OTA_TAIL = (135, 1, 28)
+OTA_TOP = (185, 1, 38)
+OTA_PCASCODE = (25, 0.5, 4)
+OTA_NCASCODE = (12.5, 0.5, 2)
+OTA_BOTTOM = (25, 1, 6)
+OTA_DECAP = (120, 10, 12)
+RESET_N = (0.84, 0.15, 1)
+RESET_P = (0.84, 0.35, 1)
+WELL_SWITCH_N = (0.42, 0.15, 1)
+WELL_SWITCH_P = (0.42, 0.35, 1)
+TRIM_INV_N = (0.42, 0.15, 1)
+TRIM_INV_P = (0.84, 0.15, 1)
+
+# CAPACITOR SIZES (W = L of cap_mim_m3_1, um)
+CMFB_SENSE = 28
+CMFB_REFRESH = 6
+FEEDBACK = 2.98
+HOLD = 49.3
+REFERENCE = 3.185
+COUPLING = 2
+BRIDGE_SHUNT = 4.05
+TRIM_UNIT = 2
+TRIM_UNITS = [1, 2, 4, 8, 16]   # units per trim bit
+
+PORTS = ["INP", "INN", "OUTP", "OUTN", "CRB", "VMID", "TRIM4", "TRIM3", "TRIM2", "TRIM1",
+         "TRIM0", "RST", "RSTB", "CM", "CMB", "VBN", "VBNC", "VBPC", "VBP", "VDD", "VSS"]
+
+# RULE VALUES (um)
+GRID = 0.005
+CONTACT = 0.17
+SD = 0.30            # source/drain column between gates
+TAP_WIDTH = 0.41
+PIN = 0.32           # met1 landing and met2 riser width
+TRACK = 0.4
+TRACK_PITCH = 0.8
+DEVICE_GAP = 1.0
+DNW_GAP = 7.0        # deep n-well islands are 6.3 um apart at least
+ISLAND_GAP = 2.5
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Layout:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.pins = {}      # net -> met2 risers (x, y, layer) from the devices
+        self.drops = {}     # net -> met4 drops (x, y) from the capacitors
+        self.x = 0.0
+        self.placed = []    # (x0, x1) of every device drawn
+        self.tops = [0.0]   # top edge of every island
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def contacts(self, x, y0, y1):
+        # licons in a column between y0 and y1, 0.06 from the ends
+        count = max(1, int((y1 - y0 - 0.12 + 0.17) // 0.34))
+        span = count * CONTACT + (count - 1) * CONTACT
+        start = snap((y0 + y1) / 2 - span / 2)
+        for index in range(count):
+            bottom = start + index * 2 * CONTACT
+            self.rect(LICON, x - CONTACT / 2, bottom, x + CONTACT / 2, bottom + CONTACT)
+        return start, start + span
+
+    def landing(self, net, x, y):
+        # li to met1 to met2, then a riser from here to the net's track
+        self.square(LI, x, y, 0.33)
+        self.square(MCON, x, y, CONTACT)
+        self.square(MET1, x, y, PIN)
+        self.square(VIA1, x, y, 0.15)
+        self.pins.setdefault(net, []).append((x, y, "met2"))
+
+    def met1_landing(self, net, x, y):
+        self.square(MET1, x, y, PIN)
+        self.square(VIA1, x, y, 0.15)
+        self.pins.setdefault(net, []).append((x, y, "met2"))
+
+    # MOSFET
+    def mos(self, kind, size, drain, gate, source, lvt=False, x=None, name=""):
+        total, length, fingers = size
+        width = snap(total / fingers)
+        x0 = self.x if x is None else x
+        x0 += 0.6
+        pitch = length + SD
+        x1 = x0 + fingers * length + (fingers + 1) * SD
+
+        self.rect(DIFF, x0, 0, x1, width)
+        implant = NSDM if kind == "n" else PSDM
+        self.rect(implant, x0 - 0.125, -0.125, x1 + 0.125, width + 0.125)
+        if lvt:
+            self.rect(LVTN, x0 - 0.18, -0.18 - 0.13, x1 + 0.18, width + 0.18 + 0.13)
+
+        # gates and their bar below the source strap
+        bar_bottom, bar_top = -1.2, -0.87
+        for finger in range(fingers):
+            left = x0 + SD + finger * pitch
+            self.rect(POLY, left, bar_bottom, left + length, width + 0.13)
+        self.rect(POLY, x0 - 0.6 - 0.165, bar_bottom, x1 - SD, bar_top)
+        gate_x, gate_y = x0 - 0.6, (bar_bottom + bar_top) / 2
+        self.square(LICON, gate_x, gate_y, CONTACT)
+        self.square(NPC, gate_x, gate_y, CONTACT + 0.2)
+        self.landing(gate, gate_x, gate_y)
+
+        # source and drain columns, drains up and sources down
+        source_strap = (-0.64, -0.35)
+        drain_strap = (width + 0.35, width + 0.64)
+        for column in range(fingers + 1):
+            center = x0 + SD / 2 + column * pitch
+            # li runs 0.08 past the end contacts (li.5)
+            first, last = self.contacts(center, 0, width)
+            if column % 2:
+                strap = drain_strap
+                self.rect(LI, center - 0.085, first - 0.08, center + 0.085, strap[1] - 0.06)
+            else:
+                strap = source_strap
+                self.rect(LI, center - 0.085, strap[0] + 0.06, center + 0.085, last + 0.08)
+            self.square(MCON, center, (strap[0] + strap[1]) / 2, CONTACT)
+        self.rect(MET1, x0, source_strap[0], x1 + 0.66, source_strap[1])
+        self.rect(MET1, x0 + pitch, drain_strap[0], x1 + 1.26, drain_strap[1])
+        self.met1_landing(source, x1 + 0.5, (source_strap[0] + source_strap[1]) / 2)
+        self.met1_landing(drain, x1 + 1.1, (drain_strap[0] + drain_strap[1]) / 2)
+
+        self.x = x1 + 1.26 + DEVICE_GAP
+        self.placed.append((x0, x1))
+        return x0, x1, width
+
+    # GUARD RINGS AND WELLS
+    def ring(self, kind, net, x0, y0, x1, y1):
+        implant = PSDM if kind == "p" else NSDM
+        t = TAP_WIDTH
+        for box in ((x0, y0, x1, y0 + t), (x0, y1 - t, x1, y1),
+                    (x0, y0, x0 + t, y1), (x1 - t, y0, x1, y1)):
+            self.rect(TAP, *box)
+            self.rect(implant, box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
+            self.rect(LI, *box)
+        # contacts every 2 um along top and bottom
+        steps = max(1, int((x1 - x0 - 1.0) / 2.0))
+        for index in range(steps + 1):
+            cx = x0 + 0.5 + index * (x1 - x0 - 1.0) / steps
+            for cy in (y0 + t / 2, y1 - t / 2):
+                self.square(LICON, cx, cy, CONTACT)
+        self.landing(net, x0 + t + 0.6, y1 - t / 2)
+
+
+    # ISLANDS
+    def island(self, kind, body, devices):
+        """A row of devices of one type in its own guard ring (p tap for n devices)."""
+        tallest = max(size[0] / size[2] for _, size, *_ in devices)
+        top = tallest + 0.64 + 0.6 + TAP_WIDTH
+        x0 = self.x
+        self.x = x0 + 1.6
+        for device in devices:
+            self.mos(*device)
+        x1 = self.x + 0.1
+        self.ring("p" if kind == "n" else "n", body, x0, -2.21, x1, top)
+        if kind == "p":
+            self.rect(NWELL, x0 - 0.18, -2.21 - 0.18, x1 + 0.18, top + 0.18)
+        self.x = x1 + ISLAND_GAP
+        self.tops.append(top + 0.18)
+
+    def isolated(self, pwell, nwell, ndevices, pdevices):
+        """Switches whose n devices sit in their own p-well over deep n-well and whose p devices
+        sit in the n-well ring around it."""
+        tallest = max(size[0] / size[2] for _, size, *_ in ndevices + pdevices)
+        top = tallest + 0.64 + 0.6 + TAP_WIDTH
+        outer_x0 = self.x
+        hole_x0 = outer_x0 + 1.6
+        ring_x0 = hole_x0 + 0.3
+        self.x = ring_x0 + 1.6
+        for device in ndevices:
+            self.mos(*device)
+        ring_x1 = self.x + 0.1
+        hole_x1 = ring_x1 + 0.3
+        self.ring("p", pwell, ring_x0, -2.21, ring_x1, top)
+        self.x = hole_x1 + 0.3
+        for device in pdevices:
+            self.mos(*device)
+        outer_x1 = self.x + 0.1 + 0.6
+        hole_y0, hole_y1 = -2.51, top + 0.3
+        outer_y0, outer_y1 = hole_y0 - 1.6, hole_y1 + 1.6
+        self.ring("n", nwell, outer_x0 + 0.2, outer_y0 + 0.2, outer_x1 - 0.2, outer_y1 - 0.2)
+        for box in ((outer_x0, outer_y0, hole_x0, outer_y1), (hole_x1, outer_y0, outer_x1, outer_y1),
+                    (hole_x0, outer_y0, hole_x1, hole_y0), (hole_x0, hole_y1, hole_x1, outer_y1)):
+            self.rect(NWELL, *box)
+        self.rect(DNWELL, outer_x0 + 0.4, outer_y0 + 0.4, outer_x1 - 0.4, outer_y1 - 0.4)
+        self.x = outer_x1 + DNW_GAP
+        self.tops.append(outer_y1)
+
+    def reset_switch(self, a, b, g, gb):
+        self.isolated(a, b, [("n", RESET_N, a, g, b, True)], [("p", RESET_P, a, gb, b, True)])
+
+    def output_reset(self, a, b, g, gb, pwell, nwell):
+        self.isolated(pwell, nwell,
+                      [("n", RESET_N, a, g, b, True),
+                       ("n", WELL_SWITCH_N, pwell, g, a, True),
+                       ("n", WELL_SWITCH_N, pwell, gb, g, True)],
+                      [("p", RESET_P, a, gb, b, True),
+                       ("p", WELL_SWITCH_P, nwell, gb, a, True),
+                       ("p", WELL_SWITCH_P, nwell, g, gb, True)])
+
+    # CAPACITORS
+    def mim(self, top, bottom, side, x0, y0):
+        """cap_mim_m3_1 of side x side; both plates drop to the channel on met4 from the lower edge."""
+        x1, y1 = x0 + side, y0 + side
+        self.rect(CAPM, x0, y0, x1, y1)
+        self.rect(MET3, x0 - 0.3, y0 - 1.3, x1 + 0.3, y1 + 0.3)
+        self.rect(MET4, x0, y0, x1, y1)
+        count = min(12, max(1, int((side - 0.6 + 0.6) // 0.8)))
+        step = (side - 0.6 - 0.2) / max(1, count - 1)
+        for i in range(count):
+            for j in range(count):
+                cx = x0 + 0.4 + (i * step if count > 1 else (side - 0.8) / 2)
+                cy = y0 + 0.4 + (j * step if count > 1 else (side - 0.8) / 2)
+                self.square(VIA3, cx, cy, 0.2)
+        self.drops.setdefault(top, []).append((x0 + 0.45, y0))
+        self.square(VIA3, x1 - 0.45, y0 - 0.8, 0.2)
+        self.rect(MET4, x1 - 0.65, y0 - 1.0, x1 - 0.25, y0 - 0.6)
+        self.drops.setdefault(bottom, []).append((x1 - 0.45, y0 - 0.6))
+
+    # CHANNEL
+    def channel(self, bottom):
+        """One met3 track per net; met2 risers come up from the devices, met4 drops come down
+        from the capacitors."""
+        nets = sorted(set(self.pins) | set(self.drops),
+                      key=lambda net: min(x for x, *_ in self.pins.get(net, []) + self.drops.get(net, [])))
+        risers = sorted(x for net in self.pins for x, *_ in self.pins[net])
+        drops = sorted(x for net in self.drops for x, _ in self.drops[net])
+        for name, xs in (("met2 risers", risers), ("met4 drops", drops)):
+            for left, right in zip(xs, xs[1:]):
+                if right - left < 0.5:
+                    raise SystemExit(f"{name} too close at x = {left:.3f} and {right:.3f}")
+        tracks = {}
+        for index, net in enumerate(nets):
+            y = bottom + TRACK / 2 + index * TRACK_PITCH
+            tracks[net] = y
+            xs = [x for x, *_ in self.pins.get(net, [])] + [x for x, _ in self.drops.get(net, [])]
+            self.rect(MET3, min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
+            if net in PORTS:
+                self.cell.add(gdstk.Label(net, ((min(xs) + max(xs)) / 2, y),
+                                          layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
+            for x, pin_y, _ in self.pins.get(net, []):
+                self.rect(MET2, x - PIN / 2, pin_y - PIN / 2, x + PIN / 2, y + 0.185)
+                self.square(VIA2, x, y, 0.2)
+            for x, drop_y in self.drops.get(net, []):
+                self.rect(MET4, x - 0.2, y - 0.2, x + 0.2, drop_y)
+                self.square(VIA3, x, y, 0.2)
+        return bottom + len(nets) * TRACK_PITCH
+
+
+def trim_slots():
+    """Mirror pairs of unit slots around the axis, innermost first; bit 0 faces the coupling cap."""
+    order = [4, 3, 4, 2, 4, 3, 4, 1, 4, 3, 4, 2, 4, 3, 4, 0]
+    left, right = [], []
+    for bit in order:
+        if bit == 0:
+            left.append(("BRIDGE", "PLATE0"))
+            right.append(("BRIDGE", "INP"))
+        else:
+            left.append(("BRIDGE", f"PLATE{bit}"))
+            right.append(("BRIDGE", f"PLATE{bit}"))
+    return left, right
+
+
+def draw():
+    layout = Layout("ca_core")
+
+    # PMOS ISLAND (left)
+    layout.island("p", "VDD", [
+        ("p", OTA_DECAP, "VDD", "VBP", "VDD"),
+        ("p", OTA_TOP, "TOPN", "VBP", "VDD"),
+        ("p", OTA_TOP, "FOLDN", "VBP", "TOPN"),
+        ("p", OTA_PCASCODE, "OUTN", "VBPC", "FOLDN"),
+        ("p", OTA_PCASCODE, "OUTP", "VBPC", "FOLDP"),
+        ("p", OTA_TOP, "FOLDP", "VBP", "TOPP"),
+        ("p", OTA_TOP, "TOPP", "VBP", "VDD"),
+    ] + [("p", TRIM_INV_P, f"TRIMB{bit}", f"TRIM{bit}", "VDD") for bit in range(5)])
+
+    # NMOS ISLAND, input pair in the middle
+    half_pair = (OTA_INPUT[0] / 2, OTA_INPUT[1], 1)
+    dummy = ("n", half_pair, "VSS", "VSS", "VSS", True)
+    devices = [
+        ("n", OTA_BOTTOM, "BOTN", "CMC", "VSS"),
+        ("n", OTA_BOTTOM, "SINKN", "CMC", "BOTN"),
+        ("n", OTA_NCASCODE, "OUTN", "VBNC", "SINKN"),
+        ("n", OTA_TAIL, "TAILS", "VBN", "VSS"),
+        dummy,
+        ("n", half_pair, "FOLDN", "INP", "TAIL", True),
+        ("n", half_pair, "FOLDP", "INN", "TAIL", True),
+        ("n", half_pair, "FOLDP", "INN", "TAIL", True),
+        ("n", half_pair, "FOLDN", "INP", "TAIL", True),
+        dummy,
+        ("n", OTA_TAIL, "TAIL", "VBN", "TAILS"),
+        ("n", OTA_NCASCODE, "OUTP", "VBNC", "SINKP"),
+        ("n", OTA_BOTTOM, "SINKP", "CMC", "BOTP"),
+        ("n", OTA_BOTTOM, "BOTP", "CMC", "VSS"),
+    ] + [("n", TRIM_INV_N, f"TRIMB{bit}", f"TRIM{bit}", "VSS") for bit in range(5)] + [
+        ("n", OTA_DECAP, "VSS", "VBN", "VSS"),
+    ]
+    first = len(layout.placed)
+    layout.island("n", "VSS", devices)
+    inner_left, inner_right = layout.placed[first + 6], layout.placed[first + 7]
+    axis = (inner_left[1] + 1.26 + inner_right[0] - 0.765) / 2
+
+    # ISOLATED SWITCHES
+    layout.x += DNW_GAP - ISLAND_GAP
+    for top, bottom in (("CTOPP", "CBOTP"), ("CTOPN", "CBOTN")):
+        output = "OUTP" if top == "CTOPP" else "OUTN"
+        layout.reset_switch(top, output, "CM", "CMB")
+        layout.reset_switch(top, "VMID", "CMB", "CM")
+        layout.reset_switch(bottom, "CMC", "CM", "CMB")
+        layout.reset_switch(bottom, "VBN", "CMB", "CM")
+    for bit in range(5):
+        layout.reset_switch(f"PLATE{bit}", "CRB", f"TRIM{bit}", f"TRIMB{bit}")
+        layout.reset_switch(f"PLATE{bit}", "VMID", f"TRIMB{bit}", f"TRIM{bit}")
+    for node in ("INP", "INN", "BRIDGE"):
+        layout.reset_switch(node, "VMID", "RST", "RSTB")
+    layout.output_reset("OUTP", "VMID", "RST", "RSTB", "PWELLP", "NWELLP")
+    layout.output_reset("OUTN", "VMID", "RST", "RSTB", "PWELLN", "NWELLN")
+    row_top = max(layout.tops)
+
+    # CAPACITORS, mirrored about the pair axis
+    channel_bottom = row_top + 3.0
+    nets = len(set(layout.pins) | {"OUTP", "OUTN", "CMC", "CTOPP", "CBOTP", "CTOPN", "CBOTN",
+                                    "INP", "INN", "VSS", "CRB", "BRIDGE", "VMID"}
+               | {f"PLATE{bit}" for bit in range(5)})
+    cap_y = channel_bottom + nets * TRACK_PITCH + 3.0 + 1.3
+    gap = 2.0
+    left, right = trim_slots()
+    layout.mim("CRB", "INP", REFERENCE, axis - REFERENCE / 2, cap_y)
+    x = axis - REFERENCE / 2 - gap
+    for top, bottom in left:
+        x -= TRIM_UNIT
+        layout.mim(top, bottom, TRIM_UNIT, x, cap_y)
+        x -= gap
+    for top, bottom, side in (("INP", "OUTN", FEEDBACK), ("CTOPP", "CBOTP", CMFB_REFRESH),
+                              ("OUTP", "CMC", CMFB_SENSE), ("BRIDGE", "VMID", BRIDGE_SHUNT)):
+        x -= side
+        layout.mim(top, bottom, side, x, cap_y)
+        x -= gap
+    x = axis + REFERENCE / 2 + gap
+    for top, bottom in right:
+        layout.mim(top, bottom, TRIM_UNIT, x, cap_y)
+        x += TRIM_UNIT + gap
+    for top, bottom, side in (("INN", "OUTP", FEEDBACK), ("CTOPN", "CBOTN", CMFB_REFRESH),
+                              ("OUTN", "CMC", CMFB_SENSE), ("INN", "VSS", HOLD)):
+        layout.mim(top, bottom, side, x, cap_y)
+        x += side + gap
+
+    layout.channel(channel_bottom)
+    return layout
+
+
+def main():
+    out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/ca_core.gds")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout = draw()
+    lib = gdstk.Library()
+    lib.add(layout.cell)
+    lib.write_gds(str(out))
+
+
+if __name__ == "__main__":
+    main()
