@@ -42,16 +42,31 @@ WELL_SWITCH_P = (0.42, 0.35, 1)
 TRIM_INV_N = (0.42, 0.15, 1)
 TRIM_INV_P = (0.84, 0.15, 1)
 
-# CAPACITOR SIZES (W = L of cap_mim_m3_1, um)
+# CAPACITOR SIZES (side of each cap_mim_m3_1 plate, um)
 CMFB_SENSE = 28
 CMFB_REFRESH = 6
 FEEDBACK = 2.98
 HOLD = 49.3
-REFERENCE = 3.185
-COUPLING = 2
-BRIDGE_SHUNT = 4.05
-TRIM_UNIT = 2
-TRIM_UNITS = [1, 2, 4, 8, 16]   # units per trim bit
+COUPLING = 4.3
+UNIT = 2.5
+SHUNT = 1
+
+# BRIDGE COLUMNS, from the pair axis outwards, one on each side
+# (bottom net, plate side, rows, plates across)
+BRIDGE_COLUMNS = [
+    ("PLATE1", UNIT, 1, 1),
+    ("PLATE2", UNIT, 2, 1),
+    ("PLATE3", UNIT, 4, 1),
+    ("PLATE4", UNIT, 8, 1),
+    ("CRB", UNIT, 15, 1),
+    ("VMID", SHUNT, 9, 2),
+    ("CRB", UNIT, 14, 1),
+    ("VMID", SHUNT, 9, 2),
+    ("CRB", UNIT, 14, 1),
+    ("VMID", SHUNT, 9, 2),
+    ("VMID", SHUNT, 9, 2),
+    ("VMID", SHUNT, 9, 2),
+]   # 86 fixed units, 2 x 15 trim units and 180 shunt plates; PLATE0 sits beside the coupling cap
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "CRB", "VMID", "TRIM4", "TRIM3", "TRIM2", "TRIM1",
          "TRIM0", "RST", "RSTB", "CM", "CMB", "VBN", "VBNC", "VBPC", "VBP", "VDD", "VSS"]
@@ -73,6 +88,11 @@ def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
+def finger_width(device):
+    (total, _, fingers), fold = device[1], (device[6] if len(device) > 6 else 1)
+    return snap(total / (fingers // fold))
+
+
 class Layout:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
@@ -88,7 +108,8 @@ class Layout:
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
     def square(self, layer, x, y, size):
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        left, bottom = snap(x - size / 2), snap(y - size / 2)
+        self.rect(layer, left, bottom, left + size, bottom + size)
 
     def contacts(self, x, y0, y1):
         # licons in a column between y0 and y1, 0.06 from the ends
@@ -114,11 +135,12 @@ class Layout:
         self.pins.setdefault(net, []).append((x, y, "met2"))
 
     # MOSFET
-    def mos(self, kind, size, drain, gate, source, lvt=False, x=None, name=""):
+    def mos(self, kind, size, drain, gate, source, lvt=False, fold=1):
+        """fold > 1 draws nf / fold fingers of fold times the schematic finger width."""
         total, length, fingers = size
+        fingers //= fold
         width = snap(total / fingers)
-        x0 = self.x if x is None else x
-        x0 += 0.6
+        x0 = self.x + 0.6
         pitch = length + SD
         x1 = x0 + fingers * length + (fingers + 1) * SD
 
@@ -183,7 +205,7 @@ class Layout:
     # ISLANDS
     def island(self, kind, body, devices):
         """A row of devices of one type in its own guard ring (p tap for n devices)."""
-        tallest = max(size[0] / size[2] for _, size, *_ in devices)
+        tallest = max(finger_width(device) for device in devices)
         top = tallest + 0.64 + 0.6 + TAP_WIDTH
         x0 = self.x
         self.x = x0 + 1.6
@@ -196,64 +218,66 @@ class Layout:
         self.x = x1 + ISLAND_GAP
         self.tops.append(top + 0.18)
 
-    def isolated(self, pwell, nwell, ndevices, pdevices):
-        """Switches whose n devices sit in their own p-well over deep n-well and whose p devices
-        sit in the n-well ring around it."""
-        tallest = max(size[0] / size[2] for _, size, *_ in ndevices + pdevices)
+    def isolated(self, nwell, switches):
+        """Switches whose n devices sit in their own p-well holes over one deep n-well, with the
+        p devices in the n-well between the holes. switches: (p-well net, n devices, p devices)."""
+        tallest = max(finger_width(device) for _, ndevices, pdevices in switches
+                      for device in ndevices + pdevices)
         top = tallest + 0.64 + 0.6 + TAP_WIDTH
-        outer_x0 = self.x
-        hole_x0 = outer_x0 + 1.6
-        ring_x0 = hole_x0 + 0.3
-        self.x = ring_x0 + 1.6
-        for device in ndevices:
-            self.mos(*device)
-        ring_x1 = self.x + 0.1
-        hole_x1 = ring_x1 + 0.3
-        self.ring("p", pwell, ring_x0, -2.21, ring_x1, top)
-        self.x = hole_x1 + 0.3
-        for device in pdevices:
-            self.mos(*device)
-        outer_x1 = self.x + 0.1 + 0.6
         hole_y0, hole_y1 = -2.51, top + 0.3
+        outer_x0 = self.x
         outer_y0, outer_y1 = hole_y0 - 1.6, hole_y1 + 1.6
+        holes = []
+        self.x = outer_x0 + 1.6
+        for pwell, ndevices, pdevices in switches:
+            hole_x0 = self.x
+            ring_x0 = hole_x0 + 0.3
+            self.x = ring_x0 + 1.6
+            for device in ndevices:
+                self.mos(*device)
+            ring_x1 = self.x + 0.1
+            self.ring("p", pwell, ring_x0, -2.21, ring_x1, top)
+            holes.append(gdstk.rectangle((hole_x0, hole_y0), (ring_x1 + 0.3, hole_y1)))
+            self.x = ring_x1 + 0.6
+            for device in pdevices:
+                self.mos(*device)
+        outer_x1 = self.x + 0.1 + 0.6
         self.ring("n", nwell, outer_x0 + 0.2, outer_y0 + 0.2, outer_x1 - 0.2, outer_y1 - 0.2)
-        for box in ((outer_x0, outer_y0, hole_x0, outer_y1), (hole_x1, outer_y0, outer_x1, outer_y1),
-                    (hole_x0, outer_y0, hole_x1, hole_y0), (hole_x0, hole_y1, hole_x1, outer_y1)):
-            self.rect(NWELL, *box)
+        outer = gdstk.rectangle((outer_x0, outer_y0), (outer_x1, outer_y1))
+        for polygon in gdstk.boolean(outer, holes, "not", layer=NWELL[0], datatype=NWELL[1]):
+            self.cell.add(polygon)
         self.rect(DNWELL, outer_x0 + 0.4, outer_y0 + 0.4, outer_x1 - 0.4, outer_y1 - 0.4)
         self.x = outer_x1 + DNW_GAP
         self.tops.append(outer_y1)
 
-    def reset_switch(self, a, b, g, gb):
-        self.isolated(a, b, [("n", RESET_N, a, g, b, True)], [("p", RESET_P, a, gb, b, True)])
-
-    def output_reset(self, a, b, g, gb, pwell, nwell):
-        self.isolated(pwell, nwell,
-                      [("n", RESET_N, a, g, b, True),
-                       ("n", WELL_SWITCH_N, pwell, g, a, True),
-                       ("n", WELL_SWITCH_N, pwell, gb, g, True)],
-                      [("p", RESET_P, a, gb, b, True),
-                       ("p", WELL_SWITCH_P, nwell, gb, a, True),
-                       ("p", WELL_SWITCH_P, nwell, g, gb, True)])
-
     # CAPACITORS
-    def mim(self, top, bottom, side, x0, y0):
-        """cap_mim_m3_1 of side x side; both plates drop to the channel on met4 from the lower edge."""
-        x1, y1 = x0 + side, y0 + side
-        self.rect(CAPM, x0, y0, x1, y1)
-        self.rect(MET3, x0 - 0.3, y0 - 1.3, x1 + 0.3, y1 + 0.3)
-        self.rect(MET4, x0, y0, x1, y1)
-        count = min(12, max(1, int((side - 0.6 + 0.6) // 0.8)))
-        step = (side - 0.6 - 0.2) / max(1, count - 1)
-        for i in range(count):
-            for j in range(count):
-                cx = x0 + 0.4 + (i * step if count > 1 else (side - 0.8) / 2)
-                cy = y0 + 0.4 + (j * step if count > 1 else (side - 0.8) / 2)
-                self.square(VIA3, cx, cy, 0.2)
+    def mim(self, top, bottom, side, x0, y0, rows=1, across=1):
+        """A column of cap_mim_m3_1 plates on one met3 bottom plate, top plates joined on met4.
+        Both nets drop to the channel on met4 from the lower edge."""
+        pitch = side + 0.84
+        width = across * side + (across - 1) * 0.84
+        count = min(12, max(1, int(side // 0.8)))
+        step = (side - 0.8) / max(1, count - 1)
+        for row in range(rows):
+            for column in range(across):
+                cx0, cy0 = x0 + column * pitch, y0 + row * pitch
+                self.rect(CAPM, cx0, cy0, cx0 + side, cy0 + side)
+                self.rect(MET4, cx0, cy0, cx0 + side, cy0 + side)
+                for i in range(count):
+                    for j in range(count):
+                        offset_x = i * step if count > 1 else (side - 0.8) / 2
+                        offset_y = j * step if count > 1 else (side - 0.8) / 2
+                        self.square(VIA3, cx0 + 0.4 + offset_x, cy0 + 0.4 + offset_y, 0.2)
+                if column:
+                    self.rect(MET4, cx0 - 0.84, cy0 + side / 2 - 0.2, cx0, cy0 + side / 2 + 0.2)
+        self.rect(MET4, x0 + 0.25, y0, x0 + 0.65, y0 + (rows - 1) * pitch + 0.1)
+        self.rect(MET3, x0 - 0.3, y0 - 1.3, x0 + width + 0.3, y0 + rows * pitch - 0.84 + 0.3)
         self.drops.setdefault(top, []).append((x0 + 0.45, y0))
+        x1 = x0 + width
         self.square(VIA3, x1 - 0.45, y0 - 0.8, 0.2)
         self.rect(MET4, x1 - 0.65, y0 - 1.0, x1 - 0.25, y0 - 0.6)
         self.drops.setdefault(bottom, []).append((x1 - 0.45, y0 - 0.6))
+        return width
 
     # CHANNEL
     def channel(self, bottom):
@@ -285,75 +309,80 @@ class Layout:
         return bottom + len(nets) * TRACK_PITCH
 
 
-def trim_slots():
-    """Mirror pairs of unit slots around the axis, innermost first; bit 0 faces the coupling cap."""
-    order = [4, 3, 4, 2, 4, 3, 4, 1, 4, 3, 4, 2, 4, 3, 4, 0]
-    left, right = [], []
-    for bit in order:
-        if bit == 0:
-            left.append(("BRIDGE", "PLATE0"))
-            right.append(("BRIDGE", "INP"))
-        else:
-            left.append(("BRIDGE", f"PLATE{bit}"))
-            right.append(("BRIDGE", f"PLATE{bit}"))
-    return left, right
+def reset_switch(a, b, g, gb):
+    """ca_reset_tg: p-well on A, n-well on B"""
+    return a, [("n", RESET_N, a, g, b, True)], [("p", RESET_P, a, gb, b, True)]
+
+
+def output_reset(a, b, g, gb, pwell, nwell):
+    return pwell, [("n", RESET_N, a, g, b, True),
+                   ("n", WELL_SWITCH_N, pwell, g, a, True),
+                   ("n", WELL_SWITCH_N, pwell, gb, g, True)], \
+        [("p", RESET_P, a, gb, b, True),
+         ("p", WELL_SWITCH_P, nwell, gb, a, True),
+         ("p", WELL_SWITCH_P, nwell, g, gb, True)]
 
 
 def draw():
     layout = Layout("ca_core")
 
-    # PMOS ISLAND (left)
+    # PMOS ISLAND
     layout.island("p", "VDD", [
-        ("p", OTA_DECAP, "VDD", "VBP", "VDD"),
-        ("p", OTA_TOP, "TOPN", "VBP", "VDD"),
-        ("p", OTA_TOP, "FOLDN", "VBP", "TOPN"),
+        ("p", OTA_DECAP, "VDD", "VBP", "VDD", False, 2),
+    ] + [("p", TRIM_INV_P, f"TRIMB{bit}", f"TRIM{bit}", "VDD") for bit in range(5)] + [
+        ("p", OTA_TOP, "TOPN", "VBP", "VDD", False, 2),
+        ("p", OTA_TOP, "FOLDN", "VBP", "TOPN", False, 2),
         ("p", OTA_PCASCODE, "OUTN", "VBPC", "FOLDN"),
         ("p", OTA_PCASCODE, "OUTP", "VBPC", "FOLDP"),
-        ("p", OTA_TOP, "FOLDP", "VBP", "TOPP"),
-        ("p", OTA_TOP, "TOPP", "VBP", "VDD"),
-    ] + [("p", TRIM_INV_P, f"TRIMB{bit}", f"TRIM{bit}", "VDD") for bit in range(5)])
+        ("p", OTA_TOP, "FOLDP", "VBP", "TOPP", False, 2),
+        ("p", OTA_TOP, "TOPP", "VBP", "VDD", False, 2),
+    ])
 
-    # NMOS ISLAND, input pair in the middle
+    # NMOS ISLAND, input pair common-centroid between dummies
     half_pair = (OTA_INPUT[0] / 2, OTA_INPUT[1], 1)
     dummy = ("n", half_pair, "VSS", "VSS", "VSS", True)
-    devices = [
+    left_half = [("n", OTA_DECAP, "VSS", "VBN", "VSS", False, 2)] + [
+        ("n", TRIM_INV_N, f"TRIMB{bit}", f"TRIM{bit}", "VSS") for bit in range(5)] + [
         ("n", OTA_BOTTOM, "BOTN", "CMC", "VSS"),
         ("n", OTA_BOTTOM, "SINKN", "CMC", "BOTN"),
         ("n", OTA_NCASCODE, "OUTN", "VBNC", "SINKN"),
-        ("n", OTA_TAIL, "TAILS", "VBN", "VSS"),
+        ("n", OTA_TAIL, "TAILS", "VBN", "VSS", False, 2),
         dummy,
         ("n", half_pair, "FOLDN", "INP", "TAIL", True),
         ("n", half_pair, "FOLDP", "INN", "TAIL", True),
+    ]
+    right_half = [
         ("n", half_pair, "FOLDP", "INN", "TAIL", True),
         ("n", half_pair, "FOLDN", "INP", "TAIL", True),
         dummy,
-        ("n", OTA_TAIL, "TAIL", "VBN", "TAILS"),
+        ("n", OTA_TAIL, "TAIL", "VBN", "TAILS", False, 2),
         ("n", OTA_NCASCODE, "OUTP", "VBNC", "SINKP"),
         ("n", OTA_BOTTOM, "SINKP", "CMC", "BOTP"),
         ("n", OTA_BOTTOM, "BOTP", "CMC", "VSS"),
-    ] + [("n", TRIM_INV_N, f"TRIMB{bit}", f"TRIM{bit}", "VSS") for bit in range(5)] + [
-        ("n", OTA_DECAP, "VSS", "VBN", "VSS"),
     ]
-    first = len(layout.placed)
-    layout.island("n", "VSS", devices)
-    inner_left, inner_right = layout.placed[first + 6], layout.placed[first + 7]
+    first = len(layout.placed) + len(left_half)
+    layout.island("n", "VSS", left_half + right_half)
+    inner_left, inner_right = layout.placed[first - 1], layout.placed[first]
     axis = (inner_left[1] + 1.26 + inner_right[0] - 0.765) / 2
 
-    # ISOLATED SWITCHES
+    # ISOLATED SWITCHES, grouped by n-well net, the input resets nearest the pair
     layout.x += DNW_GAP - ISLAND_GAP
-    for top, bottom in (("CTOPP", "CBOTP"), ("CTOPN", "CBOTN")):
-        output = "OUTP" if top == "CTOPP" else "OUTN"
-        layout.reset_switch(top, output, "CM", "CMB")
-        layout.reset_switch(top, "VMID", "CMB", "CM")
-        layout.reset_switch(bottom, "CMC", "CM", "CMB")
-        layout.reset_switch(bottom, "VBN", "CMB", "CM")
-    for bit in range(5):
-        layout.reset_switch(f"PLATE{bit}", "CRB", f"TRIM{bit}", f"TRIMB{bit}")
-        layout.reset_switch(f"PLATE{bit}", "VMID", f"TRIMB{bit}", f"TRIM{bit}")
-    for node in ("INP", "INN", "BRIDGE"):
-        layout.reset_switch(node, "VMID", "RST", "RSTB")
-    layout.output_reset("OUTP", "VMID", "RST", "RSTB", "PWELLP", "NWELLP")
-    layout.output_reset("OUTN", "VMID", "RST", "RSTB", "PWELLN", "NWELLN")
+    layout.isolated("VMID", [reset_switch(node, "VMID", "RST", "RSTB")
+                             for node in ("INP", "INN", "BRIDGE")]
+                    + [reset_switch(f"PLATE{bit}", "VMID", f"TRIMB{bit}", f"TRIM{bit}")
+                       for bit in range(5)]
+                    + [reset_switch("CTOPP", "VMID", "CMB", "CM"),
+                       reset_switch("CTOPN", "VMID", "CMB", "CM")])
+    layout.isolated("CRB", [reset_switch(f"PLATE{bit}", "CRB", f"TRIM{bit}", f"TRIMB{bit}")
+                            for bit in range(5)])
+    layout.isolated("NWELLP", [output_reset("OUTP", "VMID", "RST", "RSTB", "PWELLP", "NWELLP")])
+    layout.isolated("NWELLN", [output_reset("OUTN", "VMID", "RST", "RSTB", "PWELLN", "NWELLN")])
+    layout.isolated("OUTP", [reset_switch("CTOPP", "OUTP", "CM", "CMB")])
+    layout.isolated("OUTN", [reset_switch("CTOPN", "OUTN", "CM", "CMB")])
+    layout.isolated("CMC", [reset_switch("CBOTP", "CMC", "CM", "CMB"),
+                            reset_switch("CBOTN", "CMC", "CM", "CMB")])
+    layout.isolated("VBN", [reset_switch("CBOTP", "VBN", "CMB", "CM"),
+                            reset_switch("CBOTN", "VBN", "CMB", "CM")])
     row_top = max(layout.tops)
 
     # CAPACITORS, mirrored about the pair axis
@@ -363,26 +392,25 @@ def draw():
                | {f"PLATE{bit}" for bit in range(5)})
     cap_y = channel_bottom + nets * TRACK_PITCH + 3.0 + 1.3
     gap = 2.0
-    left, right = trim_slots()
-    layout.mim("CRB", "INP", REFERENCE, axis - REFERENCE / 2, cap_y)
-    x = axis - REFERENCE / 2 - gap
-    for top, bottom in left:
-        x -= TRIM_UNIT
-        layout.mim(top, bottom, TRIM_UNIT, x, cap_y)
-        x -= gap
-    for top, bottom, side in (("INP", "OUTN", FEEDBACK), ("CTOPP", "CBOTP", CMFB_REFRESH),
-                              ("OUTP", "CMC", CMFB_SENSE), ("BRIDGE", "VMID", BRIDGE_SHUNT)):
-        x -= side
-        layout.mim(top, bottom, side, x, cap_y)
-        x -= gap
-    x = axis + REFERENCE / 2 + gap
-    for top, bottom in right:
-        layout.mim(top, bottom, TRIM_UNIT, x, cap_y)
-        x += TRIM_UNIT + gap
-    for top, bottom, side in (("INN", "OUTP", FEEDBACK), ("CTOPN", "CBOTN", CMFB_REFRESH),
-                              ("OUTN", "CMC", CMFB_SENSE), ("INN", "VSS", HOLD)):
-        layout.mim(top, bottom, side, x, cap_y)
-        x += side + gap
+
+    # coupling cap on the axis, bridge columns mirrored, then Cf, CMFB caps and the hold cap
+    layout.mim("BRIDGE", "INP", COUPLING, axis - COUPLING / 2, cap_y)
+    left = axis - COUPLING / 2 - gap
+    right = axis + COUPLING / 2 + gap
+    right += layout.mim("BRIDGE", "PLATE0", UNIT, right, cap_y) + gap
+    pairs = [(("BRIDGE", bottom), ("BRIDGE", bottom), side, rows, across)
+             for bottom, side, rows, across in BRIDGE_COLUMNS]
+    pairs += [(("INP", "OUTN"), ("INN", "OUTP"), FEEDBACK, 1, 1),
+              (("CTOPP", "CBOTP"), ("CTOPN", "CBOTN"), CMFB_REFRESH, 1, 1),
+              (("OUTP", "CMC"), ("OUTN", "CMC"), CMFB_SENSE, 1, 1)]
+    for left_nets, right_nets, side, rows, across in pairs:
+        width = across * side + (across - 1) * 0.84
+        left -= width
+        layout.mim(*left_nets, side, left, cap_y, rows, across)
+        left -= gap
+        layout.mim(*right_nets, side, right, cap_y, rows, across)
+        right += width + gap
+    layout.mim("INN", "VSS", HOLD, right, cap_y)
 
     layout.channel(channel_bottom)
     return layout
