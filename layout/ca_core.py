@@ -71,6 +71,17 @@ BRIDGE_COLUMNS = [
 PORTS = ["INP", "INN", "OUTP", "OUTN", "CRB", "VMID", "TRIM4", "TRIM3", "TRIM2", "TRIM1",
          "TRIM0", "RST", "RSTB", "CM", "CMB", "VBN", "VBNC", "VBPC", "VBP", "VDD", "VSS"]
 
+# CHANNEL ORDER
+# Each sensitive track runs between quiet ones, with extra space on both sides, to keep switching
+# lines and the other high-impedance nodes off the inputs and the bridge.
+TRACK_ORDER = ["VSS", "INP", "VDD", "INN", "VMID", "BRIDGE", "VBN", "OUTP", "VBP", "OUTN",
+               "VBNC", "CMC", "VBPC", "PLATE0", "TRIMB0", "PLATE1", "TRIMB1", "PLATE2", "TRIMB2",
+               "PLATE3", "TRIMB3", "PLATE4", "TRIMB4", "CTOPP", "TRIM0", "CTOPN", "TRIM1",
+               "CBOTP", "TRIM2", "CBOTN", "TRIM3"]
+SHIELDED = {"INP", "INN", "BRIDGE", "OUTP", "OUTN", "CMC", "CTOPP", "CTOPN", "CBOTP", "CBOTN"} \
+    | {f"PLATE{bit}" for bit in range(5)}
+SHIELD_SPACE = 1.2
+
 # RULE VALUES (um)
 GRID = 0.005
 CONTACT = 0.17
@@ -252,28 +263,29 @@ class Layout:
 
     # CAPACITORS
     def mim(self, top, bottom, side, x0, y0, rows=1, across=1):
-        """A column of cap_mim_m3_1 plates on one met3 bottom plate, top plates joined on met4.
-        Both nets drop to the channel on met4 from the lower edge."""
+        """A column of cap_mim_m3_1 plates on one met3 bottom plate. Both nets drop to the
+        channel on met4 from the lower edge."""
+        # Magic adds the met4-met3 overlap inside the capm to the device value, so the top plates
+        # are joined by met4 lines beside the bottom plate, each reached by a short stub.
         pitch = side + 0.84
         width = across * side + (across - 1) * 0.84
-        count = min(12, max(1, int(side // 0.8)))
-        step = (side - 0.8) / max(1, count - 1)
-        for row in range(rows):
-            for column in range(across):
-                cx0, cy0 = x0 + column * pitch, y0 + row * pitch
-                self.rect(CAPM, cx0, cy0, cx0 + side, cy0 + side)
-                self.rect(MET4, cx0, cy0, cx0 + side, cy0 + side)
-                for i in range(count):
-                    for j in range(count):
-                        offset_x = i * step if count > 1 else (side - 0.8) / 2
-                        offset_y = j * step if count > 1 else (side - 0.8) / 2
-                        self.square(VIA3, cx0 + 0.4 + offset_x, cy0 + 0.4 + offset_y, 0.2)
-                if column:
-                    self.rect(MET4, cx0 - 0.84, cy0 + side / 2 - 0.2, cx0, cy0 + side / 2 + 0.2)
-        self.rect(MET4, x0 + 0.25, y0, x0 + 0.65, y0 + (rows - 1) * pitch + 0.1)
-        self.rect(MET3, x0 - 0.3, y0 - 1.3, x0 + width + 0.3, y0 + rows * pitch - 0.84 + 0.3)
-        self.drops.setdefault(top, []).append((x0 + 0.45, y0))
         x1 = x0 + width
+        plate_top = y0 + rows * pitch - 0.84 + 0.3
+        for column in range(across):
+            cx0 = x0 + column * pitch
+            via_x = cx0 + 0.5 if column == 0 else cx0 + side - 0.5
+            line_x = x0 - 0.8 if column == 0 else x1 + 0.8
+            for row in range(rows):
+                cy0 = y0 + row * pitch
+                self.rect(CAPM, cx0, cy0, cx0 + side, cy0 + side)
+                self.square(VIA3, via_x, cy0 + side / 2, 0.2)
+                self.rect(MET4, min(via_x - 0.2, line_x), cy0 + side / 2 - 0.2,
+                          max(via_x + 0.2, line_x), cy0 + side / 2 + 0.2)
+            self.rect(MET4, line_x - 0.2, y0, line_x + 0.2, plate_top + 0.9)
+        if across > 1:
+            self.rect(MET4, x0 - 1.0, plate_top + 0.5, x1 + 1.0, plate_top + 0.9)
+        self.rect(MET3, x0 - 0.3, y0 - 1.3, x1 + 0.3, plate_top)
+        self.drops.setdefault(top, []).append((x0 - 0.8, y0))
         self.square(VIA3, x1 - 0.45, y0 - 0.8, 0.2)
         self.rect(MET4, x1 - 0.65, y0 - 1.0, x1 - 0.25, y0 - 0.6)
         self.drops.setdefault(bottom, []).append((x1 - 0.45, y0 - 0.6))
@@ -283,18 +295,20 @@ class Layout:
     def channel(self, bottom):
         """One met3 track per net; met2 risers come up from the devices, met4 drops come down
         from the capacitors."""
-        nets = sorted(set(self.pins) | set(self.drops),
+        rest = sorted(set(self.pins) | set(self.drops),
                       key=lambda net: min(x for x, *_ in self.pins.get(net, []) + self.drops.get(net, [])))
+        nets = [net for net in TRACK_ORDER if net in rest]
+        nets += [net for net in rest if net not in nets]
         risers = sorted(x for net in self.pins for x, *_ in self.pins[net])
         drops = sorted(x for net in self.drops for x, _ in self.drops[net])
         for name, xs in (("met2 risers", risers), ("met4 drops", drops)):
             for left, right in zip(xs, xs[1:]):
                 if right - left < 0.5:
                     raise SystemExit(f"{name} too close at x = {left:.3f} and {right:.3f}")
-        tracks = {}
-        for index, net in enumerate(nets):
-            y = bottom + TRACK / 2 + index * TRACK_PITCH
-            tracks[net] = y
+        y = bottom + TRACK / 2
+        for net in nets:
+            if net in SHIELDED:
+                y += SHIELD_SPACE
             xs = [x for x, *_ in self.pins.get(net, [])] + [x for x, _ in self.drops.get(net, [])]
             self.rect(MET3, min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
             if net in PORTS:
@@ -306,7 +320,8 @@ class Layout:
             for x, drop_y in self.drops.get(net, []):
                 self.rect(MET4, x - 0.2, y - 0.2, x + 0.2, drop_y)
                 self.square(VIA3, x, y, 0.2)
-        return bottom + len(nets) * TRACK_PITCH
+            y += TRACK_PITCH + (SHIELD_SPACE if net in SHIELDED else 0)
+        return y
 
 
 def reset_switch(a, b, g, gb):
@@ -390,8 +405,8 @@ def draw():
     nets = len(set(layout.pins) | {"OUTP", "OUTN", "CMC", "CTOPP", "CBOTP", "CTOPN", "CBOTN",
                                     "INP", "INN", "VSS", "CRB", "BRIDGE", "VMID"}
                | {f"PLATE{bit}" for bit in range(5)})
-    cap_y = channel_bottom + nets * TRACK_PITCH + 3.0 + 1.3
-    gap = 2.0
+    cap_y = channel_bottom + nets * TRACK_PITCH + 2 * SHIELD_SPACE * len(SHIELDED) + 3.0 + 1.3
+    gap = 2.8
 
     # coupling cap on the axis, bridge columns mirrored, then Cf, CMFB caps and the hold cap
     layout.mim("BRIDGE", "INP", COUPLING, axis - COUPLING / 2, cap_y)
@@ -412,7 +427,7 @@ def draw():
         right += width + gap
     layout.mim("INN", "VSS", HOLD, right, cap_y)
 
-    layout.channel(channel_bottom)
+    assert layout.channel(channel_bottom) < cap_y - 4.0
     return layout
 
 
