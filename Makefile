@@ -2,12 +2,30 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sanquil.toml
 JOBS ?= $(shell nproc)
+VENV := build/venv
 
-.PHONY: all run check test signoff tables review clean
+.PHONY: all setup run check test signoff tables review clean layout layout-image
 
 all: clkgen
 
 include rtl/build.mk
+
+# PYTHON PACKAGES
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir -r requirements.txt
+	touch $@
+
+# CORE LAYOUT
+layout: build/layout/ca_core.gds
+
+build/layout/ca_core.gds: layout/ca_core.py $(VENV)/installed
+	$(VENV)/bin/python layout/ca_core.py $@
+
+layout-image: build/layout/ca_core.gds
+	klayout -zz -rd gds=$< -rd png=doc/img/ca_core_layout.png -r layout/snapshot.py
 
 # SIZING TABLES
 tables:
@@ -25,9 +43,10 @@ check: clkgen test signoff
 test:
 	$(PYTHON) -m pytest
 
-signoff: clkgen
+signoff: clkgen layout
 	@echo "== signoff/pending"; cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/ca_core.toml
 
 clean:
 	rm -rf build

@@ -72,12 +72,13 @@ PORTS = ["INP", "INN", "OUTP", "OUTN", "CRB", "VMID", "TRIM4", "TRIM3", "TRIM2",
          "TRIM0", "RST", "RSTB", "CM", "CMB", "VBN", "VBNC", "VBPC", "VBP", "VDD", "VSS"]
 
 # CHANNEL ORDER
-# Each sensitive track runs between quiet ones, with extra space on both sides, to keep switching
-# lines and the other high-impedance nodes off the inputs and the bridge.
-TRACK_ORDER = ["VSS", "INP", "VDD", "INN", "VMID", "BRIDGE", "VBN", "OUTP", "VBP", "OUTN",
-               "VBNC", "CMC", "VBPC", "PLATE0", "TRIMB0", "PLATE1", "TRIMB1", "PLATE2", "TRIMB2",
-               "PLATE3", "TRIMB3", "PLATE4", "TRIMB4", "CTOPP", "TRIM0", "CTOPN", "TRIM1",
-               "CBOTP", "TRIM2", "CBOTN", "TRIM3"]
+# Tracks run from the devices (bottom) to the capacitors (top). The inputs sit at the bottom and
+# the outputs at the top, so that the two met4 drops of each Cf never run far side by side.
+# Each sensitive track has quiet neighbours and extra space on both sides.
+BOTTOM_TRACKS = ["VSS", "INP", "VDD", "INN", "VMID"]
+TOP_TRACKS = ["CTOPP", "TRIM0", "CTOPN", "TRIM1", "CBOTP", "TRIM2", "CBOTN", "TRIM3", "CMC",
+              "TRIM4", "PLATE0", "TRIMB0", "PLATE1", "TRIMB1", "PLATE2", "TRIMB2", "PLATE3",
+              "TRIMB3", "PLATE4", "TRIMB4", "BRIDGE", "VBP", "OUTP", "VBPC", "OUTN"]
 SHIELDED = {"INP", "INN", "BRIDGE", "OUTP", "OUTN", "CMC", "CTOPP", "CTOPN", "CBOTP", "CBOTN"} \
     | {f"PLATE{bit}" for bit in range(5)}
 SHIELD_SPACE = 1.2
@@ -196,7 +197,7 @@ class Layout:
         return x0, x1, width
 
     # GUARD RINGS AND WELLS
-    def ring(self, kind, net, x0, y0, x1, y1):
+    def ring(self, kind, net, x0, y0, x1, y1, pin_right=False):
         implant = PSDM if kind == "p" else NSDM
         t = TAP_WIDTH
         for box in ((x0, y0, x1, y0 + t), (x0, y1 - t, x1, y1),
@@ -210,7 +211,7 @@ class Layout:
             cx = x0 + 0.5 + index * (x1 - x0 - 1.0) / steps
             for cy in (y0 + t / 2, y1 - t / 2):
                 self.square(LICON, cx, cy, CONTACT)
-        self.landing(net, x0 + t + 0.6, y1 - t / 2)
+        self.landing(net, x1 - t - 0.6 if pin_right else x0 + t + 0.6, y1 - t / 2)
 
 
     # ISLANDS
@@ -246,8 +247,9 @@ class Layout:
             self.x = ring_x0 + 1.6
             for device in ndevices:
                 self.mos(*device)
-            ring_x1 = self.x + 0.1
-            self.ring("p", pwell, ring_x0, -2.21, ring_x1, top)
+            # the p-well pin lands beside the drain riser of the same net, away from the gates
+            ring_x1 = self.x + 0.7
+            self.ring("p", pwell, ring_x0, -2.21, ring_x1, top, pin_right=True)
             holes.append(gdstk.rectangle((hole_x0, hole_y0), (ring_x1 + 0.3, hole_y1)))
             self.x = ring_x1 + 0.6
             for device in pdevices:
@@ -297,8 +299,9 @@ class Layout:
         from the capacitors."""
         rest = sorted(set(self.pins) | set(self.drops),
                       key=lambda net: min(x for x, *_ in self.pins.get(net, []) + self.drops.get(net, [])))
-        nets = [net for net in TRACK_ORDER if net in rest]
-        nets += [net for net in rest if net not in nets]
+        nets = [net for net in BOTTOM_TRACKS if net in rest]
+        nets += [net for net in rest if net not in BOTTOM_TRACKS + TOP_TRACKS]
+        nets += [net for net in TOP_TRACKS if net in rest]
         risers = sorted(x for net in self.pins for x, *_ in self.pins[net])
         drops = sorted(x for net in self.drops for x, _ in self.drops[net])
         for name, xs in (("met2 risers", risers), ("met4 drops", drops)):
@@ -408,23 +411,24 @@ def draw():
     cap_y = channel_bottom + nets * TRACK_PITCH + 2 * SHIELD_SPACE * len(SHIELDED) + 3.0 + 1.3
     gap = 2.8
 
-    # coupling cap on the axis, bridge columns mirrored, then Cf, CMFB caps and the hold cap
+    # coupling cap on the axis, Cf beside it, bridge columns mirrored, then the CMFB caps
     layout.mim("BRIDGE", "INP", COUPLING, axis - COUPLING / 2, cap_y)
     left = axis - COUPLING / 2 - gap
     right = axis + COUPLING / 2 + gap
-    right += layout.mim("BRIDGE", "PLATE0", UNIT, right, cap_y) + gap
-    pairs = [(("BRIDGE", bottom), ("BRIDGE", bottom), side, rows, across)
-             for bottom, side, rows, across in BRIDGE_COLUMNS]
-    pairs += [(("INP", "OUTN"), ("INN", "OUTP"), FEEDBACK, 1, 1),
-              (("CTOPP", "CBOTP"), ("CTOPN", "CBOTN"), CMFB_REFRESH, 1, 1),
+    pairs = [(("INP", "OUTN"), ("INN", "OUTP"), FEEDBACK, 1, 1)]
+    pairs += [(("BRIDGE", bottom), ("BRIDGE", bottom), side, rows, across)
+              for bottom, side, rows, across in BRIDGE_COLUMNS]
+    pairs += [(("CTOPP", "CBOTP"), ("CTOPN", "CBOTN"), CMFB_REFRESH, 1, 1),
               (("OUTP", "CMC"), ("OUTN", "CMC"), CMFB_SENSE, 1, 1)]
-    for left_nets, right_nets, side, rows, across in pairs:
+    for index, (left_nets, right_nets, side, rows, across) in enumerate(pairs):
         width = across * side + (across - 1) * 0.84
         left -= width
         layout.mim(*left_nets, side, left, cap_y, rows, across)
         left -= gap
         layout.mim(*right_nets, side, right, cap_y, rows, across)
         right += width + gap
+        if index == 0:
+            right += layout.mim("BRIDGE", "PLATE0", UNIT, right, cap_y) + gap
     layout.mim("INN", "VSS", HOLD, right, cap_y)
 
     assert layout.channel(channel_bottom) < cap_y - 4.0
