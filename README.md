@@ -120,16 +120,25 @@ The plot is the `sine` bench at tt on the schematic, written by `benches/sine_po
 The channel wakes about 20 us after PD falls. The output carries the 1 MHz chopping ripple of the two
 windows, which the 10 kHz fit and the settling benches average out over whole periods.
 
+![ca_core layout](doc/img/ca_core_layout.png)
+
+The charge amplifier core is drawn by `layout/ca_core.py`: the PMOS and NMOS rows of the OTA with the
+input pair in four halves between dummies, the reset and trim switches over deep n-well, the routing
+channel, and above it Cf, the bridge columns and the CMFB caps mirrored about the axis of the pair,
+with Ch at the right. The benches that list `ca_core` simulate its extraction (C only, by Magic).
+
 ## Using it
 
 The project needs ngspice 45 with Verilator for d_cosim, the SKY130 kit under `$PDK_ROOT`, Python 3 with
-numpy, scipy and matplotlib, and `signoff`, the sign-off command installed on the machine. Only a run whose
+numpy, scipy, matplotlib and gdstk, and `signoff`, the sign-off command installed on the machine. Only a run whose
 last line is SIGNOFF PASS is signed off.
 
 | command | what it does |
 |---|---|
 | `make run` | builds the logic, runs the whole channel at typical with the 10 kHz sine, prints the gain and writes `build/run/sine_tt.png` |
-| `make check` | everything CI runs: the logic build, the measurement tests and `signoff run signoff/sanquil.toml` |
+| `make check` | everything CI runs: the logic build, the measurement tests, the core layout and `signoff run` on `signoff/sanquil.toml` and `signoff/ca_core.toml` |
+| `make layout` | draws the charge amplifier core into `build/layout/ca_core.gds` (gdstk) |
+| `make layout-image` | redraws `doc/img/ca_core_layout.png` from that layout with KLayout |
 | `make tables` | remakes the gm/ID, switch and delay tables |
 | `make review` | runs the design-review benches that no sign-off row judges and writes `doc/review-runs.md`; their figures are quoted in `doc/design_review.rst` |
 

@@ -106,3 +106,38 @@ schematic). After the LPF part switches went to 2 um the output then wandered by
 microseconds, so the 0.5% band was entered only after 117.6 us at tt and 107.6 us at slow_cold. The same
 wander, about 0.1 fF, is the likely floor of the static benches (`linearity` gave 0.44% FS at tt). Its source
 is not yet isolated. The row stays pending.
+
+## Charge amplifier layout
+
+The core is drawn by `layout/ca_core.py` as one row of devices under a routing channel, with the
+capacitors above the channel. Every net has one met3 track. Devices reach it on met2 risers and
+capacitors on met4 drops, so no two nets cross on one layer. The input pair is split into four
+halves (ABBA) between two dummies, and Cf, the coupling plate and the bridge columns are mirrored
+about the axis of the pair. The switches with a signal on their wells sit in p-well holes over
+deep n-well, one deep n-well per n-well net. Figures below come from `benches/ca_gain.sp` at tt,
+on the schematic (49.67 mV/fF) and on the extraction that signoff makes of the layout.
+
+- The first extraction gave 17.6 mV/fF, with the outputs near 0.3 V. The bench started from zero
+  charge on the CMFB sense caps, and the refresh moves the common mode by only about 4% a period,
+  so it had not settled in 6 us. The bench now starts from the settled levels by `.ic`. This was a
+  bench fault and hit the schematic too (31.5 mV/fF).
+- Magic counts the met4 over met3 inside a capm as wiring on top of the MIM device. A full met4
+  top plate added 227 fF from INN to VSS on Ch and 71 fF from OUTP to CMC on the sense cap. Each
+  plate is now reached by one via3 and a short met4 stub from a line beside the bottom plate.
+- With the drops of Cf running side by side across the channel, INP to OUTN was 2.4 fF (Cf is
+  about 18 fF) and the gain was 44.2 mV/fF. The inputs now take the lowest tracks and the outputs
+  the highest, so the two drops of Cf overlap for only a few microns. INP to OUTN is 0.95 fF and the
+  gain 47.9 mV/fF. Deleting the INP to OUTN and INN to OUTP wiring from the earlier netlist gave
+  50.0 mV/fF, which places the whole loss there.
+- The p-well pin of the INP reset switch rose 0.6 um from its RST gate riser. INP to RST was
+  2.84 fF against 0.94 fF to RSTB, and the differential output sat at -0.39 V after each reset
+  (schematic -0.05 V). The p-well pin now lands beside the drain riser of its own net. INP sees
+  1.07 fF to RST and 1.05 fF to RSTB, which cancel, and the output after reset is -0.098 V.
+
+Still open:
+
+- The bridge carries 107 fF of wiring to VMID and 72 fF to VSS beside its 360 fF of shunt plates,
+  mostly the fringe of the met4 stubs and lines. This moves Cr and the trim LSB, which the trim
+  search has to absorb.
+- LVS on `ip/ca_core.spice` fails, because its estimated wire loads are ideal capacitors. The checks
+  above ran on a copy of the schematic without them.
