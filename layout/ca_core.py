@@ -272,11 +272,11 @@ class Layout:
         pitch = side + 0.84
         width = across * side + (across - 1) * 0.84
         x1 = x0 + width
-        plate_top = y0 + rows * pitch - 0.84 + 0.3
+        plate_top = y0 + rows * pitch - 0.84 + 0.14
         for column in range(across):
             cx0 = x0 + column * pitch
-            via_x = cx0 + 0.5 if column == 0 else cx0 + side - 0.5
-            line_x = x0 - 0.8 if column == 0 else x1 + 0.8
+            via_x = cx0 + 0.25 if column == 0 else cx0 + side - 0.25
+            line_x = x0 - 1.1 if column == 0 else x1 + 1.1
             for row in range(rows):
                 cy0 = y0 + row * pitch
                 self.rect(CAPM, cx0, cy0, cx0 + side, cy0 + side)
@@ -285,9 +285,9 @@ class Layout:
                           max(via_x + 0.2, line_x), cy0 + side / 2 + 0.2)
             self.rect(MET4, line_x - 0.2, y0, line_x + 0.2, plate_top + 0.9)
         if across > 1:
-            self.rect(MET4, x0 - 1.0, plate_top + 0.5, x1 + 1.0, plate_top + 0.9)
-        self.rect(MET3, x0 - 0.3, y0 - 1.3, x1 + 0.3, plate_top)
-        self.drops.setdefault(top, []).append((x0 - 0.8, y0))
+            self.rect(MET4, x0 - 1.3, plate_top + 0.5, x1 + 1.3, plate_top + 0.9)
+        self.rect(MET3, x0 - 0.14, y0 - 1.3, x1 + 0.14, plate_top)
+        self.drops.setdefault(top, []).append((x0 - 1.1, y0))
         self.square(VIA3, x1 - 0.45, y0 - 0.8, 0.2)
         self.rect(MET4, x1 - 0.65, y0 - 1.0, x1 - 0.25, y0 - 0.6)
         self.drops.setdefault(bottom, []).append((x1 - 0.45, y0 - 0.6))
@@ -409,7 +409,7 @@ def draw():
                                     "INP", "INN", "VSS", "CRB", "BRIDGE", "VMID"}
                | {f"PLATE{bit}" for bit in range(5)})
     cap_y = channel_bottom + nets * TRACK_PITCH + 2 * SHIELD_SPACE * len(SHIELDED) + 3.0 + 1.3
-    gap = 2.8
+    gap = 3.0
 
     # coupling cap on the axis, Cf beside it, bridge columns mirrored, then the CMFB caps
     layout.mim("BRIDGE", "INP", COUPLING, axis - COUPLING / 2, cap_y)

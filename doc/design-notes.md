@@ -123,11 +123,12 @@ on the schematic (49.67 mV/fF) and on the extraction that signoff makes of the l
   bench fault and hit the schematic too (31.5 mV/fF).
 - Magic counts the met4 over met3 inside a capm as wiring on top of the MIM device. A full met4
   top plate added 227 fF from INN to VSS on Ch and 71 fF from OUTP to CMC on the sense cap. Each
-  plate is now reached by one via3 and a short met4 stub from a line beside the bottom plate.
+  plate is now reached by one via3 near its edge and a short met4 stub from a line beside the
+  bottom plate, which encloses the capm by the minimum 0.14 um.
 - With the drops of Cf running side by side across the channel, INP to OUTN was 2.4 fF (Cf is
   about 18 fF) and the gain was 44.2 mV/fF. The inputs now take the lowest tracks and the outputs
-  the highest, so the two drops of Cf overlap for only a few microns. INP to OUTN is 0.95 fF and the
-  gain 47.9 mV/fF. Deleting the INP to OUTN and INN to OUTP wiring from the earlier netlist gave
+  the highest, so the two drops of Cf overlap for only a few microns. INP to OUTN is 0.74 fF and the
+  gain 48.4 mV/fF. Deleting the INP to OUTN and INN to OUTP wiring from the earlier netlist gave
   50.0 mV/fF, which places the whole loss there.
 - The p-well pin of the INP reset switch rose 0.6 um from its RST gate riser. INP to RST was
   2.84 fF against 0.94 fF to RSTB, and the differential output sat at -0.39 V after each reset
@@ -136,8 +137,11 @@ on the schematic (49.67 mV/fF) and on the extraction that signoff makes of the l
 
 Still open:
 
-- The bridge carries 107 fF of wiring to VMID and 72 fF to VSS beside its 360 fF of shunt plates,
-  mostly the fringe of the met4 stubs and lines. This moves Cr and the trim LSB, which the trim
-  search has to absorb.
+- The bridge carries 50 fF of wiring to VMID, 53 fF to VSS and 26 fF to CRB (172 fF in all), mostly
+  the fringe of the met4 stubs and lines over its 297 plates (107 fF to VMID before the stubs were
+  shortened). This moves Cr and the trim LSB away from their schematic values.
+- The gain at the three corners is 48.4, 40.8 and 56.5 mV/fF extracted (tt, slow_cold, fast_hot)
+  against 49.7, 42.0 and 59.0 mV/fF on the schematic. The slow_cold and fast_hot figures come from
+  the layout before the stubs were shortened.
 - LVS on `ip/ca_core.spice` fails, because its estimated wire loads are ideal capacitors. The checks
   above ran on a copy of the schematic without them.
