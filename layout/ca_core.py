@@ -27,7 +27,8 @@ MET4 = (71, 20)
 CAPM = (89, 44)
 
 # DEVICE SIZES (ip/ca_core.spice)
-# Each entry is (total W, L, nf) as in the schematic; the layout draws nf fingers of W/nf.
+# Each entry is (total W, L, nf) as in the schematic. The layout draws nf fingers of W/nf, or
+# nf/fold fingers of fold times that width where draw() folds a device to shorten the row.
 OTA_INPUT = (9.84, 0.15, 2)
 OTA_TAIL = (135, 1, 28)
 OTA_TOP = (185, 1, 38)
@@ -108,7 +109,7 @@ def finger_width(device):
 class Layout:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.pins = {}      # net -> met2 risers (x, y, layer) from the devices
+        self.pins = {}      # net -> met2 risers (x, y) from the devices
         self.drops = {}     # net -> met4 drops (x, y) from the capacitors
         self.x = 0.0
         self.placed = []    # (x0, x1) of every device drawn
@@ -139,12 +140,12 @@ class Layout:
         self.square(MCON, x, y, CONTACT)
         self.square(MET1, x, y, PIN)
         self.square(VIA1, x, y, 0.15)
-        self.pins.setdefault(net, []).append((x, y, "met2"))
+        self.pins.setdefault(net, []).append((x, y))
 
     def met1_landing(self, net, x, y):
         self.square(MET1, x, y, PIN)
         self.square(VIA1, x, y, 0.15)
-        self.pins.setdefault(net, []).append((x, y, "met2"))
+        self.pins.setdefault(net, []).append((x, y))
 
     # MOSFET
     def mos(self, kind, size, drain, gate, source, lvt=False, fold=1):
@@ -212,7 +213,6 @@ class Layout:
             for cy in (y0 + t / 2, y1 - t / 2):
                 self.square(LICON, cx, cy, CONTACT)
         self.landing(net, x1 - t - 0.6 if pin_right else x0 + t + 0.6, y1 - t / 2)
-
 
     # ISLANDS
     def island(self, kind, body, devices):
@@ -297,12 +297,14 @@ class Layout:
     def channel(self, bottom):
         """One met3 track per net; met2 risers come up from the devices, met4 drops come down
         from the capacitors."""
-        rest = sorted(set(self.pins) | set(self.drops),
-                      key=lambda net: min(x for x, *_ in self.pins.get(net, []) + self.drops.get(net, [])))
+        def leftmost(net):
+            return min(x for x, _ in self.pins.get(net, []) + self.drops.get(net, []))
+
+        rest = sorted(set(self.pins) | set(self.drops), key=leftmost)
         nets = [net for net in BOTTOM_TRACKS if net in rest]
         nets += [net for net in rest if net not in BOTTOM_TRACKS + TOP_TRACKS]
         nets += [net for net in TOP_TRACKS if net in rest]
-        risers = sorted(x for net in self.pins for x, *_ in self.pins[net])
+        risers = sorted(x for net in self.pins for x, _ in self.pins[net])
         drops = sorted(x for net in self.drops for x, _ in self.drops[net])
         for name, xs in (("met2 risers", risers), ("met4 drops", drops)):
             for left, right in zip(xs, xs[1:]):
@@ -312,12 +314,12 @@ class Layout:
         for net in nets:
             if net in SHIELDED:
                 y += SHIELD_SPACE
-            xs = [x for x, *_ in self.pins.get(net, [])] + [x for x, _ in self.drops.get(net, [])]
+            xs = [x for x, _ in self.pins.get(net, [])] + [x for x, _ in self.drops.get(net, [])]
             self.rect(MET3, min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
             if net in PORTS:
                 self.cell.add(gdstk.Label(net, ((min(xs) + max(xs)) / 2, y),
                                           layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
-            for x, pin_y, _ in self.pins.get(net, []):
+            for x, pin_y in self.pins.get(net, []):
                 self.rect(MET2, x - PIN / 2, pin_y - PIN / 2, x + PIN / 2, y + 0.185)
                 self.square(VIA2, x, y, 0.2)
             for x, drop_y in self.drops.get(net, []):
