@@ -80,8 +80,7 @@ BOTTOM_TRACKS = ["VSS", "INP", "VDD", "INN", "VMID"]
 TOP_TRACKS = ["CTOPP", "TRIM0", "CTOPN", "TRIM1", "CBOTP", "TRIM2", "CBOTN", "TRIM3", "CMC",
               "TRIM4", "PLATE0", "TRIMB0", "PLATE1", "TRIMB1", "PLATE2", "TRIMB2", "PLATE3",
               "TRIMB3", "PLATE4", "TRIMB4", "BRIDGE", "VBP", "OUTP", "VBPC", "OUTN"]
-SHIELDED = {"INP", "INN", "BRIDGE", "OUTP", "OUTN", "CMC", "CTOPP", "CTOPN", "CBOTP", "CBOTN"} \
-    | {f"PLATE{bit}" for bit in range(5)}
+SHIELDED = {"INP", "INN", "BRIDGE", "OUTP", "OUTN"}
 SHIELD_SPACE = 1.2
 
 # RULE VALUES (um)
@@ -91,7 +90,7 @@ SD = 0.30            # source/drain column between gates
 TAP_WIDTH = 0.41
 PIN = 0.32           # met1 landing and met2 riser width
 TRACK = 0.4
-TRACK_PITCH = 0.8
+TRACK_PITCH = 0.7
 DEVICE_GAP = 1.0
 DNW_GAP = 7.0        # deep n-well islands are 6.3 um apart at least
 ISLAND_GAP = 2.5

@@ -127,8 +127,8 @@ on the schematic (49.67 mV/fF) and on the extraction that signoff makes of the l
   bottom plate, which encloses the capm by the minimum 0.14 um.
 - With the drops of Cf running side by side across the channel, INP to OUTN was 2.4 fF (Cf is
   about 18 fF) and the gain was 44.2 mV/fF. The inputs now take the lowest tracks and the outputs
-  the highest, so the two drops of Cf overlap for only a few microns. INP to OUTN is 0.74 fF and the
-  gain 48.4 mV/fF. Deleting the INP to OUTN and INN to OUTP wiring from the earlier netlist gave
+  the highest, so the two drops of Cf overlap for only a few microns. INP to OUTN is 0.73 fF and the
+  gain 48.5 mV/fF. Deleting the INP to OUTN and INN to OUTP wiring from the earlier netlist gave
   50.0 mV/fF, which places the whole loss there.
 - The p-well pin of the INP reset switch rose 0.6 um from its RST gate riser. INP to RST was
   2.84 fF against 0.94 fF to RSTB, and the differential output sat at -0.39 V after each reset
@@ -136,6 +136,11 @@ on the schematic (49.67 mV/fF) and on the extraction that signoff makes of the l
   1.07 fF to RST and 1.05 fF to RSTB, which cancel, and the output after reset is -0.098 V.
 
 Still open:
+
+- INP carries 44 fF of wiring (17 fF to VSS, 11 fF to VMID, 4 fF to INN) against the 3 fF estimate
+  of the schematic. The long met4 drops of Cf and the coupling plate and the p-well hole of the INP
+  reset switch over the VMID deep n-well take most of it. This lowers the feedback factor of the
+  amplifier and raises its input-referred noise.
 
 - The bridge carries 50 fF of wiring to VMID, 53 fF to VSS and 26 fF to CRB (172 fF in all), mostly
   the fringe of the met4 stubs and lines over its 297 plates (107 fF to VMID before the stubs were
