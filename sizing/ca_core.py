@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import numpy as np  # noqa: E402
 from gmid import device  # noqa: E402
 
 # CURRENTS AND BIAS DENSITIES
@@ -23,7 +24,7 @@ CS_REST = 25.7e-15
 CP = 10e-15
 CARRIER = 0.5          # V, VREFH - VREFL
 GAIN_TARGET = 25e-3    # V per fF of Cs - Cr, Q/Cf
-TRIM_SPAN = 8e-15
+TRIM_LSB = 0.25e-15
 CODES = 32
 
 
@@ -55,8 +56,8 @@ def junction(width, fingers=1):
 # INPUT PAIR
 # Charge noise goes as (Ctot + Cgs) times vn, and vn carries the folded current sources
 # too, so the pair is swept over gm/ID and the minimum is taken rather than the largest gm.
-PAIR_L = 0.35
-C_FIXED = 96e-15       # INP node without the pair: Cs, Cp, Cr, bridge, Cf, wire
+PAIR_L = 0.15
+C_FIXED = 99e-15       # INP node without the pair: Cs, Cp, Cr, bridge, Cf, wire
 
 
 def source_gm():
@@ -75,7 +76,7 @@ def noise_figure(gm_id):
 
 
 def main():
-    print("INPUT PAIR (nfet_01v8_lvt, L = 0.35)")
+    print(f"INPUT PAIR (nfet_01v8_lvt, L = {PAIR_L})")
     print(" gm/ID   W um   Cgs fF   gm mS   relative charge noise")
     reference = noise_figure(18)[0]
     for gm_id in (14, 16, 17, 18, 19, 20, 22):
@@ -100,67 +101,55 @@ def main():
 
     print("\nJUNCTIONS")
     # L = 1 fingers of 4 to 5 um, the width bin of the bias references
-    fingers = {"input pair": (27.0, 6), "tail": (sources["tail nfet L=1"], 14),
+    fingers = {"input pair": (9.84, 2), "tail": (sources["tail nfet L=1"], 14),
                "top pfet": (sources["top pfet L=1"], 19), "pfet cascode": (sources["pfet cascode L=0.5"], 4),
                "nfet cascode": (sources["nfet cascode L=0.5"], 2), "bottom nfet": (sources["bottom nfet L=1"], 3),
                "reset nfet": (0.84, 1), "reset pfet": (0.84, 1)}
     for name, (width, count) in fingers.items():
         print(f" {name:14s} W={width:g} nf={count} {junction(width, count)}")
 
-    # TRIM BRIDGE
-    unit = 2.0
-    coupling = 2.0
-    lsb_target = TRIM_SPAN / (CODES - 1)
+    # REFERENCE BRIDGE
+    # Cr and its LSB are the bridge's transfer from CRB to INP. The shunt plates are 1 um
+    # squares, whose edge share is large, so the sizes are searched for the widest margin
+    # to Cs at code 0 (cap high) and code 31 (cap low) rather than for the nominal value.
+    wire = 8e-15
 
-    def bridge(shunt_w, corner):
+    def bridge(unit, fixed_units, coupling_w, shunts, corner):
         cu = mim(unit, corner=corner)
-        cc = mim(coupling, corner=corner)
-        cx = mim(shunt_w, corner=corner)
-        total = (CODES - 1) * cu + cc + cx
-        return cu * cc / total, cc * (total - cc) / total
+        cc = mim(coupling_w, corner=corner)
+        total = cc + (fixed_units + CODES - 1) * cu + shunts * mim(1.0, corner=corner) + wire
+        return cc * fixed_units * cu / total, cc * cu / total, cc * (total - cc) / total
 
-    low, high = 1.0, 20.0
-    for _ in range(60):
-        middle = (low + high) / 2
-        if bridge(middle, "tt")[0] > lsb_target:
-            low = middle
-        else:
-            high = middle
-    shunt_w = snap(low)
+    candidates = []
+    for unit in (2.0, 2.5, 3.0):
+        for coupling_w in np.arange(3.5, 5.01, 0.1):
+            for fixed_units in range(80, 95):
+                for shunts in range(0, 201, 10):
+                    fixed, lsb, load = bridge(unit, fixed_units, coupling_w, shunts, "tt")
+                    if abs(lsb - TRIM_LSB) > 0.008e-15 or load > 40e-15:
+                        continue
+                    high = CS_REST - bridge(unit, fixed_units, coupling_w, shunts, "high")[0]
+                    low_fixed, low_lsb, _ = bridge(unit, fixed_units, coupling_w, shunts, "low")
+                    low = low_fixed + (CODES - 1) * low_lsb - CS_REST
+                    candidates.append((min(high, low), unit, round(coupling_w, 2), fixed_units, shunts))
+    _, unit, coupling_w, fixed_units, shunts = max(candidates)
+    fixed, lsb, bridge_load = bridge(unit, fixed_units, coupling_w, shunts, "tt")
 
-    def residuals(fixed_w, corner):
-        lsb = bridge(shunt_w, corner)[0]
-        fixed = mim(fixed_w, corner=corner)
-        return CS_REST - fixed, CS_REST - fixed - (CODES - 1) * lsb, lsb, fixed
-
-    low, high = 1.0, 6.0
-    for _ in range(60):
-        middle = (low + high) / 2
-        spread = -residuals(middle, "high")[0] - residuals(middle, "low")[1]
-        if spread > 0:
-            high = middle
-        else:
-            low = middle
-    fixed_w = snap(low, 0.005)
-
-    print("\nTRIM BRIDGE")
-    print(f" unit {unit} x {unit} um = {mim(unit) * 1e15:.3f} fF, coupling {coupling} x {coupling} um, "
-          f"shunt {shunt_w:.2f} x {shunt_w:.2f} um = {mim(shunt_w) * 1e15:.2f} fF")
-    print(f" LSB at tt {bridge(shunt_w, 'tt')[0] * 1e15:.4f} fF (target {lsb_target * 1e15:.4f}), "
-          f"load on INP {bridge(shunt_w, 'tt')[1] * 1e15:.2f} fF")
-    print(f" fixed part {fixed_w:.3f} x {fixed_w:.3f} um = {mim(fixed_w) * 1e15:.2f} fF at tt")
+    print("\nREFERENCE BRIDGE")
+    print(f" coupling {coupling_w} um, {fixed_units} fixed and {CODES - 1} switched units of {unit} um, "
+          f"{shunts} shunt plates of 1 um")
+    print(f" fixed part {fixed * 1e15:.2f} fF, LSB {lsb * 1e15:.4f} fF, load on INP {bridge_load * 1e15:.2f} fF at tt")
     print("\nRESIDUAL OFFSET Cs - Cr, Cs = 25.7 fF")
     print(" cap corner   fixed fF   LSB fF   code 0 fF   code 31 fF   best code   best residual fF")
     for corner in ("tt", "high", "low"):
-        at_zero, at_full, lsb, fixed = residuals(fixed_w, corner)
-        best = min(CODES - 1, max(0, round((CS_REST - fixed) / lsb)))
-        left = CS_REST - fixed - best * lsb
-        print(f" {corner:10s} {fixed * 1e15:9.2f} {lsb * 1e15:8.4f} {at_zero * 1e15:11.3f} "
-              f"{at_full * 1e15:12.3f} {best:10d} {left * 1e15:16.3f}")
+        fixed_c, lsb_c, _ = bridge(unit, fixed_units, coupling_w, shunts, corner)
+        best = min(CODES - 1, max(0, round((CS_REST - fixed_c) / lsb_c)))
+        left = CS_REST - fixed_c - best * lsb_c
+        print(f" {corner:10s} {fixed_c * 1e15:9.2f} {lsb_c * 1e15:8.4f} {(CS_REST - fixed_c) * 1e15:11.3f} "
+              f"{(CS_REST - fixed_c - (CODES - 1) * lsb_c) * 1e15:12.3f} {best:10d} {left * 1e15:16.3f}")
 
     # FEEDBACK AND HOLD CAPACITORS
-    bridge_load = bridge(shunt_w, "tt")[1]
-    cr_mid = mim(fixed_w) + 14 * bridge(shunt_w, "tt")[0]
+    cr_mid = fixed + 14 * lsb
     wire = 3e-15
     feedback = 20e-15
     for _ in range(20):
@@ -184,7 +173,7 @@ def main():
     print(f" feedback factor at INP {beta:.3f}, DM loop gm {pair_gm * beta / 2 * 1e3:.3f} mS")
 
     # COMMON-MODE FEEDBACK
-    sense_w, refresh_w = 7.0, 4.0
+    sense_w, refresh_w = 28.0, 14.0
     gate = 2 * sources["bottom nfet L=1"] * 5.2e-15
     sense = mim(sense_w)
     refresh = mim(refresh_w)
