@@ -30,8 +30,8 @@ Cp inp 0 10f
 Xca inp inn outp outn crb vmid trimhi zero zero zero zero rst rstb rst rstb
 + vbn vbnc vbpc vbp vdd 0 ca_core
 
-* The CMFB refresh moves the output common mode by about 4% a period, so the run starts from
-* the settled levels instead of from zero charge on the sense caps.
+* The CMFB refresh takes several periods to settle the output common mode, so the run starts
+* from the settled levels instead of from zero charge on the sense caps.
 .ic v(outp)=0.9 v(outn)=0.9 v(xca.cmc)=0.72 v(inp)=0.9 v(inn)=0.9
 
 .control

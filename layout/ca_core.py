@@ -45,7 +45,7 @@ TRIM_INV_P = (0.84, 0.15, 1)
 
 # CAPACITOR SIZES (side of each cap_mim_m3_1 plate, um)
 CMFB_SENSE = 28
-CMFB_REFRESH = 6
+CMFB_REFRESH = 14
 FEEDBACK = 2.98
 HOLD = 49.3
 COUPLING = 4.3
