@@ -145,7 +145,8 @@ Still open:
 - The bridge carries 50 fF of wiring to VMID, 53 fF to VSS and 26 fF to CRB (172 fF in all), mostly
   the fringe of the met4 stubs and lines over its 297 plates (107 fF to VMID before the stubs were
   shortened). This moves Cr and the trim LSB away from their schematic values.
-- The gain at the three corners is 48.4, 41.1 and 57.1 mV/fF extracted (tt, slow_cold, fast_hot)
-  against 49.7, 42.0 and 59.0 mV/fF on the schematic, 2.2 to 3.2% low.
+- The gain at the three corners is 48.5, 41.2 and 57.3 mV/fF extracted (tt, slow_cold, fast_hot)
+  against 49.7, 42.0 and 59.0 mV/fF on the schematic, 2.0 to 3.0% low. Signoff gives the
+  extraction 3825 fF of wiring in all.
 - LVS on `ip/ca_core.spice` fails, because its estimated wire loads are ideal capacitors. The checks
   above ran on a copy of the schematic without them.
