@@ -234,8 +234,9 @@ class Layout:
         p devices in the n-well between the holes. switches: (p-well net, n devices, p devices)."""
         tallest = max(finger_width(device) for _, ndevices, pdevices in switches
                       for device in ndevices + pdevices)
-        top = tallest + 0.64 + 0.6 + TAP_WIDTH
-        hole_y0, hole_y1 = -2.51, top + 0.3
+        # the p-well rings hug their devices, because each hole is a junction to the deep n-well
+        bottom, top = -1.9, tallest + 0.64 + 0.3 + TAP_WIDTH
+        hole_y0, hole_y1 = bottom - 0.3, top + 0.3
         outer_x0 = self.x
         outer_y0, outer_y1 = hole_y0 - 1.6, hole_y1 + 1.6
         holes = []
@@ -243,12 +244,12 @@ class Layout:
         for pwell, ndevices, pdevices in switches:
             hole_x0 = self.x
             ring_x0 = hole_x0 + 0.3
-            self.x = ring_x0 + 1.6
+            self.x = ring_x0 + 0.9
             for device in ndevices:
                 self.mos(*device)
             # the p-well pin lands beside the drain riser of the same net, away from the gates
             ring_x1 = self.x + 0.7
-            self.ring("p", pwell, ring_x0, -2.21, ring_x1, top, pin_right=True)
+            self.ring("p", pwell, ring_x0, bottom, ring_x1, top, pin_right=True)
             holes.append(gdstk.rectangle((hole_x0, hole_y0), (ring_x1 + 0.3, hole_y1)))
             self.x = ring_x1 + 0.6
             for device in pdevices:
