@@ -407,10 +407,12 @@ def draw():
 
     # CAPACITORS, mirrored about the pair axis
     channel_bottom = row_top + 3.0
-    nets = len(set(layout.pins) | {"OUTP", "OUTN", "CMC", "CTOPP", "CBOTP", "CTOPN", "CBOTN",
-                                    "INP", "INN", "VSS", "CRB", "BRIDGE", "VMID"}
-               | {f"PLATE{bit}" for bit in range(5)})
-    cap_y = channel_bottom + nets * TRACK_PITCH + 2 * SHIELD_SPACE * len(SHIELDED) + 3.0 + 1.3
+    nets = set(layout.pins) | {"OUTP", "OUTN", "CMC", "CTOPP", "CBOTP", "CTOPN", "CBOTN",
+                               "INP", "INN", "VSS", "CRB", "BRIDGE", "VMID"} \
+        | {f"PLATE{bit}" for bit in range(5)}
+    channel_top = channel_bottom + sum(TRACK_PITCH + (2 * SHIELD_SPACE if net in SHIELDED else 0)
+                                       for net in nets)
+    cap_y = channel_top + 3.0
     gap = 3.0
 
     # coupling cap on the axis, Cf beside it, bridge columns mirrored, then the CMFB caps
@@ -433,7 +435,7 @@ def draw():
             right += layout.mim("BRIDGE", "PLATE0", UNIT, right, cap_y) + gap
     layout.mim("INN", "VSS", HOLD, right, cap_y)
 
-    assert layout.channel(channel_bottom) < cap_y - 4.0
+    assert abs(layout.channel(channel_bottom) - TRACK / 2 - channel_top) < 0.01
     return layout
 
 
