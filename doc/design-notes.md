@@ -137,16 +137,16 @@ on the schematic (49.67 mV/fF) and on the extraction that signoff makes of the l
 
 Still open:
 
-- INP carries 44 fF of wiring (17 fF to VSS, 11 fF to VMID, 4 fF to INN) against the 3 fF estimate
+- INP carries 43 fF of wiring (17 fF to VSS, 10 fF to VMID, 4 fF to INN) against the 3 fF estimate
   of the schematic. The long met4 drops of Cf and the coupling plate and the p-well hole of the INP
   reset switch over the VMID deep n-well take most of it. This lowers the feedback factor of the
   amplifier and raises its input-referred noise.
 
-- The bridge carries 50 fF of wiring to VMID, 53 fF to VSS and 26 fF to CRB (172 fF in all), mostly
+- The bridge carries 48 fF of wiring to VMID, 48 fF to VSS and 25 fF to CRB (163 fF in all), mostly
   the fringe of the met4 stubs and lines over its 297 plates (107 fF to VMID before the stubs were
   shortened). This moves Cr and the trim LSB away from their schematic values.
 - The gain at the three corners is 48.5, 41.2 and 57.3 mV/fF extracted (tt, slow_cold, fast_hot)
-  against 49.7, 42.0 and 59.0 mV/fF on the schematic, 2.0 to 3.0% low. Signoff gives the
-  extraction 3825 fF of wiring in all.
+  against 49.7, 42.0 and 59.0 mV/fF on the schematic, 2.0 to 2.9% low. Signoff gives the
+  extraction 3727 fF of wiring in all.
 - LVS on `ip/ca_core.spice` fails, because its estimated wire loads are ideal capacitors. The checks
   above ran on a copy of the schematic without them.
