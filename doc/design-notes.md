@@ -107,6 +107,164 @@ microseconds, so the 0.5% band was entered only after 117.6 us at tt and 107.6 u
 wander, about 0.1 fF, is the likely floor of the static benches (`linearity` gave 0.44% FS at tt). Its source
 is not yet isolated. The row stays pending.
 
+## Charge amplifier: window noise, the INN hold and the reference bridge
+
+### Window noise
+
+The charge amplifier's sampled noise was estimated by `.noise` of the amplifier in W1 and W2, with the
+switches held in each window's state, folded at the three releases and referred to the input at the
+variant's own gain. The load is the demodulator and three 7.3 pF parts a side (`benches/ca_noise.py`,
+schematic). The input pair is the short LVT pair (L = 0.15 um, W = 9.84 um a side).
+
+| INN | Cf | corner | gain mV/fF | pair thermal | pair flicker | converted CM | current sources | references | amplifier total |
+|---|---|---|---|---|---|---|---|---|---|
+| held on Ch | 19.6 fF | tt | 24.88 | 2.12 | 0.52 | 0.98 | 2.01 | 0.42 | 3.15 |
+| held on Ch | 19.6 fF | fast_hot | 29.41 | 2.17 | 0.48 | 0.82 | 2.02 | 0.35 | 3.14 |
+| balanced | 10.0 fF | tt | 24.85 | 2.04 | 0.50 | 0.05 | 1.75 | 0.42 | 2.77 |
+| balanced | 10.0 fF | fast_hot | 29.33 | 2.11 | 0.46 | 0.01 | 1.85 | 0.35 | 2.87 |
+
+Figures are zF/rtHz, before the reference bridge below. The balanced input replaces Ch with a
+68 fF capacitor matched to INP's total, and its bias point is set by teraohm paths only.
+
+We keep the held INN. The balanced input is 0.27 zF/rtHz lower at fast_hot, but that figure contains
+no input common-mode loop. Without one, the input common mode follows Q and gives the square-law
+error that the held input avoids. Such a loop is a second amplifier on INP and INN, whose own noise,
+settling and bias pins are not in the figure. With the held input the converted common-mode term
+is 0.8 to 1.0 zF/rtHz, within its budget line, so the pin list of `ca_core` stays as it is.
+
+The current sources on the OUTP side (bottom sink and top source) give about twice the noise of the
+OUTN side, because only OUTN feeds back to INP. They are sized at the bias densities, so their gm
+at a given current is fixed by the bias lines.
+
+The pair's flicker noise at 1 MHz is 7.7 nV/rtHz per device against 33.9 nV/rtHz thermal at fast_hot,
+and 7.1 against 27.9 at tt, so flicker stays below thermal noise at the carrier.
+A wider pair (15 um a side) gave 3.15 against 3.18 zF/rtHz for the amplifier at fast_hot with the
+bridge below, so the pair stays at 9.84 um.
+
+### Reference bridge
+
+The first cut drew Cr as one 3.2 um plate and the bank as 2 um units behind a 2 um coupling plate.
+At the cap corners the plate edge adds about 5% to the 11.5% density spread, and the 7.75 fF span
+could not reach 25.7 fF at both corners (0.53 fF at code 0 at slow_cold and 0.56 fF at code 31 at
+fast_hot, offset bench). Large plates alone did not help, because the coupling plate at INP sets
+both the edge share and the load on INP. A 2% edge share needs a 10 um coupling plate, which puts
+about 200 fF on INP.
+
+Fix: Cr and the bank share one bridge. The coupling plate (4.3 um) connects the bridge node to INP.
+On the bridge node sit 86 fixed units to CRB, 31 switched units (2^n on bit n) and 180 shunt
+plates of 1 um to VMID, plus the reset switch. The units are 2.5 um squares. Cr is the transfer from
+CRB to INP through the bridge. The 1 um shunt plates have a larger edge share than the units and
+the coupling plate, so at the cap corners the shunt grows faster than the path, and the edge terms
+largely cancel in the transfer. The sizes were searched in `sizing/ca_core.py` for the widest margin
+at both corners. The AC transfer from CRB to INP with INP held (ngspice, no amplifier) gives:
+
+| corner | MIM | fixed part fF | LSB fF | Cr at code 31 fF | code for 25.7 fF |
+|---|---|---|---|---|---|
+| tt | nominal | 22.06 | 0.2565 | 30.01 | 14 |
+| slow_cold | high | 25.18 | 0.2927 | 34.25 | 2 |
+| fast_hot | low | 19.17 | 0.2229 | 26.08 | 29 |
+
+This leaves 0.52 fF at code 0 (cap high) and 0.38 fF at code 31 (cap low) for mismatch and the
+amplifier's own offset. The network loads INP with 63.3 fF instead of 55.7 fF (same AC run, tt),
+which raises the amplifier's window noise at fast_hot from 3.14 to 3.18 zF/rtHz (held INN,
+`benches/ca_noise.py`).
+
+### CMFB too slow to settle
+
+With the refresh in the reset only, 75 fF refresh caps on 1.6 pF sense caps moved the CMFB by under
+5% a period. `benches/ca_block.sp` (tt, schematic) still had its outputs at 0.40 V common mode after
+8 us and gave 16.7 mV/fF. In the channel it was worse. The bench's bias source starts the operating
+point with about 60 V on VBN and on CMC (the compliance fault of the first-cut review), and CMC has no
+DC path, so the sense caps held that charge. The `noise` bench's channel transients (tt) moved only
+after about 49 us and gave 3.7 mV/fF at 60 us (13.3 mV/fF with the refresh caps of attempt 1).
+
+Attempt 1: refresh caps of 14 um (400 fF), so each refresh moves a fifth of the error. That still
+needs some 50 periods from 60 V.
+
+Attempt 2: CMC switched to VBN during the reset, while the reset switches hold the outputs at VMID.
+It failed. The 3.2 pF of sense caps dumped CMC's window excursion onto VBN every period, a
+switched-capacitor load of about 300 kOhm on a line filtered through 200 kOhm. VBN moved, and
+`benches/ca_block.sp` (tt, schematic, no start switch) gave 3.3 mV/fF with the outputs at 0.62 V
+common mode. The switch was removed.
+
+We keep the 400 fF refresh caps. The CA stability deck gives 90.1 deg DM and 71.1 deg CM at tt with
+them (`stability`, schematic). The block bench holds each copy's CMC at its target for the first
+2 us through a 10 kOhm bench switch, so that its 8 us run starts settled. The channel still needs
+a bias source that does not start the operating point at 60 V, because no refresh can remove that
+charge within a short run.
+
+### Gain and remainder into the window load
+
+`benches/ca_block.sp` runs a loaded and an unloaded copy of `ca_core` for 8 us at the corner's trim
+code. The loaded copy drives the demodulator and three 7.3 pF parts a side, released at 312.5, 375
+and 437.5 ns after each carrier edge with the VMID side 3 ns ahead. Bench sources behind 50 Ohm and
+a demodulator switch preset the parts in h1 and h9 to the unloaded copy's level at the last
+release, in place of the precharge buffer. The remainder is the part's sampled step over Cs = 20.7
+to 30.7 fF against the unloaded copy's step (schematic).
+
+| corner | code | Q/Cf mV/fF | offset at the code fF | remainder without precharge % | remainder with bench precharge % | output CM V | supply uA |
+|---|---|---|---|---|---|---|---|
+| tt | 14 | 24.81 | 0.047 | -49.1, -35.3, -19.4 | -0.10, 0.17, 0.51 | 0.88 | 171.5 |
+| slow_cold | 2 | 21.02 | -0.066 | -45.6, -31.3, -15.8 | -0.92, -0.40, 0.19 | 0.88 | 172.4 |
+| fast_hot | 29 | 29.41 | 0.057 | -55.3, -42.3, -26.2 | 0.27, 0.37, 0.31 | 0.90 | 174.0 |
+
+The amplifier alone cannot settle 22 pF a side inside a window, so the precharge is needed. With
+the bench precharge the mean remainder of the three parts is 0.19% at tt, -0.38% at slow_cold and
+0.32% at fast_hot. The bench precharge is ideal in level, so the precharge buffer's own error adds
+to these figures.
+
+### Noise estimate
+
+The `noise` bench prints each term on its own, referred to the input over the channel gain that two
+static-Cs transients measure. The charge amplifier's terms come from `.noise` in W1 and W2, folded at
+the releases, with the window load built from the netlist's LPF parts. The sampled terms come from
+the netlist's capacitors: the CMFB refresh step that survives between W1 and W2, the precharge
+residue (kT/C of the parts, doubled for the buffer, times the fraction left at the releases with the
+window's measured time constant), and kT/C of the LPF parts. The chopped LPF OTA comes from
+`benches/lpf_noise.sp`. All of it is an estimate, since ngspice has no periodic noise analysis.
+
+On this branch the LPF parts are still 1.05 pF, and the channel transients do not settle within their
+60 us (see the CMFB section above), so the figure is not yet the design's:
+
+| term (tt, schematic) | zF/rtHz |
+|---|---|
+| pair thermal | 8.06 |
+| pair flicker | 1.93 |
+| converted common mode | 4.15 |
+| amplifier current sources and switches | 7.82 |
+| VMID and references | 1.53 |
+| CMFB refresh | 0.00 |
+| precharge residue | 0.12 |
+| LPF parts | 3.87 |
+| LPF OTA | 2.04 |
+| total | 12.98 |
+
+The measured gain was 13.27 mV/fF against 24.81 mV/fF from the block bench, and the window time
+constant into 3.15 pF a side is 60 ns. The CMFB refresh term is zero to the printed precision because
+its step has the same transfer in W1 and W2 (1.91 V/V at the LPF input) and cancels.
+
+The same bench was run once at fast_hot on the channel with the enlarged LPF parts (3 x 6.48 pF a
+side at cap low) and the precharge buffer, with this `ca_core` (schematic):
+
+| term (fast_hot, schematic) | zF/rtHz |
+|---|---|
+| pair thermal | 2.62 |
+| pair flicker | 0.64 |
+| converted common mode | 1.22 |
+| amplifier current sources and switches | 2.57 |
+| VMID and references | 0.46 |
+| CMFB refresh | 0.00 |
+| precharge residue | 0.65 |
+| LPF parts | 1.00 |
+| LPF OTA | 1.46 |
+| total | 4.37 |
+
+This misses the 4.0 limit. The channel gain in that run was 23.10 mV/fF, against 29.41 mV/fF from
+the block bench at fast_hot, so part of the miss is the channel's unsettled start (the same terms
+over 29.4 mV/fF give 3.44). The window time constant into the large parts is 317 ns, which leaves 46%
+of the precharge error at the releases, and the LPF OTA term is above its 1.0 budget line. The pair's
+flicker noise at 1 MHz is 7.9 nV/rtHz against 31.5 nV/rtHz thermal.
+
 ## Charge amplifier layout
 
 The core is drawn by `layout/ca_core.py` as one row of devices under a routing channel, with the
