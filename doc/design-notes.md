@@ -299,7 +299,12 @@ Still open:
   of the schematic. The long met4 drops of Cf and the coupling plate and the p-well hole of the INP
   reset switch over the VMID deep n-well take most of it. This lowers the feedback factor of the
   amplifier and raises its input-referred noise.
-
+- The whole channel loses a fifth of its gain with the extracted core. The `sine` bench at tt gave
+  18.45 mV/fF with the core extracted against 23.06 mV/fF on the same schematic without its wire
+  estimates (both on the core with 6 um CMFB refresh caps), while the unloaded block gain above
+  moved by only 2.6%. The loss is not isolated yet. The slower loop into the demodulator's window
+  load, with 43 fF more on INP and about 150 fF on each output, is the first suspect, and
+  `benches/ca_block.sp` on the extracted core is the run that would show it.
 - The bridge carries 48 fF of wiring to VMID, 48 fF to VSS and 25 fF to CRB (163 fF in all), mostly
   the fringe of the met4 stubs and lines over its 297 plates (107 fF to VMID before the stubs were
   shortened). This moves Cr and the trim LSB away from their schematic values.
