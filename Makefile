@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # the benches that signoff starts as python3 find the venv first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup run check test signoff tables review clean
+.PHONY: all setup run check test signoff tables review clean layout layout-image layout-signoff
 
 all: clkgen
 
@@ -20,6 +20,15 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
 	touch $@
 
+# CORE LAYOUT
+layout: build/layout/ca_core.gds
+
+build/layout/ca_core.gds: layout/ca_core.py $(VENV)/installed
+	$(PYTHON) layout/ca_core.py $@
+
+layout-image: build/layout/ca_core.gds
+	klayout -zz -rd gds=$< -rd png=doc/img/ca_core_layout.png -r layout/snapshot.py
+
 # SIZING TABLES
 tables: setup
 	$(PYTHON) sizing/tables.py
@@ -31,7 +40,7 @@ run: setup clkgen
 	@echo "plot: build/run/sine_tt.png"
 
 # WHAT CI RUNS
-check: setup clkgen test signoff
+check: setup clkgen layout test signoff
 
 test: setup
 	$(PYTHON) -m pytest
@@ -39,6 +48,10 @@ test: setup
 signoff: setup clkgen
 	@echo "== signoff/pending"; cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
+
+# DRAWN CORE, OUTSIDE CI UNTIL ITS LVS MATCHES ip/ca_core.spice
+layout-signoff: setup layout
+	$(SIGNOFF) run layout/ca_core.toml
 
 clean:
 	rm -rf build

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. The
 table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run
 that covers it. Findings R1 to R9 come from the first review. S1 to S4 come from a second reading of the
-plan, and each was checked against the built circuit. Figures name their run (bench, corner, schematic).
+plan, and each was checked against the built circuit. R10 to R19 come from the review of the first cut, and
+V1 to V5 from the review of the revised plan. Figures name their run (bench, corner, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +106,91 @@ plan, and each was checked against the built circuit. Figures name their run (be
      - Held. The LSB is now 8/31 fF as suggested and the fixed part is centred, but the small plates' edge
        term leaves 0.54 fF at the corners before mismatch (R1).
      - ``offset`` bench at slow_cold and fast_hot
+   * - R10
+     - The charge amplifier's noise is sampled wideband noise: with 3.15 pF of parts a side, the input pair
+       alone folds to about 3.7 zF/rtHz.
+     - serious
+     - LPF parts of about 7.3 pF (three a side) behind the precharge buffer, and a short LVT input pair whose
+       flicker stays below thermal at 1 MHz.
+     - ``noise`` row at every corner, term by term; ``benches/ca_block.sp`` remainder at the releases.
+       NOISE_FIGURES
+   * - R11
+     - The held INN turns output common-mode noise into differential noise.
+     - serious
+     - Held INN kept, with quiet stacked current sources. ``benches/ca_noise.py`` compared it with a balanced
+       INN at Cf = 10 fF (3.15 against 2.77 zF/rtHz at tt, each at its own gain), but the balanced input needs
+       an input common-mode loop that does not exist yet.
+     - ``noise`` bench, the converted term printed on its own
+   * - R12
+     - The CA's CMFB refreshes between the windows.
+     - serious
+     - The CMFB refresh runs on RST (h15) only.
+     - ``noise`` bench (CMFB refresh term) and ``offset`` row
+   * - R13
+     - The bench's IBIAS source has no compliance: 60 V on the bias lines at t = 0.
+     - serious
+     - A bias source that cannot pull its pin above the supply, and sources that follow the supply ramp.
+     - ``startup`` bench, largest excursion in the first microsecond. EXCURSION_FIGURES
+   * - R14
+     - The LPF parts are not bottom-plate sampled.
+     - serious
+     - The VMID-side switch of each part opens before its input switch (S1E, S2E, S3E).
+     - ``gain_drift`` row at every corner. DRIFT_FIGURES
+   * - R15
+     - The benches run at code 16 at every corner.
+     - serious
+     - Every channel bench runs at the corner's trim code, computed in the bench from an AC run of the
+       corner's nominal capacitors.
+     - Every channel bench prints ``code``. CODE_FIGURES
+   * - R16
+     - The trim cannot reach Cs at the cap corners.
+     - serious
+     - The fixed part of Cr and the bank share one bridge whose coupling plate and shunt plates are large,
+       so only the density spread remains. The AC run gives 0.52 fF of margin at code 0 (cap high) and
+       0.38 fF at code 31 (cap low).
+     - ``offset_trimmed`` row, ten samples at every corner. OFFSET_FIGURES
+   * - R17
+     - CI is too slow for a two-core machine.
+     - serious
+     - Benches start awake, static runs are short, and one pool of slots keeps ngspice runs at the cores.
+       The larger channel costs about twice the CPU time per microsecond of the first cut.
+     - ``.ci/run`` timed on a clean clone. CI_FIGURES
+   * - R18
+     - ``make run`` fails on a fresh machine (no matplotlib).
+     - serious
+     - ``make setup`` installs the Python packages into ``build/venv``, and every target depends on it.
+     - ``make run`` in a fresh clone with an empty HOME
+   * - R19
+     - The charge tolerance was never shown to leave the static figures alone.
+     - minor
+     - Shown at tt: linearity 0.308 against 0.714% FS, gain drift 2.74 against 4.65%, trimmed offset -0.024
+       against +0.306 fF (default against coarse). The static benches keep the default tolerance.
+     - ``linearity``, ``gainvt`` and ``offset`` at tt with ``SANQUIL_CHGTOL`` (design notes)
+   * - V1
+     - The amplifier's sampled noise does not fall with gm.
+     - serious
+     - Parts of 7.3 pF a side (22 pF), a short input pair. The window time constant is still about 317 ns at
+       fast_hot, so 46% of the precharge error remains at the releases.
+     - ``noise`` bench at fast_hot
+   * - V2
+     - A follower cannot precharge the ends of the range at slow_cold.
+     - serious
+     - ``precharge`` is a buffer with class-AB common-source outputs in a loop.
+     - ``benches/precharge_block.sp`` at slow_cold; ``linearity`` at slow_cold
+   * - V3
+     - The window bandwidth and the gain belong to different input variants.
+     - serious
+     - Both variants compared on ``.noise`` input-referred at their own gains; the held INN is kept.
+     - ``benches/ca_noise.py``; ``benches/ca_block.sp``
+   * - V4
+     - A one-step trim code with the typical LSB misses at the cap corners.
+     - serious
+     - The offset bench takes the code from the untrimmed offset and the corner's own LSB, then checks it in
+       a second run.
+     - ``offset`` bench at slow_cold and fast_hot
+   * - V5
+     - The CI budget does not close as first written.
+     - serious
+     - Not closed. The benches were cut to their figures, but the larger channel doubles the CPU time per
+       microsecond.
+     - ``.ci/run`` timed on a clean clone. CI_FIGURES

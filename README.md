@@ -120,17 +120,30 @@ The plot is the `sine` bench at tt on the schematic, written by `benches/sine.py
 The channel wakes about 20 us after PD falls. The output carries the 1 MHz chopping ripple of the two
 windows, which the 10 kHz fit and the settling benches average out over whole periods.
 
+![ca_core layout](doc/img/ca_core_layout.png)
+
+The charge amplifier core is drawn by `layout/ca_core.py`: the PMOS and NMOS rows of the OTA with the
+input pair in four halves between dummies, the reset and trim switches over deep n-well, the routing
+channel, and above it Cf, the bridge columns and the CMFB caps mirrored about the axis of the pair,
+with Ch at the right. `make layout-signoff` runs Magic DRC, netgen LVS and a capacitance-only extraction of
+it through `layout/ca_core.toml`. The channel benches still simulate the schematic, because the schematic
+keeps its estimated wire loads, which LVS does not accept, and because the extracted core gave 18.45 mV/fF
+in the 10 kHz sine at tt against 23.06 mV/fF on the schematic (`signoff/pending` gives the details).
+
 ## Using it
 
 The project needs ngspice 45 with Verilator for d_cosim, the SKY130 kit under `$PDK_ROOT`, Python 3, and
 `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is
-signed off. `make setup`, which every target below calls first, installs numpy, scipy, matplotlib and pytest
+signed off. `make setup`, which every target below calls first, installs numpy, scipy, matplotlib, pytest and gdstk
 from `requirements.txt` into a venv under `build/venv`.
 
 | command | what it does |
 |---|---|
 | `make run` | builds the logic, runs the whole channel at typical with the 10 kHz sine, prints the gain and writes `build/run/sine_tt.png` |
-| `make check` | everything CI runs: the logic build, the measurement tests and `signoff run signoff/sanquil.toml` |
+| `make check` | everything CI runs: the logic build, the core layout, the measurement tests and `signoff run signoff/sanquil.toml` |
+| `make layout-signoff` | DRC, LVS and extraction of the drawn core through `layout/ca_core.toml` (not in CI yet) |
+| `make layout` | draws the charge amplifier core into `build/layout/ca_core.gds` (gdstk) |
+| `make layout-image` | redraws `doc/img/ca_core_layout.png` from that layout with KLayout |
 | `make tables` | remakes the gm/ID, switch and delay tables |
 | `make review` | runs the design-review benches of `review/sanquil-review.toml`, which no sign-off row judges and CI does not run, and writes `doc/review-runs.md` |
 

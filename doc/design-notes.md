@@ -317,3 +317,52 @@ the block bench at fast_hot, so part of the miss is the channel's unsettled star
 over 29.4 mV/fF give 3.44). The window time constant into the large parts is 317 ns, which leaves 46%
 of the precharge error at the releases, and the LPF OTA term is above its 1.0 budget line. The pair's
 flicker noise at 1 MHz is 7.9 nV/rtHz against 31.5 nV/rtHz thermal.
+
+## Charge amplifier layout
+
+The core is drawn by `layout/ca_core.py` as one row of devices under a routing channel, with the
+capacitors above the channel. Every net has one met3 track. Devices reach it on met2 risers and
+capacitors on met4 drops, so no two nets cross on one layer. The input pair is split into four
+halves (ABBA) between two dummies, and Cf, the coupling plate and the bridge columns are mirrored
+about the axis of the pair. The switches with a signal on their wells sit in p-well holes over
+deep n-well, one deep n-well per n-well net. Figures below come from `benches/ca_gain.sp` at tt,
+on the schematic (49.67 mV/fF) and on the extraction that signoff makes of the layout.
+
+- The first extraction gave 17.6 mV/fF, with the outputs near 0.3 V. The bench started from zero
+  charge on the CMFB sense caps, and the refresh moves the common mode by only about 4% a period,
+  so it had not settled in 6 us. The bench now starts from the settled levels by `.ic`. This was a
+  bench fault and hit the schematic too (31.5 mV/fF).
+- Magic counts the met4 over met3 inside a capm as wiring on top of the MIM device. A full met4
+  top plate added 227 fF from INN to VSS on Ch and 71 fF from OUTP to CMC on the sense cap. Each
+  plate is now reached by one via3 near its edge and a short met4 stub from a line beside the
+  bottom plate, which encloses the capm by the minimum 0.14 um.
+- With the drops of Cf running side by side across the channel, INP to OUTN was 2.4 fF (Cf is
+  about 18 fF) and the gain was 44.2 mV/fF. The inputs now take the lowest tracks and the outputs
+  the highest, so the two drops of Cf overlap for only a few microns. INP to OUTN is 0.73 fF and the
+  gain 48.5 mV/fF. Deleting the INP to OUTN and INN to OUTP wiring from the earlier netlist gave
+  50.0 mV/fF, which places the whole loss there.
+- The p-well pin of the INP reset switch rose 0.6 um from its RST gate riser. INP to RST was
+  2.84 fF against 0.94 fF to RSTB, and the differential output sat at -0.39 V after each reset
+  (schematic -0.05 V). The p-well pin now lands beside the drain riser of its own net. INP sees
+  1.07 fF to RST and 1.05 fF to RSTB, which cancel, and the output after reset is -0.098 V.
+
+Still open:
+
+- INP carries 43 fF of wiring (17 fF to VSS, 10 fF to VMID, 4 fF to INN) against the 3 fF estimate
+  of the schematic. The long met4 drops of Cf and the coupling plate and the p-well hole of the INP
+  reset switch over the VMID deep n-well take most of it. This lowers the feedback factor of the
+  amplifier and raises its input-referred noise.
+- The whole channel loses a fifth of its gain with the extracted core. The `sine` bench at tt gave
+  18.45 mV/fF with the core extracted against 23.06 mV/fF on the same schematic without its wire
+  estimates (both on the core with 6 um CMFB refresh caps), while the unloaded block gain above
+  moved by only 2.6%. The loss is not isolated yet. The slower loop into the demodulator's window
+  load, with 43 fF more on INP and about 150 fF on each output, is the first suspect, and
+  `benches/ca_block.sp` on the extracted core is the run that would show it.
+- The bridge carries 48 fF of wiring to VMID, 48 fF to VSS and 25 fF to CRB (163 fF in all), mostly
+  the fringe of the met4 stubs and lines over its 297 plates (107 fF to VMID before the stubs were
+  shortened). This moves Cr and the trim LSB away from their schematic values.
+- The gain at the three corners is 48.5, 41.2 and 57.3 mV/fF extracted (tt, slow_cold, fast_hot)
+  against 49.7, 42.0 and 59.0 mV/fF on the schematic, 2.0 to 2.9% low. Signoff gives the
+  extraction 3727 fF of wiring in all.
+- LVS on `ip/ca_core.spice` fails, because its estimated wire loads are ideal capacitors. The checks
+  above ran on a copy of the schematic without them.
