@@ -53,12 +53,12 @@ def main():
     # wake from PD and from a supply ramp, to the awake channel's settled output
     source = ((0, FULL_SCALE_FF),)
     (t_awake, (v_awake,)), (t_pd, (v_pd,)), (t_ramp, (v_ramp,)) = simulate_all(corner, [
-        Run(coarse=True, name="awake", cs=source, stop=12e-6),
+        Run(coarse=True, name="awake", cs=source, stop=8e-6),
         Run(coarse=True, name="power_down_release", cs=source, stop=STOP, start="pd_release",
             pd_release=RELEASE_AT),
         Run(coarse=True, name="supply_ramp", cs=source, stop=STOP, start="supply_ramp", supply_ramp=RAMP),
     ])
-    final = settled_output(t_awake, v_awake, 2e-6, 12e-6)
+    final = settled_output(t_awake, v_awake, 2e-6, 8e-6)
 
     # the 1 MHz chopping ripple is taken out by a running mean over one carrier period
     t_pd, v_pd = period_average(t_pd, v_pd, CARRIER)
