@@ -1,4 +1,4 @@
-Clock generator in d_cosim with clkdrv: phase pattern, non-overlap and driver current
+Clock generator in d_cosim with clkdrv: phase pattern, non-overlap, bottom-plate lead and driver current
 
 .include $ROOT/ip/clkdrv.spice
 
@@ -16,43 +16,53 @@ Cpad2 pd 0 1p
 
 * LOGIC
 abridge_in [clki pdi] [clki_d pdi_d] bridge_in
-acore [clki_d pdi_d] [car_d rst_d w1_d w2_d s1_d s2_d s3_d xf_d ch_d] clkgen_logic
-abridge_out [car_d rst_d w1_d w2_d s1_d s2_d s3_d xf_d ch_d]
-+ [l_car l_rst l_w1 l_w2 l_s1 l_s2 l_s3 l_xf l_ch] bridge_out
+acore [clki_d pdi_d] [car_d rst_d pre_d w1_d w2_d s1_d s2_d s3_d xf_d ch_d] clkgen_logic
+abridge_out [car_d rst_d pre_d w1_d w2_d s1_d s2_d s3_d xf_d ch_d]
++ [l_car l_rst l_pre l_w1 l_w2 l_s1 l_s2 l_s3 l_xf l_ch] bridge_out
 .model bridge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model clkgen_logic d_cosim simulation="$ROOT/build/clkgen/clkgen.so"
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
 * DRIVERS
-Xdrv clk8 pd clki pdi l_car l_rst l_w1 l_w2 l_s1 l_s2 l_s3 l_xf l_ch
-+ car carb rst rstb w1 w1b w2 w2b s1 s1b s2 s2b s3 s3b xf xfb ch chb vdd_drv 0 clkdrv
+Xdrv clk8 pd clki pdi l_car l_rst l_pre l_w1 l_w2 l_s1 l_s2 l_s3 l_xf l_ch
++ car carb rst rstb pre preb w1 w1b w2 w2b s1 s1b s1e s1eb s2 s2b s2e s2eb s3 s3b s3e s3eb
++ xf xfb ch chb vdd_drv 0 clkdrv
 
 * SWITCH GATE LOADS
 * carrier and demod lines from their sizes plus 20 fF of wire, the others at the top of the
-* range the reset and LPF switches may take
+* range the reset, precharge and LPF switches may take
 .param cother=200f
 Cl01 car 0 25f
 Cl02 carb 0 25f
 Cl03 rst 0 {cother}
 Cl04 rstb 0 {cother}
-Cl05 w1 0 45f
-Cl06 w1b 0 115f
-Cl07 w2 0 45f
-Cl08 w2b 0 115f
-Cl09 s1 0 {cother}
-Cl10 s1b 0 {cother}
-Cl11 s2 0 {cother}
-Cl12 s2b 0 {cother}
-Cl13 s3 0 {cother}
-Cl14 s3b 0 {cother}
-Cl15 xf 0 {cother}
-Cl16 xfb 0 {cother}
-Cl17 ch 0 {cother}
-Cl18 chb 0 {cother}
+Cl05 pre 0 {cother}
+Cl06 preb 0 {cother}
+Cl07 w1 0 45f
+Cl08 w1b 0 115f
+Cl09 w2 0 45f
+Cl10 w2b 0 115f
+Cl11 s1 0 {cother}
+Cl12 s1b 0 {cother}
+Cl13 s1e 0 {cother}
+Cl14 s1eb 0 {cother}
+Cl15 s2 0 {cother}
+Cl16 s2b 0 {cother}
+Cl17 s2e 0 {cother}
+Cl18 s2eb 0 {cother}
+Cl19 s3 0 {cother}
+Cl20 s3b 0 {cother}
+Cl21 s3e 0 {cother}
+Cl22 s3eb 0 {cother}
+Cl23 xf 0 {cother}
+Cl24 xfb 0 {cother}
+Cl25 ch 0 {cother}
+Cl26 chb 0 {cother}
 
 .tran 0.5n 6u
-.save v(vdd) v(car) v(carb) v(rst) v(rstb) v(w1) v(w1b) v(w2) v(w2b) v(s1) v(s1b) v(s2) v(s2b)
-+ v(s3) v(s3b) v(xf) v(xfb) v(ch) v(chb) i(Vdrv)
+.save v(vdd) v(car) v(carb) v(rst) v(rstb) v(pre) v(preb) v(w1) v(w1b) v(w2) v(w2b)
++ v(s1) v(s1b) v(s1e) v(s1eb) v(s2) v(s2b) v(s2e) v(s2eb) v(s3) v(s3b) v(s3e) v(s3eb)
++ v(xf) v(xfb) v(ch) v(chb) i(Vdrv)
 
 .control
 run
@@ -65,11 +75,11 @@ let half = vdd/2
 * period that starts at 4.25 us leaves two periods after the release of PD.
 let start = 4.25u
 let slot = 62.5n
-set lines = ( car carb rst rstb w1 w1b w2 w2b s1 s1b s2 s2b s3 s3b xf xfb ch chb )
-set masks = ( 255 65280 32768 32767 126 65409 32256 33279 7710 57825 15934 49601 32382 33153 33153 32382 510 65025 )
+set lines = ( car carb rst rstb pre preb w1 w1b w2 w2b s1 s1b s1e s1eb s2 s2b s2e s2eb s3 s3b s3e s3eb xf xfb ch chb )
+set masks = ( 255 65280 32768 32767 514 65021 124 65411 31744 33791 7710 57825 7710 57825 15934 49601 15934 49601 32382 33153 32382 33153 33153 32382 510 65025 )
 let errors = 0
 let line = 1
-while line <= 18
+while line <= 26
   let mask = $masks[$&line]
   let k = 0
   while k < 16
@@ -90,9 +100,9 @@ echo "pattern_errors = $&errors"
 * At every CLK8 edge of the sampled period, the earliest turn-on is compared with the latest
 * turn-off. Turn-off is P falling or PB rising through VDD/2, whichever is later, and turn-on
 * the earlier of P rising and PB falling. CAR and CARB are separate phases with no PB line.
-set phases = ( car carb rst w1 w2 s1 s2 s3 xf ch )
-set inverse = ( none none rstb w1b w2b s1b s2b s3b xfb chb )
-set levels = ( 255 65280 32768 126 32256 7710 15934 32382 33153 510 )
+set phases = ( car carb rst pre w1 w2 s1 s1e s2 s2e s3 s3e xf ch )
+set inverse = ( none none rstb preb w1b w2b s1b s1eb s2b s2eb s3b s3eb xfb chb )
+set levels = ( 255 65280 32768 514 124 31744 7710 7710 15934 15934 32382 32382 33153 510 )
 let gap = 1
 let k = 0
 while k < 16
@@ -101,7 +111,7 @@ while k < 16
   let latest_off = 0
   let earliest_on = 1
   let phase = 1
-  while phase <= 10
+  while phase <= 14
     let mask = $levels[$&phase]
     let now = floor(mask/2^k) - 2*floor(mask/2^(k+1))
     let was = floor(mask/2^before) - 2*floor(mask/2^(before+1))
@@ -143,13 +153,62 @@ end
 let min_gap_ns = gap*1e9
 echo "min_gap_ns = $&min_gap_ns"
 
+* BOTTOM-PLATE LEAD
+* From the VMID-side switch open (the later of E falling and EB rising) to the input switch
+* starting to open (the earlier of P falling and PB rising), at both releases of each part.
+* Every edge is preset to a value no real edge gives, so a missing one shows in the figures.
+set inputs = ( s1 s2 s3 )
+set inputs_b = ( s1b s2b s3b )
+set earlies = ( s1e s2e s3e )
+set earlies_b = ( s1eb s2eb s3eb )
+set releases = ( 5 6 7 )
+let lead_min = 1
+let lead_max = -1
+let part = 1
+while part <= 3
+  let release = $releases[$&part]
+  while release < 16
+    let td = start + release*slot - 10n
+    let early_off = 1
+    meas tran early_off when v($earlies[$&part])=half fall=1 td=$&td
+    let early_b_off = 1
+    meas tran early_b_off when v($earlies_b[$&part])=half rise=1 td=$&td
+    let input_off = -1
+    meas tran input_off when v($inputs[$&part])=half fall=1 td=$&td
+    let input_b_off = -1
+    meas tran input_b_off when v($inputs_b[$&part])=half rise=1 td=$&td
+    let vmid_open = early_off
+    if early_b_off > vmid_open
+      let vmid_open = early_b_off
+    end
+    let input_open = input_off
+    if input_b_off < input_open
+      let input_open = input_b_off
+    end
+    let lead_here = input_open - vmid_open
+    echo "lead $inputs[$&part] h$&release: $&lead_here"
+    if lead_here < lead_min
+      let lead_min = lead_here
+    end
+    if lead_here > lead_max
+      let lead_max = lead_here
+    end
+    let release = release + 8
+  end
+  let part = part + 1
+end
+let bottom_lead_min_ns = lead_min*1e9
+let bottom_lead_max_ns = lead_max*1e9
+echo "bottom_lead_min_ns = $&bottom_lead_min_ns"
+echo "bottom_lead_max_ns = $&bottom_lead_max_ns"
+
 * EDGES
 * 10 to 90% of every line in the sampled period; a missing edge reads as 1 s
 let edge_low = 0.1*vdd
 let edge_high = 0.9*vdd
 let slowest = 0
 let line = 1
-while line <= 18
+while line <= 26
   let rise_time = 1
   meas tran rise_time trig v($lines[$&line]) val=$&edge_low rise=1 td=$&start targ v($lines[$&line]) val=$&edge_high rise=1 td=$&start
   let fall_time = 1

@@ -34,13 +34,36 @@ XMP ONB IN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 as=0.365 ad=0.365 ps=3.
 .ends
 
 * PB follows P through one more driver, so PB turns on last and turns off last
-.subckt clkdrv_pair IN P PB VDD VSS
-XDELAY IN LATE VSS clkdrv_delay
+.subckt clkdrv_pair IN P PB VDD VSS length=237
+XDELAY IN LATE VSS clkdrv_delay length={length}
 XGATE IN LATE ONB VDD VSS clkdrv_gate
 XP ONB P VDD VSS clkdrv_driver
 XPB P PB VDD VSS clkdrv_driver
 Cw1 P VSS 20f $ wire estimate
 Cw2 PB VSS 20f $ wire estimate
+.ends
+
+* Bottom-plate pair of one part phase. Both lines turn on together from the shared LATE.
+* E opens the VMID-side switch at once, and P opens the input switch only when HOLD, a
+* short RC copy of the logic phase, has fallen to the threshold of a low-skewed inverter.
+* That threshold sits near the NMOS threshold, which is high where the RC is long
+* (slow_cold) and low where it is short (fast_hot), so the lead stays within a few ns.
+.subckt clkdrv_sample IN P PB E EB VDD VSS hold=57
+XDELAY IN LATE VSS clkdrv_delay
+XHOLD IN HOLD VSS clkdrv_delay length={hold}
+XSKEWN HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XSKEWP HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XHOLDN HOLDB HELD VDD VSS clkdrv_inv
+XGATEE IN LATE EONB VDD VSS clkdrv_gate
+XE EONB E VDD VSS clkdrv_driver
+XEB E EB VDD VSS clkdrv_driver
+XGATEP HELD LATE PONB VDD VSS clkdrv_gate
+XP PONB P VDD VSS clkdrv_driver
+XPB P PB VDD VSS clkdrv_driver
+Cw1 P VSS 20f $ wire estimate
+Cw2 PB VSS 20f $ wire estimate
+Cw3 E VSS 20f $ wire estimate
+Cw4 EB VSS 20f $ wire estimate
 .ends
 
 * pad buffer, two inverters
@@ -49,8 +72,9 @@ XIN PAD PADB VDD VSS clkdrv_inv
 XOUT PADB OUT VDD VSS clkdrv_inv
 .ends
 
-.subckt clkdrv CLK8 PD CLKI PDI L_CAR L_RST L_W1 L_W2 L_S1 L_S2 L_S3 L_XF L_CH
-+ CAR CARB RST RSTB W1 W1B W2 W2B S1 S1B S2 S2B S3 S3B XF XFB CH CHB VDD VSS
+.subckt clkdrv CLK8 PD CLKI PDI L_CAR L_RST L_PRE L_W1 L_W2 L_S1 L_S2 L_S3 L_XF L_CH
++ CAR CARB RST RSTB PRE PREB W1 W1B W2 W2B S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB
++ XF XFB CH CHB VDD VSS
 
 * PADS
 XCLK CLK8 CLKI VDD VSS clkdrv_pad
@@ -71,12 +95,17 @@ Cw1 CAR VSS 20f $ wire estimate
 Cw2 CARB VSS 20f $ wire estimate
 
 * SWITCH PHASES
-XRST L_RST RST RSTB VDD VSS clkdrv_pair
+XPRE L_PRE PRE PREB VDD VSS clkdrv_pair
 XW1 L_W1 W1 W1B VDD VSS clkdrv_pair
 XW2 L_W2 W2 W2B VDD VSS clkdrv_pair
-XS1 L_S1 S1 S1B VDD VSS clkdrv_pair
-XS2 L_S2 S2 S2B VDD VSS clkdrv_pair
-XS3 L_S3 S3 S3B VDD VSS clkdrv_pair
-XXF L_XF XF XFB VDD VSS clkdrv_pair
 XCH L_CH CH CHB VDD VSS clkdrv_pair
+
+* PART RELEASES
+XS1 L_S1 S1 S1B S1E S1EB VDD VSS clkdrv_sample
+XS2 L_S2 S2 S2B S2E S2EB VDD VSS clkdrv_sample
+XS3 L_S3 S3 S3B S3E S3EB VDD VSS clkdrv_sample
+
+* XF and RST turn on at the edge that releases S3, after its late input switch.
+XRST L_RST RST RSTB VDD VSS clkdrv_pair length=330
+XXF L_XF XF XFB VDD VSS clkdrv_pair length=330
 .ends
