@@ -1,4 +1,4 @@
-lpf block bench: DC gain, pole, output common mode, supply current and offset
+lpf block bench: DC gain, pole, transfer settling, output common mode, supply current and offset
 .include $ROOT/ip/lpf.spice
 
 * SUPPLIES AND REFERENCES
@@ -23,23 +23,36 @@ XBPC vbpc vbpc psat vddb sky130_fd_pr__pfet_01v8 L=0.5 W=5 as=1.45 ad=1.45 ps=10
 
 * PHASES
 * One carrier period is 1 us from the start of h0. Each turn-on comes 5 ns
-* after the turn-offs at the same edge.
-Vs1 s1_src 0 pulse(0 {vdd} 67.5n 1n 1n 244n 500n)
-Vs1b s1b_src 0 pulse({vdd} 0 67.5n 1n 1n 244n 500n)
-Vs2 s2_src 0 pulse(0 {vdd} 67.5n 1n 1n 306.5n 500n)
-Vs2b s2b_src 0 pulse({vdd} 0 67.5n 1n 1n 306.5n 500n)
-Vs3 s3_src 0 pulse(0 {vdd} 67.5n 1n 1n 369n 500n)
-Vs3b s3b_src 0 pulse({vdd} 0 67.5n 1n 1n 369n 500n)
-Vxf xf_src 0 pulse(0 {vdd} 442.5n 1n 1n 119n 500n)
-Vxfb xfb_src 0 pulse({vdd} 0 442.5n 1n 1n 119n 500n)
+* after the turn-offs at the same edge. Each input switch opens 3 ns after the
+* VMID switch of its part, and XF closes 5 ns after the input switch of S3.
+Vs1 s1_src 0 pulse(0 {vdd} 67.5n 1n 1n 247n 500n)
+Vs1b s1b_src 0 pulse({vdd} 0 67.5n 1n 1n 247n 500n)
+Vs1e s1e_src 0 pulse(0 {vdd} 67.5n 1n 1n 244n 500n)
+Vs1eb s1eb_src 0 pulse({vdd} 0 67.5n 1n 1n 244n 500n)
+Vs2 s2_src 0 pulse(0 {vdd} 67.5n 1n 1n 309.5n 500n)
+Vs2b s2b_src 0 pulse({vdd} 0 67.5n 1n 1n 309.5n 500n)
+Vs2e s2e_src 0 pulse(0 {vdd} 67.5n 1n 1n 306.5n 500n)
+Vs2eb s2eb_src 0 pulse({vdd} 0 67.5n 1n 1n 306.5n 500n)
+Vs3 s3_src 0 pulse(0 {vdd} 67.5n 1n 1n 372n 500n)
+Vs3b s3b_src 0 pulse({vdd} 0 67.5n 1n 1n 372n 500n)
+Vs3e s3e_src 0 pulse(0 {vdd} 67.5n 1n 1n 369n 500n)
+Vs3eb s3eb_src 0 pulse({vdd} 0 67.5n 1n 1n 369n 500n)
+Vxf xf_src 0 pulse(0 {vdd} 445.5n 1n 1n 116n 500n)
+Vxfb xfb_src 0 pulse({vdd} 0 445.5n 1n 1n 116n 500n)
 Vch ch_src 0 pulse(0 {vdd} 67.5n 1n 1n 499n 1u)
 Vchb chb_src 0 pulse({vdd} 0 67.5n 1n 1n 499n 1u)
 Rs1 s1_src s1 100
 Rs1b s1b_src s1b 100
+Rs1e s1e_src s1e 100
+Rs1eb s1eb_src s1eb 100
 Rs2 s2_src s2 100
 Rs2b s2b_src s2b 100
+Rs2e s2e_src s2e 100
+Rs2eb s2eb_src s2eb 100
 Rs3 s3_src s3 100
 Rs3b s3b_src s3b 100
+Rs3e s3e_src s3e 100
+Rs3eb s3eb_src s3eb 100
 Rxf xf_src xf 100
 Rxfb xfb_src xfb 100
 Rch ch_src ch 100
@@ -55,7 +68,8 @@ Rinp inp_src inp 500
 Rinn inn_src inn 500
 
 * DUT
-XLPF inp inn outp outn vmid s1 s1b s2 s2b s3 s3b xf xfb ch chb vbn vbnc vbpc vbp vdd 0 lpf
+XLPF inp inn outp outn vmid s1 s1b s1e s1eb s2 s2b s2e s2eb s3 s3b s3e s3eb xf xfb ch chb
++ vbn vbnc vbpc vbp vdd 0 lpf
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 .ic v(outp)=0.9 v(outn)=0.9 v(xlpf.sump)=0.9 v(xlpf.sumn)=0.9
@@ -81,6 +95,15 @@ meas tran common avg vcm from=85u to=90u
 let vin = v(inp_src) - v(inn_src)
 meas tran window find vin at=85.2u
 
+* Transfer settling in the first period of the step, where each flip moves the output most.
+* The error is what the output still had to move when XF opened, against its level 140 ns
+* later, when the OTA only holds.
+meas tran xf_before find vout at=30.44u
+meas tran xf_end find vout at=30.56u
+meas tran xf_settled find vout at=30.7u
+let xf_step_mv = (xf_settled - xf_before) * 1e3
+let xf_error_pct = 100 * (xf_settled - xf_end) / (xf_settled - xf_before)
+
 let gain = (final - offset) / (window / 2)
 let tau_us = 15 / ln((final - early) / (final - late))
 let pole_khz = 1e3 / (2 * pi * tau_us)
@@ -92,5 +115,7 @@ echo "lpf_pole_khz = $&pole_khz"
 echo "lpf_out_cm_v = $&common"
 echo "lpf_idd_ua = $&idd_ua"
 echo "lpf_offset_mv = $&offset_mv"
+echo "lpf_xf_step_mv = $&xf_step_mv"
+echo "lpf_xf_error_pct = $&xf_error_pct"
 .endc
 .end

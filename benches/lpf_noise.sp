@@ -38,7 +38,7 @@ Vinn inn vmid 0
 XOTA sumn_ota sump bp bn cmc ch chb vbn vbnc vbpc vbp vdd 0 lpf_ota
 Vnoise sumn_ota sumn dc 0 ac 1
 XCMFB bp bn cmc vmid vbn s sb 0 lpf_cmfb
-XNET inp inn sump sumn bp bn vmid s sb s sb s sb xf xfb 0 lpf_network
+XNET inp inn sump sumn bp bn vmid s sb s sb s sb s sb s sb s sb xf xfb 0 lpf_network
 Cloadp bp 0 1p
 Cloadn bn 0 1p
 

@@ -9,12 +9,18 @@ XN A G B A sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 as=1.74 ad=1.74 ps=12.58 pd=12
 XP A GB B A sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
 .ends lpf_tg
 
-* Input and transfer switches of the 1.05 pF parts. They open with signal on both sides, so
-* their channel charge lands on the part; 2 um keeps it small and R C under 6 ns at slow_cold.
-.subckt lpf_tg_part A B G GB
-XN A G B A sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XP A GB B A sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-.ends lpf_tg_part
+* Input and VMID switches of the 7.3 pF parts, 6 ns of R C for both in series at slow_cold.
+* Bottom-plate sampling keeps their channel charge out of the transferred sample.
+.subckt lpf_tg_sample A B G GB
+XN A G B A sky130_fd_pr__nfet_01v8_lvt L=0.15 W=25 as=7.25 ad=7.25 ps=50.58 pd=50.58
+XP A GB B A sky130_fd_pr__pfet_01v8_lvt L=0.35 W=25 as=7.25 ad=7.25 ps=50.58 pd=50.58
+.ends lpf_tg_sample
+
+* transfer switches, 8 time constants of the flip within XF at slow_cold
+.subckt lpf_tg_transfer A B G GB
+XN A G B A sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XP A GB B A sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+.ends lpf_tg_transfer
 
 * choppers at the OTA gates and the CMFB, small charges only
 .subckt lpf_tg_small A B G GB
@@ -92,46 +98,65 @@ CwCMC CMC VSS 5f  $ wire estimate
 * SWITCHED-CAPACITOR NETWORK
 
 * One side: three input parts and the integrating cap C2. During XF each held
-* part is flipped across C2 (top plate to OUT, bottom plate to SUM), so the
+* part is flipped across C2 (input plate to OUT, VMID plate to SUM), so the
 * charge divides between C1 and C2 by their ratio. The division does not
 * depend on how far the OTA has settled when XF ends, which a transfer into a
 * virtual ground with a separate damping cap would need.
-.subckt lpf_side IN SUM OUT VMID S1 S1B S2 S2B S3 S3B XF XFB VSS
+*
+* Each part is sampled on its VMID plate. Its VMID switch opens on the early
+* line (SkE) a few ns before the input switch, which leaves the VMID plate and
+* its switch junctions an island whose charge no longer changes until XF. The
+* input switch's channel charge then stays on the input plate and OUT.
+.subckt lpf_side IN SUM OUT VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB XF XFB VSS
 
-* input parts, 1.05 pF each, small enough for the charge amplifier to settle in a window
-XP1 T1 B1 sky130_fd_pr__cap_mim_m3_1 W=22.76 L=22.76
-XP2 T2 B2 sky130_fd_pr__cap_mim_m3_1 W=22.76 L=22.76
-XP3 T3 B3 sky130_fd_pr__cap_mim_m3_1 W=22.76 L=22.76
-XS1T IN T1 S1 S1B lpf_tg_part
-XS1B VMID B1 S1 S1B lpf_tg_part
-XS2T IN T2 S2 S2B lpf_tg_part
-XS2B VMID B2 S2 S2B lpf_tg_part
-XS3T IN T3 S3 S3B lpf_tg_part
-XS3B VMID B3 S3 S3B lpf_tg_part
-XX1T OUT T1 XF XFB lpf_tg_part
-XX1B B1 SUM XF XFB lpf_tg_part
-XX2T OUT T2 XF XFB lpf_tg_part
-XX2B B2 SUM XF XFB lpf_tg_part
-XX3T OUT T3 XF XFB lpf_tg_part
-XX3B B3 SUM XF XFB lpf_tg_part
+* input parts, 7.3 pF each; top plate (c0) on the island, met3 bottom plate on the input
+XP1 B1 A1 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
+XP2 B2 A2 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
+XP3 B3 A3 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
+CbA1 A1 VSS 55f  $ met3 plate estimate
+CbA2 A2 VSS 55f  $ met3 plate estimate
+CbA3 A3 VSS 55f  $ met3 plate estimate
+CwB1 B1 VSS 5f  $ wire estimate
+CwB2 B2 VSS 5f  $ wire estimate
+CwB3 B3 VSS 5f  $ wire estimate
 
-* C2 of 48.6 pF, half on each MIM layer
-XI1 OUT SUM sky130_fd_pr__cap_mim_m3_1 W=110 L=110
-XI2 OUT SUM sky130_fd_pr__cap_mim_m3_2 W=110 L=110
+* sampling
+XS1T IN A1 S1 S1B lpf_tg_sample
+XS1B VMID B1 S1E S1EB lpf_tg_sample
+XS2T IN A2 S2 S2B lpf_tg_sample
+XS2B VMID B2 S2E S2EB lpf_tg_sample
+XS3T IN A3 S3 S3B lpf_tg_sample
+XS3B VMID B3 S3E S3EB lpf_tg_sample
+
+* flip
+XX1T OUT A1 XF XFB lpf_tg_transfer
+XX1B B1 SUM XF XFB lpf_tg_transfer
+XX2T OUT A2 XF XFB lpf_tg_transfer
+XX2B B2 SUM XF XFB lpf_tg_transfer
+XX3T OUT A3 XF XFB lpf_tg_transfer
+XX3B B3 SUM XF XFB lpf_tg_transfer
+
+* C2 of 338 pF, stacked: met3 and met5 on OUT, the shared met4 plate on SUM
+XI1 SUM OUT sky130_fd_pr__cap_mim_m3_1 W=290.42 L=290.42
+XI2 OUT SUM sky130_fd_pr__cap_mim_m3_2 W=290.42 L=290.42
+CbOUT OUT VSS 1.09p  $ met3 plate estimate
 CwSUM SUM VSS 10f  $ wire estimate
 .ends lpf_side
 
 * The positive input charges the summing node of OUTP, which the OTA sees at
 * its inverting input.
-.subckt lpf_network INP INN SUMP SUMN OUTP OUTN VMID S1 S1B S2 S2B S3 S3B XF XFB VSS
-XP INP SUMP OUTP VMID S1 S1B S2 S2B S3 S3B XF XFB VSS lpf_side
-XN INN SUMN OUTN VMID S1 S1B S2 S2B S3 S3B XF XFB VSS lpf_side
+.subckt lpf_network INP INN SUMP SUMN OUTP OUTN VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB
++ XF XFB VSS
+XP INP SUMP OUTP VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB XF XFB VSS lpf_side
+XN INN SUMN OUTN VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB XF XFB VSS lpf_side
 .ends lpf_network
 
 * LOW-PASS
 
-.subckt lpf INP INN OUTP OUTN VMID S1 S1B S2 S2B S3 S3B XF XFB CH CHB VBN VBNC VBPC VBP VDD VSS
-XNET INP INN SUMP SUMN OUTP OUTN VMID S1 S1B S2 S2B S3 S3B XF XFB VSS lpf_network
+.subckt lpf INP INN OUTP OUTN VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB XF XFB CH CHB
++ VBN VBNC VBPC VBP VDD VSS
+XNET INP INN SUMP SUMN OUTP OUTN VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB XF XFB VSS
++ lpf_network
 XOTA SUMN SUMP OUTP OUTN CMC CH CHB VBN VBNC VBPC VBP VDD VSS lpf_ota
 XCMFB OUTP OUTN CMC VMID VBN S3 S3B VSS lpf_cmfb
 .ends lpf

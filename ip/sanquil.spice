@@ -8,12 +8,13 @@ Xvmid VREFH VREFL VMID VSS vmid
 Xbias IBIAS PDI VBN_CA VBNC_CA VBPC_CA VBP_CA VBN_LP VBNC_LP VBPC_LP VBP_LP VDD VSS bias
 
 * CLOCK GENERATOR AND DRIVERS
-Xclkdrv CLK8 PD CLKI PDI L_CAR L_RST L_W1 L_W2 L_S1 L_S2 L_S3 L_XF L_CH
-+ CAR CARB RST RSTB W1 W1B W2 W2B S1 S1B S2 S2B S3 S3B XF XFB CH CHB VDD VSS clkdrv
+Xclkdrv CLK8 PD CLKI PDI L_CAR L_RST L_PRE L_W1 L_W2 L_S1 L_S2 L_S3 L_XF L_CH
++ CAR CARB RST RSTB PRE PREB W1 W1B W2 W2B S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB
++ XF XFB CH CHB VDD VSS clkdrv
 Abridge_in [CLKI PDI] [clki_d pdi_d] sanquil_bridge_in
-Aclkgen [clki_d pdi_d] [car_d rst_d w1_d w2_d s1_d s2_d s3_d xf_d ch_d] sanquil_clkgen
-Abridge_out [car_d rst_d w1_d w2_d s1_d s2_d s3_d xf_d ch_d]
-+ [L_CAR L_RST L_W1 L_W2 L_S1 L_S2 L_S3 L_XF L_CH] sanquil_bridge_out
+Aclkgen [clki_d pdi_d] [car_d rst_d pre_d w1_d w2_d s1_d s2_d s3_d xf_d ch_d] sanquil_clkgen
+Abridge_out [car_d rst_d pre_d w1_d w2_d s1_d s2_d s3_d xf_d ch_d]
++ [L_CAR L_RST L_PRE L_W1 L_W2 L_S1 L_S2 L_S3 L_XF L_CH] sanquil_bridge_out
 .model sanquil_bridge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model sanquil_clkgen d_cosim simulation="$ROOT/build/clkgen/clkgen.so"
 .model sanquil_bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
@@ -23,7 +24,7 @@ Xcarrier CAR CARB VREFH VREFL PLATE CRB VDD VSS carrier
 Xca SENSE INN CA_OUTP CA_OUTN CRB VMID TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST RSTB XF XFB
 + VBN_CA VBNC_CA VBPC_CA VBP_CA VDD VSS ca_core
 Xdemod CA_OUTP CA_OUTN LP_INP LP_INN W1 W1B W2 W2B VDD VSS demod
-Xlpf LP_INP LP_INN OUTP OUTN VMID S1 S1B S2 S2B S3 S3B XF XFB CH CHB
+Xlpf LP_INP LP_INN OUTP OUTN VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB XF XFB CH CHB
 + VBN_LP VBNC_LP VBPC_LP VBP_LP VDD VSS lpf
 
 * WIRE ESTIMATES

@@ -17,7 +17,7 @@ POLE = 20e3              # Hz
 HALF_SLOT = 62.5e-9      # s
 
 # FILTER
-C1 = 3.15e-12            # input capacitor per side, three released parts; the CA settles it in a window
+C1 = 21.9e-12            # input capacitor per side, three released parts behind the precharge buffer
 PARTS = 3
 OTA_CURRENT = 40e-6      # A at 1.8 V
 OUTPUT_LOAD = 1e-12      # F per side, the next stage
@@ -28,7 +28,9 @@ OUTPUT_LOAD = 1e-12      # F per side, the next stage
 # TG run at ss, 1.62 V, -40 C (nfet_01v8_lvt L = 0.15 um and pfet_01v8_lvt
 # L = 0.35 um of equal width, bodies tied to one side).
 TG_RON_UM_SLOW = 10.2e3  # ohm um
-SWITCH_TAU_SHARE = 8     # input RC is at most this fraction of a half-slot
+SAMPLE_RC_SLOW = 6e-9    # s, input and VMID switches in series with one part, slow_cold
+TRANSFER = 250e-9        # s, XF lasts four half-slots
+TRANSFER_TAUS = 8        # time constants of the flip inside XF
 CHOPPER_RON = 1.7e3      # ohm, output chopper in series with the OTA output; keeps the loop's second pole high
 
 # CMFB
@@ -108,12 +110,21 @@ def ota() -> dict:
 def switches() -> dict:
     caps = capacitors()
     part = caps["c1_pf"] * 1e-12 / PARTS
-    ron_target = HALF_SLOT / SWITCH_TAU_SHARE / part
-    part_width = math.ceil(TG_RON_UM_SLOW / ron_target)
+
+    # While a part samples, its input and VMID switches are in series with it.
+    sample_ron = SAMPLE_RC_SLOW / part / 2
+    sample_width = math.ceil(TG_RON_UM_SLOW / sample_ron)
+
+    # The flip puts the two transfer switches in series with the part.
+    transfer_ron = TRANSFER / TRANSFER_TAUS / part / 2
+    transfer_width = math.ceil(TG_RON_UM_SLOW / transfer_ron)
+
     chopper_width = math.ceil(TG_RON_UM_SLOW / CHOPPER_RON)
     return {
-        "ron_target_ohm": ron_target, "part_tg_w_um": part_width,
-        "part_tg_ron_slow_ohm": TG_RON_UM_SLOW / part_width,
+        "sample_ron_target_ohm": sample_ron, "sample_tg_w_um": sample_width,
+        "sample_rc_slow_ns": 2 * TG_RON_UM_SLOW / sample_width * part * 1e9,
+        "transfer_ron_target_ohm": transfer_ron, "transfer_tg_w_um": transfer_width,
+        "transfer_rc_slow_ns": 2 * TG_RON_UM_SLOW / transfer_width * part * 1e9,
         "chopper_tg_w_um": chopper_width, "chopper_tg_ron_slow_ohm": TG_RON_UM_SLOW / chopper_width,
     }
 
