@@ -1,0 +1,83 @@
+* SWITCHES
+
+* LVT gate with its bodies on the rails. It only ever charges a gate or a bias node, so
+* even the weak overlap near mid-rail in slow_cold is fast enough.
+.subckt precharge_tg A B G GB VDD VSS
+XN A G B VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+.ends precharge_tg
+
+* QUIESCENT REPLICAS
+
+* Each output device idles at the current of its diode replica, because its gate rests on the
+* replica's gate voltage through the stage resistor. Both halves share the replicas, so their
+* opposite differential currents cancel on these nodes.
+.subckt precharge_bias VBPQ VBNQ VBN VBP VDD VSS
+XPR VBPQ VBPQ VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XPRS VBPQ VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XNR VBNQ VBNQ VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XNRS VBNQ VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 10 pF a node, so the stage nodes' wake charge moves the idle point by only a few mV
+XCP1 VBPQ VDD sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85
+XCP2 VBPQ VDD sky130_fd_pr__cap_mim_m3_2 W=49.85 L=49.85
+XCN1 VBNQ VSS sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85
+XCN2 VBNQ VSS sky130_fd_pr__cap_mim_m3_2 W=49.85 L=49.85
+.ends precharge_bias
+
+* ONE SIDE
+
+.subckt precharge_half IN FB OUT PRE PREB VBN VBP VBPQ VBNQ VDD VSS
+
+* Tails are cut at their sources, so the bias lines see no gate charge at the PRE edges
+XTN SA PRE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XTP SB PREB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 as=1.16 ad=2.32 ps=9.16 pd=17.16
+
+* NMOS stage, drives the PMOS output
+XA0 TA VBN SA VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XA1 XP IN TA TA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 as=1.16 ad=2.32 ps=9.16 pd=17.16
+XA2 DA FB TA TA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 as=1.16 ad=2.32 ps=9.16 pd=17.16
+XA3 DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XA4 XP DA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* PMOS stage, drives the NMOS output
+XB0 TB VBP SB VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 as=1.45 ad=2.9 ps=11.16 pd=21.16
+XB1 XN IN TB TB sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=4 as=2.32 ad=2.9 ps=18.32 pd=22.9
+XB2 DB FB TB TB sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=4 as=2.32 ad=2.9 ps=18.32 pd=22.9
+XB3 DB DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XB4 XN DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* stage loads to the replicas, parked at the rails outside PRE
+XRP XP RPE VSS sky130_fd_pr__res_high_po_0p35 L=46.4
+XRN XN RNE VSS sky130_fd_pr__res_high_po_0p35 L=46.4
+XSP VBPQ RPE PRE PREB VDD VSS precharge_tg
+XSPOFF RPE PRE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XSN VBNQ RNE PRE PREB VDD VSS precharge_tg
+XSNOFF RNE PREB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* class-AB output
+XMP OUT XP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=8 as=3.48 ad=3.92 ps=29.9 pd=33.82
+XMN OUT XN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=12 nf=4 as=1.74 ad=2.18 ps=15.16 pd=19.08
+CwXP XP VSS 5f  $ wire estimate
+CwXN XN VSS 5f  $ wire estimate
+XCXP XP VDD sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
+XCXN XN VSS sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
+.ends precharge_half
+
+* BUFFER
+
+.subckt precharge INP INN OUTP OUTN CAR CARB PRE PREB VBN VBP VMID VDD VSS
+
+* input crossing
+XIP1 INP GP CAR CARB VDD VSS precharge_tg
+XIP2 INN GP CARB CAR VDD VSS precharge_tg
+XIN1 INN GN CAR CARB VDD VSS precharge_tg
+XIN2 INP GN CARB CAR VDD VSS precharge_tg
+CwGP GP VSS 2f  $ wire estimate
+CwGN GN VSS 2f  $ wire estimate
+
+XBIAS VBPQ VBNQ VBN VBP VDD VSS precharge_bias
+XHP GP OUTP OUTP PRE PREB VBN VBP VBPQ VBNQ VDD VSS precharge_half
+XHN GN OUTN OUTN PRE PREB VBN VBP VBPQ VBNQ VDD VSS precharge_half
+CwOP OUTP VSS 10f  $ wire estimate
+CwON OUTN VSS 10f  $ wire estimate
+.ends precharge
