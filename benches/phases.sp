@@ -29,11 +29,11 @@ Xdrv clk8 pd clki pdi l_car l_rst l_pre l_w1 l_w2 l_s1 l_s2 l_s3 l_xf l_ch
 + xf xfb ch chb vdd_drv 0 clkdrv
 
 * SWITCH GATE LOADS
-* carrier and demod lines from their sizes plus 20 fF of wire, the others at the top of the
-* range the reset, precharge and LPF switches may take
+* carrier (with the precharge input crossing) and demod lines from their sizes plus 20 fF of
+* wire, the others at the top of the range the reset, precharge and LPF switches may take
 .param cother=200f
-Cl01 car 0 25f
-Cl02 carb 0 25f
+Cl01 car 0 35f
+Cl02 carb 0 35f
 Cl03 rst 0 {cother}
 Cl04 rstb 0 {cother}
 Cl05 pre 0 {cother}

@@ -16,11 +16,11 @@ Rrefl refl_src refl 50
 Xvmid refh refl vmid 0 vmid
 
 * BIAS
-* The bias block's own filtered set for this buffer, from a 10 uA reference
+* the LPF's lines of the bias block, from a 10 uA reference
 Ibias 0 ibias 10u
 Cibias ibias 0 2p
 Vpd pd 0 0
-Xbias ibias pd ca_vbn ca_vbnc ca_vbpc ca_vbp lp_vbn lp_vbnc lp_vbpc lp_vbp vbn vbp vddb 0 bias
+Xbias ibias pd ca_vbn ca_vbnc ca_vbpc ca_vbp vbn lp_vbnc lp_vbpc vbp vddb 0 bias
 
 * PHASES
 * Windows start 67.5 ns after each carrier edge. PRE holds 51.5 ns, the rest of h1 being the
@@ -67,38 +67,44 @@ Rstn stn_src stn 200
 XPC inp inn lpinp lpinn car carb pre preb vbn vbp vmid vdd 0 precharge
 
 * LPF INPUT PARTS
-* Three 7.3 pF parts a side on the LPF's 2 um part switches, with the open demodulator.
+* Three 7.3 pF parts a side on the LPF's sampling switches, with the open demodulator.
 XDEM inp inn lpinp lpinn zero vddl zero vddl vddl 0 demod
-XP1 tp1 bp1 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
-XP2 tp2 bp2 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
-XP3 tp3 bp3 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
-XN1 tn1 bn1 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
-XN2 tn2 bn2 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
-XN3 tn3 bn3 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
-XSP1 lpinp tp1 s sb lpf_tg_part
-XSP2 lpinp tp2 s sb lpf_tg_part
-XSP3 lpinp tp3 s sb lpf_tg_part
-XSN1 lpinn tn1 s sb lpf_tg_part
-XSN2 lpinn tn2 s sb lpf_tg_part
-XSN3 lpinn tn3 s sb lpf_tg_part
-XBP1 vmid bp1 s sb lpf_tg_part
-XBP2 vmid bp2 s sb lpf_tg_part
-XBP3 vmid bp3 s sb lpf_tg_part
-XBN1 vmid bn1 s sb lpf_tg_part
-XBN2 vmid bn2 s sb lpf_tg_part
-XBN3 vmid bn3 s sb lpf_tg_part
-XTP1 stp tp1 set setb lpf_tg_part
-XTP2 stp tp2 set setb lpf_tg_part
-XTP3 stp tp3 set setb lpf_tg_part
-XTN1 stn tn1 set setb lpf_tg_part
-XTN2 stn tn2 set setb lpf_tg_part
-XTN3 stn tn3 set setb lpf_tg_part
-XQP1 vmid bp1 set setb lpf_tg_part
-XQP2 vmid bp2 set setb lpf_tg_part
-XQP3 vmid bp3 set setb lpf_tg_part
-XQN1 vmid bn1 set setb lpf_tg_part
-XQN2 vmid bn2 set setb lpf_tg_part
-XQN3 vmid bn3 set setb lpf_tg_part
+XP1 bp1 tp1 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
+XP2 bp2 tp2 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
+XP3 bp3 tp3 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
+XN1 bn1 tn1 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
+XN2 bn2 tn2 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
+XN3 bn3 tn3 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
+Cbp1 tp1 0 55f  $ met3 plate estimate
+Cbp2 tp2 0 55f  $ met3 plate estimate
+Cbp3 tp3 0 55f  $ met3 plate estimate
+Cbn1 tn1 0 55f  $ met3 plate estimate
+Cbn2 tn2 0 55f  $ met3 plate estimate
+Cbn3 tn3 0 55f  $ met3 plate estimate
+XSP1 lpinp tp1 s sb lpf_tg_sample
+XSP2 lpinp tp2 s sb lpf_tg_sample
+XSP3 lpinp tp3 s sb lpf_tg_sample
+XSN1 lpinn tn1 s sb lpf_tg_sample
+XSN2 lpinn tn2 s sb lpf_tg_sample
+XSN3 lpinn tn3 s sb lpf_tg_sample
+XBP1 vmid bp1 s sb lpf_tg_sample
+XBP2 vmid bp2 s sb lpf_tg_sample
+XBP3 vmid bp3 s sb lpf_tg_sample
+XBN1 vmid bn1 s sb lpf_tg_sample
+XBN2 vmid bn2 s sb lpf_tg_sample
+XBN3 vmid bn3 s sb lpf_tg_sample
+XTP1 stp tp1 set setb lpf_tg_transfer
+XTP2 stp tp2 set setb lpf_tg_transfer
+XTP3 stp tp3 set setb lpf_tg_transfer
+XTN1 stn tn1 set setb lpf_tg_transfer
+XTN2 stn tn2 set setb lpf_tg_transfer
+XTN3 stn tn3 set setb lpf_tg_transfer
+XQP1 vmid bp1 set setb lpf_tg_transfer
+XQP2 vmid bp2 set setb lpf_tg_transfer
+XQP3 vmid bp3 set setb lpf_tg_transfer
+XQN1 vmid bn1 set setb lpf_tg_transfer
+XQN2 vmid bn2 set setb lpf_tg_transfer
+XQN3 vmid bn3 set setb lpf_tg_transfer
 Cwp lpinp 0 20f  $ wire estimate
 Cwn lpinn 0 20f  $ wire estimate
 
@@ -217,5 +223,28 @@ echo "err_p_small_x_pct = $&err_p_small_x_pct"
 echo "err_n_small_x_pct = $&err_n_small_x_pct"
 echo "part_p_small_x_pct = $&part_p_small_x_pct"
 echo "part_n_small_x_pct = $&part_n_small_x_pct"
+
+* LEVELS AND REMAINDER
+* Levels reached at the ends of the range, and the largest remainder that the charge
+* amplifier has to settle, over every case and both sides.
+let level_high_v = (op4 + on4) / 2
+let level_low_v = (op5 + on5) / 2
+echo "level_high_v = $&level_high_v"
+echo "level_low_v = $&level_low_v"
+let remainders = vector(12)
+let remainders[0] = abs(op2 - tp2)
+let remainders[1] = abs(on2 - tn2)
+let remainders[2] = abs(op3 - tp3)
+let remainders[3] = abs(on3 - tn3)
+let remainders[4] = abs(op4 - tp4)
+let remainders[5] = abs(on4 - tn4)
+let remainders[6] = abs(op5 - tp5)
+let remainders[7] = abs(on5 - tn5)
+let remainders[8] = abs(op6 - tp6)
+let remainders[9] = abs(on6 - tn6)
+let remainders[10] = abs(op7 - tp7)
+let remainders[11] = abs(on7 - tn7)
+let remainder_max_mv = vecmax(remainders) * 1e3
+echo "remainder_max_mv = $&remainder_max_mv"
 .endc
 .end

@@ -17,7 +17,7 @@ Xvmid refh refl vmid 0 vmid
 Ibias 0 ibias 10u
 Cibias ibias 0 2p
 Vpd pd 0 0
-Xbias ibias pd ca_vbn ca_vbnc ca_vbpc ca_vbp lp_vbn lp_vbnc lp_vbpc lp_vbp vbn vbp vddb 0 bias
+Xbias ibias pd ca_vbn ca_vbnc ca_vbpc ca_vbp vbn lp_vbnc lp_vbpc vbp vddb 0 bias
 
 * STATIC PHASES
 * PRE and the part switches closed, CAR high
@@ -42,19 +42,19 @@ Vprbn bn an dc 0 ac 0
 Iprbp 0 bp dc 0 ac 0
 Iprbn 0 bn dc 0 ac 0
 
-* three 7.3 pF parts a side on the LPF's part switches
-XP1 bp tp1 s sb lpf_tg_part
-XP2 bp tp2 s sb lpf_tg_part
-XP3 bp tp3 s sb lpf_tg_part
-XN1 bn tn1 s sb lpf_tg_part
-XN2 bn tn2 s sb lpf_tg_part
-XN3 bn tn3 s sb lpf_tg_part
-XQP1 vmid qp1 s sb lpf_tg_part
-XQP2 vmid qp2 s sb lpf_tg_part
-XQP3 vmid qp3 s sb lpf_tg_part
-XQN1 vmid qn1 s sb lpf_tg_part
-XQN2 vmid qn2 s sb lpf_tg_part
-XQN3 vmid qn3 s sb lpf_tg_part
+* three 7.3 pF parts a side on the LPF's sampling switches
+XP1 bp tp1 s sb lpf_tg_sample
+XP2 bp tp2 s sb lpf_tg_sample
+XP3 bp tp3 s sb lpf_tg_sample
+XN1 bn tn1 s sb lpf_tg_sample
+XN2 bn tn2 s sb lpf_tg_sample
+XN3 bn tn3 s sb lpf_tg_sample
+XQP1 vmid qp1 s sb lpf_tg_sample
+XQP2 vmid qp2 s sb lpf_tg_sample
+XQP3 vmid qp3 s sb lpf_tg_sample
+XQN1 vmid qn1 s sb lpf_tg_sample
+XQN2 vmid qn2 s sb lpf_tg_sample
+XQN3 vmid qn3 s sb lpf_tg_sample
 XCP1 tp1 qp1 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
 XCP2 tp2 qp2 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
 XCP3 tp3 qp3 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27

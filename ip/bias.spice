@@ -1,4 +1,4 @@
-.subckt bias IBIAS PD VBN_CA VBNC_CA VBPC_CA VBP_CA VBN_LP VBNC_LP VBPC_LP VBP_LP VBN_PC VBP_PC VDD VSS
+.subckt bias IBIAS PD VBN_CA VBNC_CA VBPC_CA VBP_CA VBN_LP VBNC_LP VBPC_LP VBP_LP VDD VSS
 * POWER-DOWN
 XPDN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XPDP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -50,10 +50,4 @@ XCP1 VBP_CA VDD sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
 XCP2 VBP_LP VDD sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
 XCP3 VBPC_CA VDD sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
 XCP4 VBPC_LP VDD sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
-
-* precharge buffer, whose stages start and stop twice a period
-XRN5 IBIAS VBN_PC VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
-XRP5 PREF VBP_PC VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
-XCN5 VBN_PC VSS sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
-XCP5 VBP_PC VDD sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
 .ends bias

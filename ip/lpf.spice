@@ -16,7 +16,8 @@ XN A G B A sky130_fd_pr__nfet_01v8_lvt L=0.15 W=25 as=7.25 ad=7.25 ps=50.58 pd=5
 XP A GB B A sky130_fd_pr__pfet_01v8_lvt L=0.35 W=25 as=7.25 ad=7.25 ps=50.58 pd=50.58
 .ends lpf_tg_sample
 
-* transfer switches, 8 time constants of the flip within XF at slow_cold
+* Transfer switches, 4 time constants of the flip within XF at slow_cold. A flip that is not
+* complete leaves charge that the next sample overwrites, which moves the pole but not the DC gain.
 .subckt lpf_tg_transfer A B G GB
 XN A G B A sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XP A GB B A sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58

@@ -33,22 +33,23 @@ XTN SA PRE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd
 XTP SB PREB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 as=1.16 ad=2.32 ps=9.16 pd=17.16
 
 * NMOS stage, drives the PMOS output
-XA0 TA VBN SA VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XA0 TA VBN SA VSS sky130_fd_pr__nfet_01v8 L=1 W=15 nf=3 as=2.9 ad=2.9 ps=21.16 pd=21.16  $ 30 uA, slews XP in a few ns
 XA1 XP IN TA TA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 as=1.16 ad=2.32 ps=9.16 pd=17.16
 XA2 DA FB TA TA sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 as=1.16 ad=2.32 ps=9.16 pd=17.16
 XA3 DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XA4 XP DA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * PMOS stage, drives the NMOS output
-XB0 TB VBP SB VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 as=1.45 ad=2.9 ps=11.16 pd=21.16
+XB0 TB VBP SB VDD sky130_fd_pr__pfet_01v8 L=1 W=30 nf=6 as=4.35 ad=5.8 ps=32.9 pd=42.9  $ 30 uA, slews XN in a few ns
 XB1 XN IN TB TB sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=4 as=2.32 ad=2.9 ps=18.32 pd=22.9
 XB2 DB FB TB TB sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=4 as=2.32 ad=2.9 ps=18.32 pd=22.9
 XB3 DB DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XB4 XN DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* stage loads to the replicas, parked at the rails outside PRE
-XRP XP RPE VSS sky130_fd_pr__res_high_po_0p35 L=46.4
-XRN XN RNE VSS sky130_fd_pr__res_high_po_0p35 L=46.4
+* Stage loads to the replicas, parked at the rails outside PRE. About 16 kOhm keeps the gate
+* poles above the 30 MHz crossover that the 22 pF load sets, so no compensation is needed.
+XRP XP RPE VSS sky130_fd_pr__res_high_po_0p35 L=15
+XRN XN RNE VSS sky130_fd_pr__res_high_po_0p35 L=15
 XSP VBPQ RPE PRE PREB VDD VSS precharge_tg
 XSPOFF RPE PRE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XSN VBNQ RNE PRE PREB VDD VSS precharge_tg
@@ -59,8 +60,6 @@ XMP OUT XP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=8 as=3.48 ad=3.92 
 XMN OUT XN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=12 nf=4 as=1.74 ad=2.18 ps=15.16 pd=19.08
 CwXP XP VSS 5f  $ wire estimate
 CwXN XN VSS 5f  $ wire estimate
-XCXP XP VDD sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
-XCXN XN VSS sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
 .ends precharge_half
 
 * BUFFER
@@ -75,9 +74,16 @@ XIN2 INP GN CARB CAR VDD VSS precharge_tg
 CwGP GP VSS 2f  $ wire estimate
 CwGN GN VSS 2f  $ wire estimate
 
-XBIAS VBPQ VBNQ VBN VBP VDD VSS precharge_bias
-XHP GP OUTP OUTP PRE PREB VBN VBP VBPQ VBNQ VDD VSS precharge_half
-XHN GN OUTN OUTN PRE PREB VBN VBP VBPQ VBNQ VDD VSS precharge_half
+* The buffer shares the LPF's bias lines through its own filters, because its tails switch
+* twice a period and their kicks must stay off the LPF OTA.
+XRN VBN VBNF VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
+XRP VBP VBPF VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
+XCN VBNF VSS sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
+XCP VBPF VDD sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
+
+XBIAS VBPQ VBNQ VBNF VBPF VDD VSS precharge_bias
+XHP GP OUTP OUTP PRE PREB VBNF VBPF VBPQ VBNQ VDD VSS precharge_half
+XHN GN OUTN OUTN PRE PREB VBNF VBPF VBPQ VBNQ VDD VSS precharge_half
 CwOP OUTP VSS 10f  $ wire estimate
 CwON OUTN VSS 10f  $ wire estimate
 .ends precharge

@@ -29,8 +29,8 @@ OUTPUT_LOAD = 1e-12      # F per side, the next stage
 # L = 0.35 um of equal width, bodies tied to one side).
 TG_RON_UM_SLOW = 10.2e3  # ohm um
 SAMPLE_RC_SLOW = 6e-9    # s, input and VMID switches in series with one part, slow_cold
-TRANSFER = 250e-9        # s, XF lasts four half-slots
-TRANSFER_TAUS = 8        # time constants of the flip inside XF
+TRANSFER = 125e-9        # s, XF lasts two half-slots
+TRANSFER_TAUS = 4        # time constants of the flip inside XF; what is left moves the pole, not the DC gain
 CHOPPER_RON = 1.7e3      # ohm, output chopper in series with the OTA output; keeps the loop's second pole high
 
 # CMFB

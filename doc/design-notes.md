@@ -106,3 +106,44 @@ schematic). After the LPF part switches went to 2 um the output then wandered by
 microseconds, so the 0.5% band was entered only after 117.6 us at tt and 107.6 us at slow_cold. The same
 wander, about 0.1 fF, is the likely floor of the static benches (`linearity` gave 0.44% FS at tt). Its source
 is not yet isolated. The row stays pending.
+
+## Output side: precharge buffer, LPF parts and phases
+
+### Precharge buffer too slow to turn on
+
+The first precharge buffer ran each stage from a 10 uA tail into a 42 kOhm load with 0.3 pF from each
+output gate to its rail. At the start of PRE the output gates sit at the rails, and the stages slewed them
+at about 25 mV/ns, so the output devices conducted only 15 to 20 ns into the 51.5 ns of PRE. In
+`benches/precharge_block.sp` (tt, schematic) the 0.6 to 1.25 V step was still 19.5% short when PRE ended and
+a 0.1 V step 28% off. The loop had 42 deg (DM) and 37 deg (CM) of phase margin in
+`benches/stability_precharge.sp` (tt), because the gate poles sat below the crossover that the 22 pF load
+sets.
+
+Fix: 30 uA tails, no gate capacitors and 16 kOhm stage loads. The gate poles then sit above the crossover,
+and the gates slew in a few ns. The same benches give:
+
+| run | remainder at the end of PRE, worst case | level at 1.25 V | level at 0.6 V | PM DM / CM | current in PRE |
+|---|---|---|---|---|---|
+| tt | 18.6 mV | 1.2686 V | 0.5991 V | 90.6 / 85.6 deg | 167 uA |
+| slow_cold | SLOWCOLD_REMAINDER | SLOWCOLD_HIGH | SLOWCOLD_LOW | 120.5 / 113.9 deg | 131 uA |
+| fast_hot | not run | not run | not run | 89.1 / 84.0 deg | not run |
+
+The buffer is off outside PRE (about 3 uA for its replicas), so its share of the supply is about 20 uA.
+The worst remainder is an overshoot at 1.25 V. There the PMOS-input stage runs out of headroom, so the
+NMOS output is left at its idle current and pulls the overshoot back slowly. The charge amplifier settles
+this remainder from h2, and it has not yet been checked against the 0.3% gain budget over supply and
+temperature.
+
+### Bias lines for the precharge buffer
+
+A separate filtered pair in `bias` changed its pins, which every bench that places `bias` would have to
+follow. The buffer takes the LPF's lines instead, each through its own 200 kOhm and 10 pF filter inside
+`precharge`, so the kicks of its switched tails stay off the LPF OTA.
+
+### LPF transfer switches sized for a 250 ns flip
+
+`sizing/lpf.py` sized the transfer switches for a flip of four half-slots, but XF lasts two (125 ns). The
+5 um switches give a flip time constant of 30 ns at slow_cold, about 4 time constants in XF. What a flip
+leaves on a part is overwritten at the next sample, so it moves the pole and not the DC gain.
+`benches/lpf_block.sp` (tt, schematic, 22 pF parts and 338 pF C2 a side) gives a DC gain of 0.9966, a pole
+of 20.1 kHz and a transfer error of 0.05%.
