@@ -13,9 +13,9 @@ XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 as=0.29 ad=0.29 ps=2.58 pd=
 * replica's gate voltage through the stage resistor. Both halves share the replicas, so their
 * opposite differential currents cancel on these nodes.
 .subckt precharge_bias VBPQ VBNQ VBN VBP VDD VSS
-XPR VBPQ VBPQ VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XPR VBPQ VBPQ VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XPRS VBPQ VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XNR VBNQ VBNQ VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XNR VBNQ VBNQ VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XNRS VBNQ VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * 10 pF a node, so the stage nodes' wake charge moves the idle point by only a few mV
 XCP1 VBPQ VDD sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85

@@ -120,19 +120,27 @@ a 0.1 V step 28% off. The loop had 42 deg (DM) and 37 deg (CM) of phase margin i
 sets.
 
 Fix: 30 uA tails, no gate capacitors and 16 kOhm stage loads. The gate poles then sit above the crossover,
-and the gates slew in a few ns. The same benches give:
+and the gates slew in a few ns. The output replicas were then widened to 3 um, which halves the idle current
+of the output devices and took the current in PRE from 167 to 142 uA at tt for 2 mV more remainder. Tails of
+20 uA were tried as well and left 61 mV at tt, so they were not kept. The same benches give:
 
-| run | remainder at the end of PRE, worst case | level at 1.25 V | level at 0.6 V | PM DM / CM | current in PRE |
-|---|---|---|---|---|---|
-| tt | 18.6 mV | 1.2686 V | 0.5991 V | 90.6 / 85.6 deg | 167 uA |
-| slow_cold | SLOWCOLD_REMAINDER | SLOWCOLD_HIGH | SLOWCOLD_LOW | 120.5 / 113.9 deg | 131 uA |
-| fast_hot | not run | not run | not run | 89.1 / 84.0 deg | not run |
+| corner | worst remainder at the end of PRE | level at 1.25 V | level at 0.6 V | current in PRE / outside | static offset | PM DM / CM |
+|---|---|---|---|---|---|---|
+| tt | 20.8 mV | 1.2707 V | 0.6007 V | 142 / 3.0 uA | 6.3 mV | 91.2 / 86.3 deg |
+| slow_cold | 25.0 mV | 1.2749 V | 0.5958 V | 105 / 2.6 uA | 5.1 mV | 117.4 / 112.2 deg |
+| fast_hot | 62.6 mV | 1.2880 V | 0.6392 V | 190 / 17.5 uA | 20.5 mV | 89.8 / 84.5 deg |
 
-The buffer is off outside PRE (about 3 uA for its replicas), so its share of the supply is about 20 uA.
-The worst remainder is an overshoot at 1.25 V. There the PMOS-input stage runs out of headroom, so the
-NMOS output is left at its idle current and pulls the overshoot back slowly. The charge amplifier settles
-this remainder from h2, and it has not yet been checked against the 0.3% gain budget over supply and
-temperature.
+The worst case is the full-range step, 0.65 V on each side. At slow_cold every step ends within 25 mV of its
+target, so the range of 0.6 to 1.25 V is reached. The remainder is mostly common mode. At 1.25 V the
+PMOS-input stage runs out of headroom, so the NMOS output is left at its idle current and pulls the
+overshoot back slowly. At fast_hot the low loop gain (35 dB) leaves a static offset of about 20 mV on
+both sides, and the output devices leak 17 uA outside PRE. The charge amplifier settles the remainder from
+h2, and the effect on the gain over supply and temperature has not been measured yet.
+
+In the channel the buffer drew 27.5 uA with 30 uA tails and 1.5 um replicas, against the 20 uA that the supply budget gives
+it. That run is a copy of `benches/supply.sp` (tt, schematic) with a probe in each block's supply, started
+awake (supply and PD settled at t = 0, LPF output and summing nodes preset to 0.9 V) and averaged from 12 to
+16 us. The replica change above takes about 2.6 uA off that figure.
 
 ### Bias lines for the precharge buffer
 
@@ -147,3 +155,16 @@ follow. The buffer takes the LPF's lines instead, each through its own 200 kOhm 
 leaves on a part is overwritten at the next sample, so it moves the pole and not the DC gain.
 `benches/lpf_block.sp` (tt, schematic, 22 pF parts and 338 pF C2 a side) gives a DC gain of 0.9966, a pole
 of 20.1 kHz and a transfer error of 0.05%.
+
+### Slow common-mode wake of the LPF output
+
+The `supply` bench at tt (schematic) gave 372.8 uA, 93 uA over the 280 uA row. Its window (30 to 40 us) falls
+inside the channel's wake. The probed copy of the same deck showed the LPF outputs at 0.16 and 0.18 V at
+28 us, rising by about 60 mV/us, and the precharge buffer moving the parts from that level to the charge
+amplifier's every half period (151 uA in the buffer, 247 uA in the charge amplifier). The output common mode
+must charge C2, now 338 pF a side instead of 48.6 pF, from the OTA's output current. Started awake, the
+same deck gave 267.6 uA from VDD plus the 10 uA of IBIAS, so about 278 uA: charge amplifier 181.5, LPF 39.1,
+precharge 27.5, bias 12.5 and clkdrv 6.9 uA.
+
+The channel benches that start from a preset state must now preset the LPF outputs and summing nodes, and
+the start-up row carries the slower common-mode wake.
