@@ -237,6 +237,15 @@ let carb_on_ns = (carb_rise - start - 8*slot)*1e9
 meas tran rst_rise when v(rst)=half rise=1 td=$&start
 meas tran rst_fall when v(rst)=half fall=1 td=$&rst_rise
 let rst_high_ns = (rst_fall - rst_rise)*1e9
+
+* The reset must be over, RSTB included, before the next rising carrier edge.
+meas tran rstb_rise when v(rstb)=half rise=1 td=$&rst_rise
+meas tran car_next when v(car)=half rise=1 td=$&rst_rise
+let rst_end = rst_fall
+if rstb_rise > rst_end
+  let rst_end = rstb_rise
+end
+let rst_lead_ns = (car_next - rst_end)*1e9
 let stop = start + 16*slot
 let first = start - 16*slot
 meas tran idd avg i(Vdrv) from=$&first to=$&stop
@@ -244,6 +253,7 @@ let idd_ua = -idd*1e6
 echo "car_high_ns = $&car_high_ns"
 echo "w1_high_ns = $&w1_high_ns"
 echo "rst_high_ns = $&rst_high_ns"
+echo "rst_lead_ns = $&rst_lead_ns"
 echo "car_on_ns = $&car_on_ns"
 echo "carb_on_ns = $&carb_on_ns"
 echo "idd_ua = $&idd_ua"
