@@ -154,7 +154,7 @@ follow. The buffer takes the LPF's lines instead, each through its own 200 kOhm 
 5 um switches give a flip time constant of 30 ns at slow_cold, about 4 time constants in XF. What a flip
 leaves on a part is overwritten at the next sample, so it moves the pole and not the DC gain.
 `benches/lpf_block.sp` (tt, schematic, 22 pF parts and 338 pF C2 a side) gives a DC gain of 0.9966, a pole
-of 20.1 kHz and a transfer error of 0.05%.
+of 20.1 kHz and a transfer error of 0.05%. At slow_cold the same bench gives 0.9958, 20.0 kHz and 0.56%.
 
 ### Slow common-mode wake of the LPF output
 
