@@ -13,9 +13,9 @@ XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 as=0.29 ad=0.29 ps=2.58 pd=
 * replica's gate voltage through the stage resistor. Both halves share the replicas, so their
 * opposite differential currents cancel on these nodes.
 .subckt precharge_bias VBPQ VBNQ VBN VBP VDD VSS
-XPR VBPQ VBPQ VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XPR VBPQ VBPQ VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58  $ XMP idles at 8 times its current
 XPRS VBPQ VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XNR VBNQ VBNQ VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XNR VBNQ VBNQ VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58  $ XMN idles at 4 times its current
 XNRS VBNQ VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * 10 pF a node, so the stage nodes' wake charge moves the idle point by only a few mV
 XCP1 VBPQ VDD sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85
@@ -47,7 +47,7 @@ XB3 DB DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd
 XB4 XN DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * Stage loads to the replicas, parked at the rails outside PRE. About 16 kOhm keeps the gate
-* poles above the 30 MHz crossover that the 22 pF load sets, so no compensation is needed.
+* poles above the 20 MHz crossover that the 22 pF load sets, so no compensation is needed.
 XRP XP RPE VSS sky130_fd_pr__res_high_po_0p35 L=15
 XRN XN RNE VSS sky130_fd_pr__res_high_po_0p35 L=15
 XSP VBPQ RPE PRE PREB VDD VSS precharge_tg
