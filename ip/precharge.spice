@@ -9,7 +9,7 @@ XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 as=0.29 ad=0.29 ps=2.58 pd=
 
 * QUIESCENT REPLICAS
 
-* Each output device idles at the current of its diode replica, because its gate rests on the
+* Each output device idles at a multiple of its diode replica's current, because its gate rests on the
 * replica's gate voltage through the stage resistor. Both halves share the replicas, so their
 * opposite differential currents cancel on these nodes.
 .subckt precharge_bias VBPQ VBNQ VBN VBP VDD VSS
