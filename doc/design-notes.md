@@ -156,15 +156,17 @@ leaves on a part is overwritten at the next sample, so it moves the pole and not
 `benches/lpf_block.sp` (tt, schematic, 22 pF parts and 338 pF C2 a side) gives a DC gain of 0.9966, a pole
 of 20.1 kHz and a transfer error of 0.05%. At slow_cold the same bench gives 0.9958, 20.0 kHz and 0.56%.
 
-### Slow common-mode wake of the LPF output
+### Supply figure taken before the channel is awake
 
-The `supply` bench at tt (schematic) gave 372.8 uA, 93 uA over the 280 uA row. Its window (30 to 40 us) falls
-inside the channel's wake. The probed copy of the same deck showed the LPF outputs at 0.16 and 0.18 V at
-28 us, rising by about 60 mV/us, and the precharge buffer moving the parts from that level to the charge
-amplifier's every half period (151 uA in the buffer, 247 uA in the charge amplifier). The output common mode
-must charge C2, now 338 pF a side instead of 48.6 pF, from the OTA's output current. Started awake, the
-same deck gave 267.6 uA from VDD plus the 10 uA of IBIAS, so about 278 uA: charge amplifier 181.5, LPF 39.1,
-precharge 27.5, bias 12.5 and clkdrv 6.9 uA.
+The `supply` bench at tt (schematic) gave 366.1 uA, 86 uA over the 280 uA row that the first cut met with
+246.1 uA. Its window (30 to 40 us) still falls inside the channel's wake. A copy of the same deck with a
+probe in each block's supply showed the LPF outputs at 0.16 and 0.18 V at 28 us, rising by about 60 mV/us,
+and the charge amplifier's outputs near 0.7 V common mode. The precharge buffer moved the parts between the
+two levels every half period and drew 151 uA, and the charge amplifier 247 uA. The LPF alone is not the slow
+part: a copy of `benches/lpf_block.sp` (tt) with its outputs and summing nodes starting at 0 V reaches 0.85 V
+in 4 us. The cause in the channel is not isolated yet.
 
-The channel benches that start from a preset state must now preset the LPF outputs and summing nodes, and
-the start-up row carries the slower common-mode wake.
+Started awake (supply and PD settled at t = 0, LPF outputs and summing nodes preset to 0.9 V), the probed
+deck gave 267.6 uA from VDD plus the 10 uA of IBIAS, so about 278 uA: charge amplifier 181.5, LPF 39.1,
+precharge 27.5, bias 12.5 and clkdrv 6.9 uA, with the first precharge replicas. The channel benches that
+start from a preset state must preset the LPF outputs and summing nodes as well.
