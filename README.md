@@ -14,9 +14,10 @@ VREFH VREFL          PLATE ──┤Cs├── SENSE ──┬─ Cp 10 fF     
   │     │              ▲                    │                            │
   └──► carrier ────────┘      CRB ──┤Cr + trim├┘                          │
          ▲                                  INP ─┐          ┌─ demod ─┐   │
-         │                VMID ── reset ── INN ──┴─ ca_core ═╡ 4 TG    ╞═ lpf ═ OUTP OUTN
-CLK8 ──► clkdrv ◄── clkgen.sv                                └─────────┘
-PD ────►   ▲        (carrier, reset, windows, releases)    bias ◄── IBIAS 10 uA
+         │                VMID ── reset ── INN ──┴─ ca_core ═╡ 4 TG    ╞═╤═ lpf ═ OUTP OUTN
+CLK8 ──► clkdrv ◄── clkgen.sv                         ║      └─────────┘ │
+PD ────►   ▲                                          ╚══ precharge ═════╛
+     (carrier, reset, precharge, windows, releases)    bias ◄── IBIAS 10 uA
 VREFH VREFL ──► vmid ──► VMID 0.9 V for resets, CMFB references and output common mode
 ```
 
@@ -27,7 +28,8 @@ VREFH VREFL ──► vmid ──► VMID 0.9 V for resets, CMFB references and 
 | `ca_core` | `ip/ca_core.spice` | fully differential folded-cascode OTA with an LVT input pair and switched-capacitor CMFB, Cf+ and Cf- of 19.5 fF, the INN hold capacitor Ch of 4.9 pF, Cr with its 5-bit trim bridge, reset gates |
 | `carrier` | `ip/carrier.spice` | switches PLATE and CRB between VREFH and VREFL in antiphase |
 | `demod` | `ip/demod.spice` | four cross-coupled transmission gates whose wells follow the signal only while on |
-| `lpf` | `ip/lpf.spice` | first-order SC low-pass at 20 kHz: three released input parts flipped across C2, chopped folded-cascode OTA with SC CMFB |
+| `precharge` | `ip/precharge.spice` | buffer with class-AB common-source outputs in a loop, which charges the LPF input parts to the demodulated charge-amplifier output during PRE; it takes the LPF's bias lines through its own filters |
+| `lpf` | `ip/lpf.spice` | first-order SC low-pass at 20 kHz: three released input parts of 7.3 pF a side, bottom-plate sampled and flipped across C2 of 338 pF, chopped folded-cascode OTA with SC CMFB |
 | `bias` | `ip/bias.spice` | wide-swing cascode mirror from IBIAS, one filtered bias set per OTA, power-down |
 | `clkdrv` | `ip/clkdrv.spice` | CLK8 and PD pad buffers, break-before-make drivers for every switch phase |
 | `vmid` | `ip/vmid.spice` | VMID from matched poly resistors and a MIM decoupling capacitor |
@@ -58,11 +60,13 @@ One carrier period is 16 half-slots of 62.5 ns from both edges of CLK8.
 | phase | half-slots | use |
 |---|---|---|
 | CAR | h0 to h7 | PLATE at VREFH, CRB at VREFL (swapped in h8 to h15) |
-| W1 | h1 to h6 | demodulator straight |
-| W2 | h9 to h14 | demodulator crossed |
-| S1, S2, S3 | end at h4, h5, h6 and at h12, h13, h14 | LPF input parts released |
-| XF | h7, h8, h15, h0 | parts flipped across C2, CA CMFB refresh |
-| RST | h15 | reset to VMID |
+| PRE | h1, h9 | precharge buffer drives the LPF input parts |
+| W1 | h2 to h6 | demodulator straight |
+| W2 | h10 to h14 | demodulator crossed |
+| S1, S2, S3 | h1 to h4, h5, h6 and h9 to h12, h13, h14 | LPF input parts sampling |
+| S1E, S2E, S3E | as S1, S2, S3, opening 2 to 4 ns earlier | VMID side of each part, for bottom-plate sampling |
+| XF | h7, h8, h15, h0 | parts flipped across C2 |
+| RST | h15 | reset to VMID and CA CMFB refresh, ending at least 5 ns before the rising carrier edge |
 | CH | h1 to h8 | LPF OTA chopper state |
 
 `clkdrv` delays every turn-on, so a phase that turns on at the same CLK8 edge as another turns off follows
