@@ -75,11 +75,12 @@ CwGP GP VSS 2f  $ wire estimate
 CwGN GN VSS 2f  $ wire estimate
 
 * The buffer shares the LPF's bias lines through its own filters, because its tails switch
-* twice a period and their kicks must stay off the LPF OTA.
+* twice a period and their kicks must stay off the LPF OTA. Their 5 pF add half to the load of each
+* line, a compromise between the kick on VBNF and VBPF and the wake of the LPF's bias.
 XRN VBN VBNF VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
 XRP VBP VBPF VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
-XCN VBNF VSS sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
-XCP VBPF VDD sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
+XCN VBNF VSS sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85
+XCP VBPF VDD sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85
 
 XBIAS VBPQ VBNQ VBNF VBPF VDD VSS precharge_bias
 XHP GP OUTP OUTP PRE PREB VBNF VBPF VBPQ VBNQ VDD VSS precharge_half

@@ -122,11 +122,12 @@ sets.
 Fix: 30 uA tails, no gate capacitors and 16 kOhm stage loads. The gate poles then sit above the crossover,
 and the gates slew in a few ns. The output replicas were then widened to 3 um, which halves the idle current
 of the output devices and took the current in PRE from 167 to 142 uA at tt for 2 mV more remainder. Tails of
-20 uA were tried as well and left 61 mV at tt, so they were not kept. The same benches give:
+20 uA were tried as well and left 61 mV at tt, so they were not kept. With the bias filters described below,
+the same benches give:
 
 | corner | worst remainder at the end of PRE | level at 1.25 V | level at 0.6 V | current in PRE / outside | static offset | PM DM / CM |
 |---|---|---|---|---|---|---|
-| tt | 20.8 mV | 1.2707 V | 0.6007 V | 142 / 3.0 uA | 6.3 mV | 91.2 / 86.3 deg |
+| tt | 21.6 mV | 1.2710 V | 0.6009 V | 136 / 3.0 uA | 6.3 mV | 91.2 / 86.3 deg |
 | slow_cold | 25.0 mV | 1.2749 V | 0.5958 V | 105 / 2.6 uA | 5.1 mV | 117.4 / 112.2 deg |
 | fast_hot | 62.6 mV | 1.2880 V | 0.6392 V | 190 / 17.5 uA | 20.5 mV | 89.8 / 84.5 deg |
 
@@ -145,8 +146,15 @@ awake (supply and PD settled at t = 0, LPF output and summing nodes preset to 0.
 ### Bias lines for the precharge buffer
 
 A separate filtered pair in `bias` changed its pins, which every bench that places `bias` would have to
-follow. The buffer takes the LPF's lines instead, each through its own 200 kOhm and 10 pF filter inside
-`precharge`, so the kicks of its switched tails stay off the LPF OTA.
+follow. The buffer takes the LPF's lines instead, each through its own 200 kOhm filter inside `precharge`.
+With 10 pF in each filter the LPF's lines carried twice their own capacitance. In a copy of
+`benches/supply.sp` (tt, schematic) that saved the bias lines, the bench's IBIAS source put 44 V on VBN_LP at
+1 us (its missing compliance, as in R13 of the design review), and VBN_LP was still at 4.6 V at 15 us and
+1.06 V at 30 us, while VBN_CA was back at 0.96 V by 15 us. The LPF outputs stayed below 0.3 V until 30 us.
+
+Fix: 5 pF in each filter. With 2 pF the kick of the switched tails on the filtered lines cut the current in
+PRE from 142 to 121 uA and the worst remainder grew from 20.8 to 32.2 mV (`benches/precharge_block.sp`, tt).
+With 5 pF the same bench gives 136 uA and 21.6 mV.
 
 ### LPF transfer switches sized for a 250 ns flip
 
