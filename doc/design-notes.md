@@ -128,11 +128,11 @@ the same benches give:
 | corner | worst remainder at the end of PRE | level at 1.25 V | level at 0.6 V | current in PRE / outside | static offset | PM DM / CM |
 |---|---|---|---|---|---|---|
 | tt | 21.6 mV | 1.2710 V | 0.6009 V | 136 / 3.0 uA | 6.3 mV | 91.2 / 86.3 deg |
-| slow_cold | 25.0 mV | 1.2749 V | 0.5958 V | 105 / 2.6 uA | 5.1 mV | 117.4 / 112.2 deg |
-| fast_hot | 62.6 mV | 1.2880 V | 0.6392 V | 190 / 17.5 uA | 20.5 mV | 89.8 / 84.5 deg |
+| slow_cold | 22.4 mV | 1.2723 V | 0.5958 V | 101 / 2.6 uA | 5.1 mV | 117.4 / 112.2 deg |
+| fast_hot | 66.7 mV | 1.2887 V | 0.6402 V | 182 / 17.5 uA | 20.5 mV | 89.8 / 84.5 deg |
 
 The worst case is the full-range step, 0.65 V on each side. At slow_cold every step ends within 25 mV of its
-target, so the range of 0.6 to 1.25 V is reached. The remainder is mostly common mode. At 1.25 V the
+target (22.4 mV), so the range of 0.6 to 1.25 V is reached. The remainder is mostly common mode. At 1.25 V the
 PMOS-input stage runs out of headroom, so the NMOS output is left at its idle current and pulls the
 overshoot back slowly. At fast_hot the low loop gain (35 dB) leaves a static offset of about 20 mV on
 both sides, and the output devices leak 17 uA outside PRE. The charge amplifier settles the remainder from
@@ -167,7 +167,7 @@ of 20.1 kHz and a transfer error of 0.05%. At slow_cold the same bench gives 0.9
 ### Supply figure taken before the channel is awake
 
 The `supply` bench at tt (schematic) gave 366.1 uA, 86 uA over the 280 uA row that the first cut met with
-246.1 uA. Its window (30 to 40 us) still falls inside the channel's wake. A copy of the same deck with a
+246.1 uA. With the precharge bias filters at 5 pF (see above) it gave 291.8 uA, still 12 uA over. Its window (30 to 40 us) still falls inside the channel's wake. A copy of the same deck with a
 probe in each block's supply showed the LPF outputs at 0.16 and 0.18 V at 28 us, rising by about 60 mV/us,
 and the charge amplifier's outputs near 0.7 V common mode. The precharge buffer moved the parts between the
 two levels every half period and drew 151 uA, and the charge amplifier 247 uA. The LPF alone is not the slow
