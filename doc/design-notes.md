@@ -167,12 +167,13 @@ of 20.1 kHz and a transfer error of 0.05%. At slow_cold the same bench gives 0.9
 ### Supply figure taken before the channel is awake
 
 The `supply` bench at tt (schematic) gave 366.1 uA, 86 uA over the 280 uA row that the first cut met with
-246.1 uA. With the precharge bias filters at 5 pF (see above) it gave 291.8 uA, still 12 uA over. Its window (30 to 40 us) still falls inside the channel's wake. A copy of the same deck with a
+246.1 uA. Its window (30 to 40 us) still falls inside the channel's wake. A copy of the same deck with a
 probe in each block's supply showed the LPF outputs at 0.16 and 0.18 V at 28 us, rising by about 60 mV/us,
 and the charge amplifier's outputs near 0.7 V common mode. The precharge buffer moved the parts between the
 two levels every half period and drew 151 uA, and the charge amplifier 247 uA. The LPF alone is not the slow
 part: a copy of `benches/lpf_block.sp` (tt) with its outputs and summing nodes starting at 0 V reaches 0.85 V
-in 4 us. The cause in the channel is not isolated yet.
+in 4 us. The slow part is the LPF's bias lines, as described above under the bias lines. With the precharge
+bias filters at 5 pF the `supply` bench at tt gave 291.8 uA, still 12 uA over the row.
 
 Started awake (supply and PD settled at t = 0, LPF outputs and summing nodes preset to 0.9 V), the probed
 deck gave 267.6 uA from VDD plus the 10 uA of IBIAS, so about 278 uA: charge amplifier 181.5, LPF 39.1,
