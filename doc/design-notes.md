@@ -141,7 +141,7 @@ h2, and the effect on the gain over supply and temperature has not been measured
 In the channel the buffer drew 27.5 uA with 30 uA tails and 1.5 um replicas, against the 20 uA that the supply budget gives
 it. That run is a copy of `benches/supply.sp` (tt, schematic) with a probe in each block's supply, started
 awake (supply and PD settled at t = 0, LPF output and summing nodes preset to 0.9 V) and averaged from 12 to
-16 us. With the wider replicas the same run gives 24.7 uA.
+16 us. With the wider replicas and the 5 pF bias filters described below the same run gives 23.9 uA.
 
 ### Bias lines for the precharge buffer
 
@@ -178,6 +178,6 @@ bias filters at 5 pF the `supply` bench at tt gave 291.8 uA, still 12 uA over th
 Started awake (supply and PD settled at t = 0, LPF outputs and summing nodes preset to 0.9 V), the probed
 deck gave 267.6 uA from VDD plus the 10 uA of IBIAS, so about 278 uA: charge amplifier 181.5, LPF 39.1,
 precharge 27.5, bias 12.5 and clkdrv 6.9 uA, with the first precharge replicas. With the wider replicas
-the same run gave 264.7 uA from VDD, so about 275 uA with IBIAS, and 24.7 uA in the precharge buffer. That
-is under the 280 uA row but over the 270 uA budget. The channel benches that start from a preset state must
+and the 5 pF bias filters the same run gave 263.9 uA from VDD, so about 274 uA with IBIAS, and 23.9 uA in
+the precharge buffer. That is under the 280 uA row but over the 270 uA budget. The channel benches that start from a preset state must
 preset the LPF outputs and summing nodes as well.
