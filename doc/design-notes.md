@@ -181,3 +181,11 @@ precharge 27.5, bias 12.5 and clkdrv 6.9 uA, with the first precharge replicas. 
 and the 5 pF bias filters the same run gave 263.9 uA from VDD, so about 274 uA with IBIAS, and 23.9 uA in
 the precharge buffer. That is under the 280 uA row but over the 270 uA budget. The channel benches that start from a preset state must
 preset the LPF outputs and summing nodes as well.
+
+### Channel transient seven times slower
+
+The `sine` bench at tt (schematic) gives 24.50 mV/fF with the precharge buffer, the 22 pF parts and the
+bottom-plate lines, and took 41.9 CPU-minutes, against 5.9 for the first cut. A 4 us copy of the probed
+supply deck took 73.8 s of CPU with the buffer and 59.8 s without it, at about 680 accepted time points and
+5 iterations a point per microsecond, so the buffer is not the main cost. The cause is not isolated, and the
+channel benches do not fit the CI budget at this speed.
