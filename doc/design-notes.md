@@ -366,3 +366,86 @@ Still open:
   extraction 3727 fF of wiring in all.
 - LVS on `ip/ca_core.spice` fails, because its estimated wire loads are ideal capacitors. The checks
   above ran on a copy of the schematic without them.
+
+## Output side: precharge buffer, LPF parts and phases
+
+### Precharge buffer too slow to turn on
+
+The first precharge buffer ran each stage from a 10 uA tail into a 42 kOhm load with 0.3 pF from each
+output gate to its rail. At the start of PRE the output gates sit at the rails, and the stages slewed them
+at about 25 mV/ns, so the output devices conducted only 15 to 20 ns into the 51.5 ns of PRE. In
+`benches/precharge_block.sp` (tt, schematic) the 0.6 to 1.25 V step was still 19.5% short when PRE ended and
+a 0.1 V step 28% off. The loop had 42 deg (DM) and 37 deg (CM) of phase margin in
+`benches/stability_precharge.sp` (tt), because the gate poles sat below the crossover that the 22 pF load
+sets.
+
+Fix: 30 uA tails, no gate capacitors and 16 kOhm stage loads. The gate poles then sit above the crossover,
+and the gates slew in a few ns. The output replicas were then widened to 3 um, which halves the idle current
+of the output devices and took the current in PRE from 167 to 142 uA at tt for 2 mV more remainder. Tails of
+20 uA were tried as well and left 61 mV at tt, so they were not kept. With the bias filters described below,
+the same benches give:
+
+| corner | worst remainder at the end of PRE | level at 1.25 V | level at 0.6 V | current in PRE / outside | static offset | PM DM / CM |
+|---|---|---|---|---|---|---|
+| tt | 21.6 mV | 1.2710 V | 0.6009 V | 136 / 3.0 uA | 6.3 mV | 91.2 / 86.3 deg |
+| slow_cold | 22.4 mV | 1.2723 V | 0.5958 V | 101 / 2.6 uA | 5.1 mV | 117.4 / 112.2 deg |
+| fast_hot | 66.7 mV | 1.2887 V | 0.6402 V | 182 / 17.5 uA | 20.5 mV | 89.8 / 84.5 deg |
+
+The worst case is the full-range step, 0.65 V on each side. At slow_cold every step ends within 25 mV of its
+target (22.4 mV), so the range of 0.6 to 1.25 V is reached. The remainder is mostly common mode. At 1.25 V the
+PMOS-input stage runs out of headroom, so the NMOS output is left at its idle current and pulls the
+overshoot back slowly. At fast_hot the low loop gain (35 dB) leaves a static offset of about 20 mV on
+both sides, and the output devices leak 17 uA outside PRE. The charge amplifier settles the remainder from
+h2, and the effect on the gain over supply and temperature has not been measured yet.
+
+In the channel the buffer drew 27.5 uA with 30 uA tails and 1.5 um replicas, against the 20 uA that the supply budget gives
+it. That run is a copy of `benches/supply.sp` (tt, schematic) with a probe in each block's supply, started
+awake (supply and PD settled at t = 0, LPF output and summing nodes preset to 0.9 V) and averaged from 12 to
+16 us. With the wider replicas and the 5 pF bias filters described below the same run gives 23.9 uA.
+
+### Bias lines for the precharge buffer
+
+A separate filtered pair in `bias` changed its pins, which every bench that places `bias` would have to
+follow. The buffer takes the LPF's lines instead, each through its own 200 kOhm filter inside `precharge`.
+With 10 pF in each filter the LPF's lines carried twice their own capacitance. In a copy of
+`benches/supply.sp` (tt, schematic) that saved the bias lines, the bench's IBIAS source put 44 V on VBN_LP at
+1 us (its missing compliance, as in R13 of the design review), and VBN_LP was still at 4.6 V at 15 us and
+1.06 V at 30 us, while VBN_CA was back at 0.96 V by 15 us. The LPF outputs stayed below 0.3 V until 30 us.
+
+Fix: 5 pF in each filter. With 2 pF the kick of the switched tails on the filtered lines cut the current in
+PRE from 142 to 121 uA and the worst remainder grew from 20.8 to 32.2 mV (`benches/precharge_block.sp`, tt).
+With 5 pF the same bench gives 136 uA and 21.6 mV.
+
+### LPF transfer switches sized for a 250 ns flip
+
+`sizing/lpf.py` sized the transfer switches for a flip of four half-slots, but XF lasts two (125 ns). The
+5 um switches give a flip time constant of 30 ns at slow_cold, about 4 time constants in XF. What a flip
+leaves on a part is overwritten at the next sample, so it moves the pole and not the DC gain.
+`benches/lpf_block.sp` (tt, schematic, 22 pF parts and 338 pF C2 a side) gives a DC gain of 0.9966, a pole
+of 20.1 kHz and a transfer error of 0.05%. At slow_cold the same bench gives 0.9958, 20.0 kHz and 0.56%.
+
+### Supply figure taken before the channel is awake
+
+The `supply` bench at tt (schematic) gave 366.1 uA, 86 uA over the 280 uA row that the first cut met with
+246.1 uA. Its window (30 to 40 us) still falls inside the channel's wake. A copy of the same deck with a
+probe in each block's supply showed the LPF outputs at 0.16 and 0.18 V at 28 us, rising by about 60 mV/us,
+and the charge amplifier's outputs near 0.7 V common mode. The precharge buffer moved the parts between the
+two levels every half period and drew 151 uA, and the charge amplifier 247 uA. The LPF alone is not the slow
+part: a copy of `benches/lpf_block.sp` (tt) with its outputs and summing nodes starting at 0 V reaches 0.85 V
+in 4 us. The slow part is the LPF's bias lines, as described above under the bias lines. With the precharge
+bias filters at 5 pF the `supply` bench at tt gave 291.8 uA, still 12 uA over the row.
+
+Started awake (supply and PD settled at t = 0, LPF outputs and summing nodes preset to 0.9 V), the probed
+deck gave 267.6 uA from VDD plus the 10 uA of IBIAS, so about 278 uA: charge amplifier 181.5, LPF 39.1,
+precharge 27.5, bias 12.5 and clkdrv 6.9 uA, with the first precharge replicas. With the wider replicas
+and the 5 pF bias filters the same run gave 263.9 uA from VDD, so about 274 uA with IBIAS, and 23.9 uA in
+the precharge buffer. That is under the 280 uA row but over the 270 uA budget. The channel benches that start from a preset state must
+preset the LPF outputs and summing nodes as well.
+
+### Channel transient seven times slower
+
+The `sine` bench at tt (schematic) gives 24.50 mV/fF with the precharge buffer, the 22 pF parts and the
+bottom-plate lines, and took 41.9 CPU-minutes, against 5.9 for the first cut. A 4 us copy of the probed
+supply deck took 73.8 s of CPU with the buffer and 59.8 s without it, at about 680 accepted time points and
+5 iterations a point per microsecond, so the buffer is not the main cost. The cause is not isolated, and the
+channel benches do not fit the CI budget at this speed.
