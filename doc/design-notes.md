@@ -449,3 +449,16 @@ bottom-plate lines, and took 41.9 CPU-minutes, against 5.9 for the first cut. A 
 supply deck took 73.8 s of CPU with the buffer and 59.8 s without it, at about 680 accepted time points and
 5 iterations a point per microsecond, so the buffer is not the main cost. The cause is not isolated, and the
 channel benches do not fit the CI budget at this speed.
+
+## Channel transient twice as costly with the precharge buffer and the larger parts
+
+The budget of at most 200 CPU-minutes for CI was counted on the first cut's cost per simulated
+microsecond. The same 3 us of an awake channel at tt (coarse charge tolerance, `rusage all`, both runs on
+one loaded machine) took 15.5 s on the first-cut channel and 30.7 s on the channel with the precharge
+buffer, the stacked current sources and the bottom-plate switches: 12819 Newton iterations against 9555,
+and 23.3 s against 11.8 s of device evaluation, because the channel now holds more transistors and
+takes more steps around each edge. The static benches were cut to 8 us runs (6 us for the offset
+pair), which the new channel allows because a run that starts at the expected output settles as one
+LPF pole after its first two periods (`linearity` at tt: 0.3 mV of change per period after 2 us at
+30.7 fF, under 0.05 mV at 25.7 fF). The whole CI still needs more than the budget; the figures of the
+timed run are in the README.
