@@ -8,7 +8,7 @@ from sanquil.spice import CODE_BITS, Corner, Run, cpu_seconds, simulate
 
 MID_CODE = 16
 FIT_START = 2e-6
-SEGMENT = 6e-6
+SEGMENT = 10e-6
 
 
 def main():

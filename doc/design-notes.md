@@ -462,3 +462,15 @@ pair), which the new channel allows because a run that starts at the expected ou
 LPF pole after its first two periods (`linearity` at tt: 0.3 mV of change per period after 2 us at
 30.7 fF, under 0.05 mV at 25.7 fF). The whole CI still needs more than the budget; the figures of the
 timed run are in the README.
+
+## Gain drift grew with the precharge buffer
+
+The first `gainvt` run of the channel with the precharge buffer and the 7.3 pF parts (clean-clone
+`signoff run`, schematic) gave 4.41% at tt, 5.64% at slow_cold and 9.09% at fast_hot, against 1.75%, 1.49%
+and 5.38% for the first cut. The loss is at 105 C at every corner: at fast_hot the gain is 29.33 mV/fF at
+1.62 V and -40 C and 26.76 mV/fF at 1.62 V and 105 C. The charge amplifier settles the parts with a time
+constant of about 317 ns at fast_hot, so it keeps about half of whatever error the precharge leaves, and the
+precharge block bench shows 66.7 mV of remainder at the end of PRE at fast_hot against 21.6 mV at tt. The
+remainder and the amplifier's settling both depend on temperature, so the gain does too. The row stays
+pending. The next steps are a faster window loop (a larger share of the amplifier's current in the
+input pair, or parts released later in the window) and a precharge whose remainder does not grow when hot.
