@@ -457,10 +457,11 @@ microsecond. The same 3 us of an awake channel at tt (coarse charge tolerance, `
 one loaded machine) took 15.5 s on the first-cut channel and 30.7 s on the channel with the precharge
 buffer, the stacked current sources and the bottom-plate switches: 12819 Newton iterations against 9555,
 and 23.3 s against 11.8 s of device evaluation, because the channel now holds more transistors and
-takes more steps around each edge. The static benches were cut to 8 us runs (6 us for the offset
-pair), which the new channel allows because a run that starts at the expected output settles as one
+takes more steps around each edge. The linearity, gain-drift and noise-gain runs were cut to 8 us, which the new channel allows because a run that starts at the expected output settles as one
 LPF pole after its first two periods (`linearity` at tt: 0.3 mV of change per period after 2 us at
-30.7 fF, under 0.05 mV at 25.7 fF). The whole CI still needs more than the budget; the figures of the
+30.7 fF, under 0.05 mV at 25.7 fF). The offset pair keeps 12 us runs, because at code 16 a cap corner
+puts several femtofarads of offset on the amplifier and an 8 us window was not first order at slow_cold
+(sample 6 missed a period mean by 7.1 mV). The whole CI still needs more than the budget; the figures of the
 timed run are in the README.
 
 ## Gain drift grew with the precharge buffer
