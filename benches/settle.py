@@ -13,7 +13,6 @@ OBSERVE = 55e-6               # the row allows 50 us
 TAIL = 20e-6                  # fitted for the final value
 LOW_FF, HIGH_FF = 20.7, 30.7
 UP_AT = 3e-6
-DOWN_AT = UP_AT + OBSERVE
 REST_FF, OVERLOAD_FF = 15.7, 50.0
 RELEASE_AT = 8e-6
 
@@ -38,15 +37,17 @@ def main():
     runs = [Run(coarse=True, name="overload", cs=((0, OVERLOAD_FF), (RELEASE_AT, args.release_ff)),
                 stop=RELEASE_AT + OBSERVE)]
     if not args.overload_only:
-        runs.append(Run(coarse=True, name="steps", cs=((0, LOW_FF), (UP_AT, HIGH_FF), (DOWN_AT, LOW_FF)),
-                        stop=DOWN_AT + OBSERVE))
+        # each step in a run of its own, so the two run side by side
+        stop = UP_AT + OBSERVE
+        runs.append(Run(coarse=True, name="step_up", cs=((0, LOW_FF), (UP_AT, HIGH_FF)), stop=stop))
+        runs.append(Run(coarse=True, name="step_down", cs=((0, HIGH_FF), (UP_AT, LOW_FF)), stop=stop))
     results = simulate_all(corner, runs)
 
     print(f"code = {corner.design.code}")
     print(f"overload_us = {settled(results[0], RELEASE_AT) * 1e6:.3f}")
     if not args.overload_only:
         up = settled(results[1], UP_AT)
-        down = settled(results[1], DOWN_AT)
+        down = settled(results[2], UP_AT)
         print(f"step_up_us = {up * 1e6:.3f}")
         print(f"step_down_us = {down * 1e6:.3f}")
         print(f"step_us = {max(up, down) * 1e6:.3f}")

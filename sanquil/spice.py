@@ -16,7 +16,7 @@ from .measure import MeasureError
 from .wave import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
-TIMEOUT_S = 1800
+TIMEOUT_S = 7200              # a hung run fails; a sine takes about 35 minutes on a loaded machine
 VMID = 0.9
 REST_FF = 25.7
 CODE_BITS = 5

@@ -475,3 +475,13 @@ precharge block bench shows 66.7 mV of remainder at the end of PRE at fast_hot a
 remainder and the amplifier's settling both depend on temperature, so the gain does too. The row stays
 pending. The next steps are a faster window loop (a larger share of the amplifier's current in the
 input pair, or parts released later in the window) and a precharge whose remainder does not grow when hot.
+
+## CMC kicked below ground in power-down
+
+The `startup` bench saves every node for the first microsecond. With the supply up and PD high at t = 0
+(clean-clone run, schematic), the charge amplifier's CMC node sat at 8 mV and was kicked to -0.62 V at
+21 ns at tt and -0.71 V at fast_hot, which forward-biases the bottom sources' junctions. In power-down
+the bias lines are at VSS, so CMC is held only by the CMFB capacitors, and the first clock edges couple
+charge onto it. Every other node stayed within 0.22 V of the rails in all three starts. The fix is a
+power-down clamp of CMC to VSS inside `ca_cmfb`, which needs a PD pin on `ca_core` and a change of the
+drawn core; it is not made yet.
