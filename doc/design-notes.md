@@ -485,3 +485,14 @@ the bias lines are at VSS, so CMC is held only by the CMFB capacitors, and the f
 charge onto it. Every other node stayed within 0.22 V of the rails in all three starts. The fix is a
 power-down clamp of CMC to VSS inside `ca_cmfb`, which needs a PD pin on `ca_core` and a change of the
 drawn core; it is not made yet.
+
+## Noise row met with the larger parts
+
+With the 7.3 pF parts, the precharge buffer and the short LVT pair, the noise estimate of the clean-clone
+run (schematic, before the last settling change) is 3.49 zF/rtHz at tt, 3.43 at slow_cold and 3.72 at
+fast_hot, under the 4.0 limit but over the 3.0 budget of the plan. At fast_hot the terms are: charge
+amplifier current sources 2.19, LPF OTA 1.24, converted common mode 1.04, LPF parts 0.86, window switches
+in the parts 0.56, precharge residue 0.56, VMID and references 0.39, and CMFB refresh 0.00 zF/rtHz (they
+add in power). The window time constant is 317 ns, which leaves 46% of the precharge error at the
+releases. The estimate is `.noise` of the charge amplifier in each window folded at the releases, plus
+kT/C terms from the netlist's capacitors, and not a periodic noise analysis.
