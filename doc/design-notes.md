@@ -490,9 +490,9 @@ drawn core; it is not made yet.
 
 With the 7.3 pF parts, the precharge buffer and the short LVT pair, the noise estimate of the clean-clone
 run (schematic, before the last settling change) is 3.49 zF/rtHz at tt, 3.43 at slow_cold and 3.72 at
-fast_hot, under the 4.0 limit but over the 3.0 budget of the plan. At fast_hot the terms are: charge
-amplifier current sources 2.19, LPF OTA 1.24, converted common mode 1.04, LPF parts 0.86, window switches
-in the parts 0.56, precharge residue 0.56, VMID and references 0.39, and CMFB refresh 0.00 zF/rtHz (they
-add in power). The window time constant is 317 ns, which leaves 46% of the precharge error at the
+fast_hot, under the 4.0 limit but over the 3.0 budget of the plan. At fast_hot the terms are: input pair
+thermal 2.23 and flicker 0.54 at 1 MHz, charge amplifier current sources 2.19, LPF OTA 1.24, converted common mode 1.04, LPF parts 0.86, window switches
+in the parts 0.56, precharge residue 0.56, VMID and references 0.39, and CMFB refresh 0.00 zF/rtHz (their sum
+in power, 3.77, is close to the bench's 3.72). The window time constant is 317 ns, which leaves 46% of the precharge error at the
 releases. The estimate is `.noise` of the charge amplifier in each window folded at the releases, plus
 kT/C terms from the netlist's capacitors, and not a periodic noise analysis.
