@@ -113,7 +113,7 @@ V1 to V5 from the review of the revised plan. Figures name their run (bench, cor
      - LPF parts of about 7.3 pF (three a side) behind the precharge buffer, and a short LVT input pair whose
        flicker stays below thermal at 1 MHz.
      - ``noise`` row at every corner, term by term; ``benches/ca_block.sp`` remainder at the releases.
-       NOISE_FIGURES
+       Clean-clone run (schematic): 3.49, 3.43 and 3.72 zF/rtHz at tt, slow_cold and fast_hot. Met.
    * - R11
      - The held INN turns output common-mode noise into differential noise.
      - serious
@@ -130,31 +130,31 @@ V1 to V5 from the review of the revised plan. Figures name their run (bench, cor
      - The bench's IBIAS source has no compliance: 60 V on the bias lines at t = 0.
      - serious
      - A bias source that cannot pull its pin above the supply, and sources that follow the supply ramp.
-     - ``startup`` bench, largest excursion in the first microsecond. EXCURSION_FIGURES
+     - ``startup`` bench, largest excursion in the first microsecond. Clean-clone run: within 0.22 V of the rails when awake and 0.022 V on a supply ramp, but CMC of the charge amplifier reaches -0.62 V (tt) and -0.71 V (fast_hot) when PD is high at t = 0. Open (design notes).
    * - R14
      - The LPF parts are not bottom-plate sampled.
      - serious
      - The VMID-side switch of each part opens before its input switch (S1E, S2E, S3E).
-     - ``gain_drift`` row at every corner. DRIFT_FIGURES
+     - ``gain_drift`` row at every corner. Clean-clone run: 4.41%, 5.64% and 9.09% at tt, slow_cold and fast_hot. Pending.
    * - R15
      - The benches run at code 16 at every corner.
      - serious
      - Every channel bench runs at the corner's trim code, computed in the bench from an AC run of the
        corner's nominal capacitors.
-     - Every channel bench prints ``code``. CODE_FIGURES
+     - Every channel bench prints ``code``. Codes 14, 2 and 29 at tt, slow_cold and fast_hot.
    * - R16
      - The trim cannot reach Cs at the cap corners.
      - serious
      - The fixed part of Cr and the bank share one bridge whose coupling plate and shunt plates are large,
        so only the density spread remains. The AC run gives 0.52 fF of margin at code 0 (cap high) and
        0.38 fF at code 31 (cap low).
-     - ``offset_trimmed`` row, ten samples at every corner. OFFSET_FIGURES
+     - ``offset_trimmed`` row, ten samples at every corner. Clean-clone run at tt, ten samples: -0.24 to 0.23 fF (mean and 3 sigma), codes 13 to 15. The cap corners did not finish. Pending.
    * - R17
      - CI is too slow for a two-core machine.
      - serious
      - Benches start awake, static runs are short, and one pool of slots keeps ngspice runs at the cores.
        The larger channel costs about twice the CPU time per microsecond of the first cut.
-     - ``.ci/run`` timed on a clean clone. CI_FIGURES
+     - ``.ci/run`` on a clean clone, 8 cores: no whole run of the current channel finished. Measured CPU per corner: offset about 110 CPU-minutes (ten samples), gainvt 35 to 39, linearity about 17, so the budget is not met. Open.
    * - R18
      - ``make run`` fails on a fresh machine (no matplotlib).
      - serious
@@ -193,4 +193,4 @@ V1 to V5 from the review of the revised plan. Figures name their run (bench, cor
      - serious
      - Not closed. The benches were cut to their figures, but the larger channel doubles the CPU time per
        microsecond.
-     - ``.ci/run`` timed on a clean clone. CI_FIGURES
+     - ``.ci/run`` on a clean clone, 8 cores: no whole run of the current channel finished. Measured CPU per corner: offset about 110 CPU-minutes (ten samples), gainvt 35 to 39, linearity about 17, so the budget is not met. Open.

@@ -74,54 +74,52 @@ it by at least 5 ns.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). Unless marked otherwise it comes from a
-clean-clone `signoff run signoff/sanquil.toml`, which runs every bench at tt (1.8 V, 27 C), slow_cold (ss,
-1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low). The offset rows give the
-mean minus and plus 3 sigma of 10 fixed-seed mismatch samples. In that run the `gainvt` bench hit the
-30-minute limit of a run on the loaded machine, so its row carries figures from `signoff sim
-signoff/sanquil.toml gainvt` at each corner on the same netlist. The noise row is an estimate from `.noise`
-in each clock phase, folded at the release instants, plus kT/C of the LPF input parts from the netlist's
-capacitors. The table is printed by `scripts/results_table.py` from the run's `values.csv`.
+Every figure below is from the schematic of every block, including `ca_core`, whose drawn layout is not
+yet simulated in the channel. Each channel bench runs at the corner's own trim code, at tt (1.8 V, 27 C),
+slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low). No whole
+`signoff run` of this state has finished yet, so the column "run" names where each figure comes from:
 
-| row | bench | limit | unit | tt | slow_cold | fast_hot | view |
+- A: a clean-clone `.ci/run` of commit 11286cb, stopped after its sine and settling runs hit the 30-minute
+  time-out of one ngspice run. The benches changed since then only in run lengths.
+- B: a clean-clone `.ci/run` of commit 93110ed, stopped after the ten tt samples of the offset bench.
+- C: `signoff sim signoff/sanquil.toml BENCH --corner CORNER` on commit 93110ed.
+
+The offset rows give the mean minus and plus 3 sigma of 10 fixed-seed mismatch samples. The noise row is an
+estimate from `.noise` of the charge amplifier in each window, folded at the release instants, plus kT/C
+terms from the netlist's capacitors.
+
+| row | bench | limit | unit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|---|---|
-| gain_drift | gainvt | <= 2 | % | 1.754 | 1.493 | 5.381 | schematic (single-bench runs) |
-| linearity | linearity | <= 0.5 | % FS | 0.4359 | 0.3106 | 0.2034 | schematic |
-| offset_trimmed | offset | >= -0.5 and <= 0.5 | fF | -0.3756, 0.3405 | -0.7789, -0.4487 | 0.3297, 0.8875 | schematic |
-| offset_untrimmed | offset | reported (stretch) | fF | -0.8474, -0.4971 | -6.803, -5.303 | 2.999, 4.243 | schematic |
-| noise | noise | <= 4 | zF/rtHz | 12.07 | 13.35 | 12.25 | schematic |
-| settle_step | settle | <= 50 | us | 44.08 | 46.03 | 42.52 | schematic |
-| settle_overload | settle | <= 50 | us | 41.35 | 41.06 | 43.18 | schematic |
-| supply | supply | <= 280 | uA | 246.1 | not run | not run | schematic |
-| snr_stretch | model | >= 34 (stretch) | dB | not run | not run | not run | none |
-| gain_drift_stretch | gainvt | <= 0.5 (stretch) | % | 1.754 | 1.493 | 5.381 | schematic (single-bench runs) |
-| model_agreement | agree | <= 3 | % | not run | not run | not run | none |
-| function_typical | sine | >= 22.5 and <= 27.5 | mV/fF | 24.61 | not run | not run | schematic |
-| function_corners | sine | >= 18.75 and <= 31.25 | mV/fF | 24.61 | 20.92 | 29.15 | schematic |
-| stability_ca_dm | stability | >= 60 | deg | 83.15 | 85 | 87.17 | schematic |
-| stability_ca_cm | stability | >= 45 | deg | 69.25 | 69 | 79.1 | schematic |
-| stability_lpf_dm | stability | >= 60 | deg | 85.55 | 77.78 | 86.34 | schematic |
-| stability_lpf_cm | stability | >= 45 | deg | 89.56 | 89.41 | 89.62 | schematic |
-| startup | startup | <= 100 | us | 117.6 | 107.6 | 62.01 | schematic |
-| logic_bench | clkgen_bench | <= 0 |  | not run | not run | not run | none |
-| logic_reset | clkgen_reset | <= 0 |  | not run | not run | not run | none |
-| flow_violations | flow | <= 0 |  | not run | not run | not run | none |
-| flow_setup | flow | >= 0 | ns | not run | not run | not run | none |
-| flow_hold | flow | >= 0 | ns | not run | not run | not run | none |
-| phase_gap | phases | >= 5 | ns | 9.952 | 13.7 | 7.509 | schematic |
-| phase_pattern | phases | <= 0 |  | 0 | 0 | 0 | schematic |
+| gain_drift | gainvt | <= 2 | % | 4.41 | 5.64 | 9.09 | A |
+| linearity | linearity | <= 0.5 | % FS | 0.161 | 0.0858 | 0.262 | A |
+| offset_trimmed | offset | >= -0.5 and <= 0.5 | fF | -0.24, 0.23 | not finished | not finished | B |
+| offset_untrimmed | offset | reported (stretch) | fF | -0.83, -0.20 | not finished | not finished | B |
+| noise | noise | <= 4 | zF/rtHz | 3.49 | 3.43 | 3.72 | A |
+| settle_step | settle | <= 50 | us | not run | not run | not run |  |
+| settle_overload | settle | <= 50 | us | not run | not run | not run |  |
+| supply | supply | <= 280 | uA | 255.3 | not run | not run | A |
+| function_typical | sine | >= 22.5 and <= 27.5 | mV/fF | not run | not run | not run |  |
+| function_corners | sine | >= 18.75 and <= 31.25 | mV/fF | not run | not run | not run |  |
+| stability_ca_dm | stability | >= 60 | deg | 90.1 | 92.1 | 90.3 | A |
+| stability_ca_cm | stability | >= 45 | deg | 71.1 | 71.6 | 70.8 | A |
+| stability_lpf_dm | stability | >= 60 | deg | 87.6 | 83.1 | 88.2 | A |
+| stability_lpf_cm | stability | >= 45 | deg | 90.1 | 90.1 | 90.3 | A |
+| startup | startup | <= 100 | us | not run | not run | not run |  |
+| phase_gap | phases | >= 5 | ns | 10.0 | 13.8 | 7.53 | A |
+| phase_pattern | phases | <= 0 |  | 0 | 0 | 0 | A |
+| model_agreement, snr_stretch, logic_bench, logic_reset, flow_* | | | | not built | not built | not built | |
 
-Met: the 10 kHz gain at every corner (24.6 mV/fF at tt), linearity, both settling rows, supply current,
-the four phase margins, and the phase gap and pattern. Open, and listed with their reasons in
-`signoff/pending`: noise (about three times the limit), gain drift at fast_hot, trimmed offset at the two MIM
-cap corners, start-up at tt and slow_cold, and every row of the model, the logic bench and the flow, which
-are not built yet.
-
+Open, and listed with their reasons in `signoff/pending`: gain drift at every corner, trimmed offset at the
+cap corners (not yet run), start-up, the analog configuration of the drawn core, and every row of the
+model, the logic bench and the flow, which are not built yet. A whole CI run of this channel takes far more
+than the 200 CPU-minute budget (the offset bench alone costs about 11 CPU-minutes a sample on a loaded
+8-core machine).
 
 ![10 kHz sine at tt](doc/img/sine_tt.png)
 
-The plot is the `sine` bench at tt on the schematic, written by `benches/sine.py` through `make run`.
-The channel wakes about 20 us after PD falls. The output carries the 1 MHz chopping ripple of the two
+The plot is the `sine` bench at tt on the schematic of the first-cut channel, before the precharge buffer
+and the larger parts, and has not been redrawn since. `make run` writes the same plot of the current
+channel to `build/run/sine_tt.png`. The output carries the 1 MHz chopping ripple of the two
 windows, which the 10 kHz fit and the settling benches average out over whole periods.
 
 ![ca_core layout](doc/img/ca_core_layout.png)

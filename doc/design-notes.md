@@ -461,7 +461,8 @@ takes more steps around each edge. The linearity, gain-drift and noise-gain runs
 LPF pole after its first two periods (`linearity` at tt: 0.3 mV of change per period after 2 us at
 30.7 fF, under 0.05 mV at 25.7 fF). The offset pair keeps 12 us runs, because at code 16 a cap corner
 puts several femtofarads of offset on the amplifier and an 8 us window was not first order at slow_cold
-(sample 6 missed a period mean by 7.1 mV). The whole CI still needs more than the budget; the figures of the
+(sample 6 missed a period mean by 7.1 mV). With 8 us windows the tt sample 4 also read -0.66 fF
+trimmed at code 11, where the 12 us runs give -0.13 fF at code 14. The whole CI still needs more than the budget; the figures of the
 timed run are in the README.
 
 ## Gain drift grew with the precharge buffer
