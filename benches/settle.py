@@ -34,13 +34,13 @@ def main():
     corner = Corner.from_environment()
 
     # The LPF starts at its overload output, the slowest case to recover from.
-    runs = [Run(coarse=True, name="overload", cs=((0, OVERLOAD_FF), (RELEASE_AT, args.release_ff)),
+    runs = [Run(name="overload", cs=((0, OVERLOAD_FF), (RELEASE_AT, args.release_ff)),
                 stop=RELEASE_AT + OBSERVE)]
     if not args.overload_only:
         # each step in a run of its own, so the two run side by side
         stop = UP_AT + OBSERVE
-        runs.append(Run(coarse=True, name="step_up", cs=((0, LOW_FF), (UP_AT, HIGH_FF)), stop=stop))
-        runs.append(Run(coarse=True, name="step_down", cs=((0, HIGH_FF), (UP_AT, LOW_FF)), stop=stop))
+        runs.append(Run(name="step_up", cs=((0, LOW_FF), (UP_AT, HIGH_FF)), stop=stop))
+        runs.append(Run(name="step_down", cs=((0, HIGH_FF), (UP_AT, LOW_FF)), stop=stop))
     results = simulate_all(corner, runs)
 
     print(f"code = {corner.design.code}")

@@ -23,7 +23,7 @@ def main():
     # The LPF starts on its steady-state response, so one tone period after a short wait is enough.
     lag = np.arctan(TONE_HZ / POLE_HZ)
     start_ff = REST_FF - SWING_FF * first_order_gain(TONE_HZ, POLE_HZ) * np.sin(lag)
-    run = Run(name="sine", stop=FIT_STOP, coarse=True, preset_ff=start_ff,
+    run = Run(name="sine", stop=FIT_STOP, preset_ff=start_ff,
               cs_source=f"Vcs cs_ff 0 sin({REST_FF} {SWING_FF} {TONE_HZ:g} 0 0 0)",
               traces=("v(outp)-v(outn)", "v(cs_ff)"), saves=("v(outp)", "v(outn)", "v(cs_ff)"))
     time, (output, cs_ff) = simulate(corner, run)

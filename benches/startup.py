@@ -23,7 +23,7 @@ STARTS = {"awake": {}, "pd_release": {"pd_release": 0.5e-6}, "supply_ramp": {"su
 
 def excursion(corner, start, options):
     """Largest distance by which a chip node leaves 0 V to VDD in the first microsecond."""
-    run = Run(coarse=True, name=f"first_us_{start}", stop=FIRST, start=start, cs=((0, FULL_SCALE_FF),),
+    run = Run(name=f"first_us_{start}", stop=FIRST, start=start, cs=((0, FULL_SCALE_FF),),
               saves=("all",), traces=("v(vdd)",), raw=True, **options)
     simulate(corner, run)
     names, data = read_ascii_raw(corner.folder / run.name / f"{run.name}.raw")
@@ -53,10 +53,10 @@ def main():
     # wake from PD and from a supply ramp, to the awake channel's settled output
     source = ((0, FULL_SCALE_FF),)
     (t_awake, (v_awake,)), (t_pd, (v_pd,)), (t_ramp, (v_ramp,)) = simulate_all(corner, [
-        Run(coarse=True, name="awake", cs=source, stop=8e-6),
-        Run(coarse=True, name="power_down_release", cs=source, stop=STOP, start="pd_release",
+        Run(name="awake", cs=source, stop=8e-6),
+        Run(name="power_down_release", cs=source, stop=STOP, start="pd_release",
             pd_release=RELEASE_AT),
-        Run(coarse=True, name="supply_ramp", cs=source, stop=STOP, start="supply_ramp", supply_ramp=RAMP),
+        Run(name="supply_ramp", cs=source, stop=STOP, start="supply_ramp", supply_ramp=RAMP),
     ])
     final = settled_output(t_awake, v_awake, 2e-6, 8e-6)
 

@@ -14,7 +14,7 @@ def main():
     corner = Corner.from_environment()
 
     # i(Vsupply) carries the core, the clock drivers and the 10 uA taken by the IBIAS pin
-    time, (current,) = simulate(corner, Run(name="supply", stop=STOP, coarse=True, traces=("-i(Vsupply)",),
+    time, (current,) = simulate(corner, Run(name="supply", stop=STOP, traces=("-i(Vsupply)",),
                                             saves=("i(Vsupply)",)))
     print(f"code = {corner.design.code}")
     print(f"idd_ua = {window_mean(time, current, AVERAGE_FROM, STOP) * 1e6:.3f}")

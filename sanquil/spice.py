@@ -23,9 +23,9 @@ CODE_BITS = 5
 EDGE = 1e-9
 SLOTS = ROOT / "build" / "ngspice-slots"
 
-# A charge tolerance of 0.1 pC halves the time points of a channel run, but it leaves a wander of
-# about 1 mV in the period means. The offset, linearity and gain-drift figures moved with it at tt,
-# so those benches keep the default; settling, start-up, supply and the sine use it.
+# A charge tolerance of 0.1 pC halves the time points of a channel run, but the offset, linearity and
+# gain-drift figures moved with it at tt, and on the channel with the 338 pF C2 it broke the LPF
+# altogether, so no bench uses it; SANQUIL_CHGTOL=coarse forces it for a comparison.
 COARSE = ".option chgtol=1e-13"
 
 

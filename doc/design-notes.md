@@ -151,8 +151,7 @@ figures hold with it. They do not:
 With the coarse setting the period means jump by about 0.3 mV from period to period, and the
 first-order fit of a 10 us window turns that into errors of a few millivolts. The default setting gives
 smooth settling. The three static benches therefore run with the default tolerance, at about twice the
-CPU time. Settling, start-up, supply current and the 10 kHz sine keep the coarse setting, because their
-figures come from long windows or whole-period averages (the first cut's sine gain moved by 0.24%).
+CPU time.
 
 The same offset runs showed that the first offset bench turned the code the wrong way (code 18 in
 place of 14 at tt, a trimmed offset of -1.15 fF). A negative untrimmed offset means Cr is too large, so
@@ -497,3 +496,13 @@ in the parts 0.56, precharge residue 0.56, VMID and references 0.39, and CMFB re
 in power, 3.77, is close to the bench's 3.72). The window time constant is 317 ns, which leaves 46% of the precharge error at the
 releases. The estimate is `.noise` of the charge amplifier in each window folded at the releases, plus
 kT/C terms from the netlist's capacitors, and not a periodic noise analysis.
+
+## Coarse charge tolerance broke the LPF of the new channel
+
+The settling, sine, start-up and supply benches kept the coarse tolerance (0.1 pC), which the first cut's
+sine had tolerated. On the channel with the 7.3 pF parts and the 338 pF C2 it does not hold: the `settle`
+step run at tt (`signoff sim`, schematic) went from a preset of -122 mV at 20.7 fF to +63.5 mV at 30.7 fF
+in four carrier periods, where the default tolerance gives about +122 mV (`linearity` at 30.7 fF) through the
+20 kHz pole. The overload and step figures of that run (3 to 19 us) are therefore not figures of the
+circuit. Every bench now runs with the default tolerance, which roughly doubles the CPU time of those
+four benches; their figures on this channel are not measured yet.
