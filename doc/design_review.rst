@@ -164,7 +164,8 @@ V1 to V5 from the review of the revised plan. Figures name their run (bench, cor
      - The charge tolerance was never shown to leave the static figures alone.
      - minor
      - Shown at tt: linearity 0.308 against 0.714% FS, gain drift 2.74 against 4.65%, trimmed offset -0.024
-       against +0.306 fF (default against coarse). The static benches keep the default tolerance.
+       against +0.306 fF (default against coarse). On the channel with the 338 pF C2 the coarse setting also
+       broke the LPF in the settling run, so no bench uses it.
      - ``linearity``, ``gainvt`` and ``offset`` at tt with ``SANQUIL_CHGTOL`` (design notes)
    * - V1
      - The amplifier's sampled noise does not fall with gm.
