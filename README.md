@@ -80,9 +80,10 @@ slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C,
 `signoff run` of this state has finished yet, so the column "run" names where each figure comes from:
 
 - A: a clean-clone `.ci/run` of commit 11286cb, stopped after its sine and settling runs hit the 30-minute
-  time-out of one ngspice run. The benches changed since then only in run lengths.
+  time-out of one ngspice run. The benches changed since then in run lengths, and the settling, sine,
+  start-up and supply benches left the coarse charge tolerance, which broke the LPF (design notes), so they
+  have no figure of this channel yet.
 - B: a clean-clone `.ci/run` of commit 93110ed, stopped after the ten tt samples of the offset bench.
-- C: `signoff sim signoff/sanquil.toml BENCH --corner CORNER` on commit 93110ed.
 
 The offset rows give the mean minus and plus 3 sigma of 10 fixed-seed mismatch samples. The noise row is an
 estimate from `.noise` of the charge amplifier in each window, folded at the release instants, plus kT/C
@@ -97,7 +98,7 @@ terms from the netlist's capacitors.
 | noise | noise | <= 4 | zF/rtHz | 3.49 | 3.43 | 3.72 | A |
 | settle_step | settle | <= 50 | us | not run | not run | not run |  |
 | settle_overload | settle | <= 50 | us | not run | not run | not run |  |
-| supply | supply | <= 280 | uA | 255.3 | not run | not run | A |
+| supply | supply | <= 280 | uA | 255.3 | not run | not run | A, coarse tolerance |
 | function_typical | sine | >= 22.5 and <= 27.5 | mV/fF | not run | not run | not run |  |
 | function_corners | sine | >= 18.75 and <= 31.25 | mV/fF | not run | not run | not run |  |
 | stability_ca_dm | stability | >= 60 | deg | 90.1 | 92.1 | 90.3 | A |
