@@ -84,6 +84,7 @@ slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C,
   start-up and supply benches left the coarse charge tolerance, which broke the LPF (design notes), so they
   have no figure of this channel yet.
 - B: a clean-clone `.ci/run` of commit 93110ed, stopped after the ten tt samples of the offset bench.
+- C: `signoff sim signoff/sanquil.toml BENCH --corner tt` on commit 026a6d3, with the default tolerance.
 
 The offset rows give the mean minus and plus 3 sigma of 10 fixed-seed mismatch samples. The noise row is an
 estimate from `.noise` of the charge amplifier in each window, folded at the release instants, plus kT/C
@@ -98,7 +99,7 @@ terms from the netlist's capacitors.
 | noise | noise | <= 4 | zF/rtHz | 3.49 | 3.43 | 3.72 | A |
 | settle_step | settle | <= 50 | us | not run | not run | not run |  |
 | settle_overload | settle | <= 50 | us | not run | not run | not run |  |
-| supply | supply | <= 280 | uA | 255.3 | not run | not run | A, coarse tolerance |
+| supply | supply | <= 280 | uA | 302.9 | not run | not run | C |
 | function_typical | sine | >= 22.5 and <= 27.5 | mV/fF | not run | not run | not run |  |
 | function_corners | sine | >= 18.75 and <= 31.25 | mV/fF | not run | not run | not run |  |
 | stability_ca_dm | stability | >= 60 | deg | 90.1 | 92.1 | 90.3 | A |
@@ -110,7 +111,8 @@ terms from the netlist's capacitors.
 | phase_pattern | phases | <= 0 |  | 0 | 0 | 0 | A |
 | model_agreement, snr_stretch, logic_bench, logic_reset, flow_* | | | | not built | not built | not built | |
 
-Open, and listed with their reasons in `signoff/pending`: gain drift at every corner, trimmed offset at the
+The supply row is missed at tt (302.9 uA against 280) and is not on the pending list, because it was met
+before, so CI fails on it until the current comes down. Open, and listed with their reasons in `signoff/pending`: gain drift at every corner, trimmed offset at the
 cap corners (not yet run), start-up, the analog configuration of the drawn core, and every row of the
 model, the logic bench and the flow, which are not built yet. A whole CI run of this channel takes far more
 than the 200 CPU-minute budget (the offset bench alone costs about 11 CPU-minutes a sample on a loaded

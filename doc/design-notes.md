@@ -506,3 +506,13 @@ in four carrier periods, where the default tolerance gives about +122 mV (`linea
 20 kHz pole. The overload and step figures of that run (3 to 19 us) are therefore not figures of the
 circuit. Every bench now runs with the default tolerance, which roughly doubles the CPU time of those
 four benches; their figures on this channel are not measured yet.
+
+## Supply current over the limit with the precharge buffer
+
+With the default charge tolerance the `supply` bench at tt (`signoff sim`, schematic) gives 302.9 uA
+against the 280 uA row. The coarse run had given 255.3 uA, which the broken LPF of that setting made
+meaningless. An awake probe of the blocks gave 181.5 uA in the charge amplifier, 39.1 uA in the LPF, 23.9 uA
+in the precharge, 12.5 uA in bias and 6.9 uA in clkdrv, 264 uA in all. The rest is the current that
+charges the 22 pF part sets from the supply in each window, through the precharge outputs and the
+switch drivers (about 18 uA for 0.2 V on 22 pF a side, twice a period). The precharge outputs and the
+charge amplifier's share must come down before the row is met again. It is not fixed yet.
