@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sanquil.measure import settled_output
+from sanquil.measure import settled_output, trim_code
 from sanquil.spice import CODE_BITS, Corner, Run, cpu_seconds, simulate
 
 MID_CODE = 16
@@ -24,9 +24,9 @@ def main():
     time, (output,) = simulate(corner, Run(name="mid_code", code=MID_CODE, stop=stop))
     untrimmed_ff = settled_output(time, output, FIT_START, stop) / gain_v_ff
 
-    # A negative offset means Cr is too large, so the code falls. The corner's own LSB gives the
-    # code, and one run checks it.
-    code = min(max(MID_CODE + round(untrimmed_ff / design.lsb_ff), 0), 2 ** CODE_BITS - 1)
+    # A higher code adds Cr and lowers the output. The corner's own LSB gives the code, and one run
+    # checks it.
+    code = trim_code(untrimmed_ff, -design.lsb_ff, MID_CODE, CODE_BITS)
     time, (output,) = simulate(corner, Run(name="trimmed", code=code, stop=stop))
     trimmed_ff = settled_output(time, output, FIT_START, stop) / gain_v_ff
 
