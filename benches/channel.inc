@@ -23,7 +23,9 @@ Ribias ibias 0 10meg
 Cibias ibias 0 2p
 
 * CLOCK AND POWER-DOWN
-Vclock_unit clock_unit 0 pulse(0 1 0 2n 2n 60.5n 125n)
+* The clock is a sine through tanh, with edges of about 2 ns like a pulse source's but no
+* breakpoints, which would cost a channel run about a tenth of its iterations.
+Bclock_unit clock_unit 0 v = 0.5 + 0.5 * tanh(22 * sin(2 * pi * 8e6 * time))
 Bclock clock_source 0 v = v(vsupply) * v(clock_unit)
 Rclock clock_source clk8 50
 Vpd_unit pd_unit 0 pwl(0 {pd_start} {pd_release + 1n} {pd_start} {pd_release + 3n} 0)

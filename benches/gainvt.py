@@ -9,7 +9,7 @@ from sanquil.spice import Corner, Run, cpu_seconds, simulate_all
 CONDITIONS = [(1.62, -40), (1.62, 105), (1.98, -40), (1.98, 105), (1.8, 27)]
 LOW_FF, HIGH_FF = 20.7, 30.7
 FIT_START = 2e-6
-STOP = 8e-6
+STOP = 7e-6
 
 
 def main():

@@ -8,7 +8,7 @@ from sanquil.spice import Corner, Run, cpu_seconds, simulate_all
 
 CS_FF = [15.7, 20.7, 25.7, 30.7, 35.7]
 FIT_START = 2e-6
-STOP = 8e-6
+STOP = 7e-6
 
 
 def main():

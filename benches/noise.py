@@ -20,7 +20,7 @@ RELEASES = (312.5e-9, 375e-9, 437.5e-9)
 PRECHARGE_EXCESS = 2.0            # buffer noise taken equal to the parts' own kT/C
 ODD_LINES = 150                   # 1, 3, ... 299 MHz
 LOW_FF, HIGH_FF = 20.7, 30.7
-LEVEL = 12e-6
+LEVEL = 7e-6
 FIT_START = 2e-6
 MIN_GAIN = 5e12                   # V/F, a fifth of the design's gain
 

@@ -7,8 +7,8 @@ from sanquil.measure import settled_output, trim_code
 from sanquil.spice import CODE_BITS, Corner, Run, cpu_seconds, simulate
 
 MID_CODE = 16
-FIT_START = 2e-6
-SEGMENT = 10e-6
+FIT_START = 1e-6
+SEGMENT = 5e-6
 
 
 def main():

@@ -9,12 +9,12 @@ from sanquil.spice import Corner, Run, cpu_seconds, simulate_all
 
 BAND = 0.005
 CARRIER = 1e-6
-OBSERVE = 55e-6               # the row allows 50 us
+OBSERVE = 50e-6               # what the row allows
 TAIL = 20e-6                  # fitted for the final value
 LOW_FF, HIGH_FF = 20.7, 30.7
-UP_AT = 3e-6
+UP_AT = 2e-6
 REST_FF, OVERLOAD_FF = 15.7, 50.0
-RELEASE_AT = 8e-6
+RELEASE_AT = 2e-6
 
 
 def settled(result, step_time):

@@ -12,22 +12,25 @@ from sanquil.spice import REST_FF, Corner, Run, cpu_seconds, simulate
 TONE_HZ = 10e3
 SWING_FF = 5.6
 POLE_HZ = 20e3
-FIT_START = 5e-6
-FIT_STOP = FIT_START + 1 / TONE_HZ
+CARRIER = 1e-6
+FIT_START = 2e-6
+FIT_STOP = FIT_START + 0.5 / TONE_HZ
 
 
 def main():
     corner = Corner.from_environment()
     design = corner.design
 
-    # The LPF starts on its steady-state response, so one tone period after a short wait is enough.
+    # The LPF starts on its steady-state response, and the fit takes out what is left of its start,
+    # so half a tone period after a short wait is enough.
     lag = np.arctan(TONE_HZ / POLE_HZ)
     start_ff = REST_FF - SWING_FF * first_order_gain(TONE_HZ, POLE_HZ) * np.sin(lag)
-    run = Run(name="sine", stop=FIT_STOP, preset_ff=start_ff,
+    run = Run(name="sine", stop=FIT_STOP + CARRIER / 2, preset_ff=start_ff,
               cs_source=f"Vcs cs_ff 0 sin({REST_FF} {SWING_FF} {TONE_HZ:g} 0 0 0)",
               traces=("v(outp)-v(outn)", "v(cs_ff)"), saves=("v(outp)", "v(outn)", "v(cs_ff)"))
     time, (output, cs_ff) = simulate(corner, run)
-    gain, lag_deg = sine_gain(time, output, cs_ff, TONE_HZ, SWING_FF, POLE_HZ, FIT_START, FIT_STOP)
+    gain, lag_deg = sine_gain(time, output, cs_ff, TONE_HZ, SWING_FF, POLE_HZ, FIT_START, FIT_STOP,
+                              ripple_period=CARRIER)
     print(f"code = {design.code}")
     print(f"gain_mv_ff = {gain * 1e3:.4f}")
     print(f"phase_lag_deg = {lag_deg:.2f}")

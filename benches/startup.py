@@ -12,9 +12,9 @@ from sanquil.wave import read_ascii_raw
 BAND = 0.005
 CARRIER = 1e-6
 FULL_SCALE_FF = 35.7
-RELEASE_AT = 2e-6
+RELEASE_AT = 1e-6
 RAMP = 10e-6
-STOP = 80e-6
+STOP = 60e-6
 FIRST = 1e-6
 PINS = {"outp", "outn", "sense", "plate", "ibias", "clk8", "pd", "vrefh", "vrefl",
         "trim0", "trim1", "trim2", "trim3", "trim4"}
@@ -53,12 +53,12 @@ def main():
     # wake from PD and from a supply ramp, to the awake channel's settled output
     source = ((0, FULL_SCALE_FF),)
     (t_awake, (v_awake,)), (t_pd, (v_pd,)), (t_ramp, (v_ramp,)) = simulate_all(corner, [
-        Run(name="awake", cs=source, stop=8e-6),
+        Run(name="awake", cs=source, stop=6e-6),
         Run(name="power_down_release", cs=source, stop=STOP, start="pd_release",
             pd_release=RELEASE_AT),
         Run(name="supply_ramp", cs=source, stop=STOP, start="supply_ramp", supply_ramp=RAMP),
     ])
-    final = settled_output(t_awake, v_awake, 2e-6, 8e-6)
+    final = settled_output(t_awake, v_awake, 1e-6, 6e-6)
 
     # the 1 MHz chopping ripple is taken out by a running mean over one carrier period
     t_pd, v_pd = period_average(t_pd, v_pd, CARRIER)

@@ -6,8 +6,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sanquil.measure import window_mean
 from sanquil.spice import Corner, Run, cpu_seconds, simulate
 
-AVERAGE_FROM = 4e-6
-STOP = 10e-6
+AVERAGE_FROM = 3e-6
+STOP = 7e-6
 
 
 def main():

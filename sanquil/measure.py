@@ -46,18 +46,25 @@ def period_mean(time, value, period, count, end=None):
     return window_mean(time, value, stop - count * period, stop)
 
 
-def tone(time, value, frequency, start, stop):
+def tone(time, value, frequency, start, stop, decay=None):
     """Amplitude and phase (rad) of the sine at `frequency` by a least-squares fit over [start, stop].
 
-    The window should hold whole periods of the tone and of any ripple to be rejected.
+    The window should hold whole periods of any ripple to be rejected, and half a period of the tone
+    or more. With `decay` (s) the fit also takes out a start transient exp(-(t - start) / decay).
     """
     time, value = _check(time, value)
     if frequency <= 0:
         raise MeasureError("frequency must be positive")
+    if (stop - start) * frequency < 0.5 * (1 - 1e-9):
+        raise MeasureError("the fit window holds less than half a period of the tone")
+    if decay is not None and decay <= 0:
+        raise MeasureError("decay time must be positive")
     grid, sampled = _window(time, value, start, stop)
     omega = 2 * np.pi * frequency
-    basis = np.column_stack([np.sin(omega * grid), np.cos(omega * grid), np.ones_like(grid)])
-    (a, b, _), *_ = np.linalg.lstsq(basis, sampled, rcond=None)
+    columns = [np.sin(omega * grid), np.cos(omega * grid), np.ones_like(grid)]
+    if decay is not None:
+        columns.append(np.exp(-(grid - start) / decay))
+    (a, b, *_), *_ = np.linalg.lstsq(np.column_stack(columns), sampled, rcond=None)
     return float(np.hypot(a, b)), float(np.arctan2(b, a))
 
 
@@ -66,12 +73,19 @@ def first_order_gain(frequency, pole):
     return 1.0 / np.sqrt(1.0 + (frequency / pole) ** 2)
 
 
-def sine_gain(time, output, cs_ff, frequency, swing_ff, pole, start, stop):
+def sine_gain(time, output, cs_ff, frequency, swing_ff, pole, start, stop, ripple_period=None):
     """Signed channel gain in V/fF: the output tone over the Cs swing, divided by the low-pass response.
 
-    The sign is negative when the output is more than 90 degrees from the Cs tone.
+    The output fit takes out the low-pass's own start transient, after a running mean over
+    `ripple_period` when given, since the ripple would leak into that transient's term. The sign is
+    negative when the output is more than 90 degrees from the Cs tone.
     """
-    amplitude, phase = tone(time, output, frequency, start, stop)
+    output_time = time
+    if ripple_period is not None:
+        output_time, output = period_average(time, output, ripple_period)
+        # the running mean delays the tone by half its window
+        output_time = output_time - ripple_period / 2
+    amplitude, phase = tone(output_time, output, frequency, start, stop, decay=1 / (2 * np.pi * pole))
     _, input_phase = tone(time, cs_ff, frequency, start, stop)
     lag = np.degrees((input_phase - phase + np.pi) % (2 * np.pi) - np.pi)
     sign = 1.0 if abs(lag) < 90 else -1.0

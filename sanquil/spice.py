@@ -23,10 +23,11 @@ CODE_BITS = 5
 EDGE = 1e-9
 SLOTS = ROOT / "build" / "ngspice-slots"
 
-# A charge tolerance of 0.1 pC halves the time points of a channel run, but the offset, linearity and
-# gain-drift figures moved with it at tt, and on the channel with the 338 pF C2 it broke the LPF
-# altogether, so no bench uses it; SANQUIL_CHGTOL=coarse forces it for a comparison.
-COARSE = ".option chgtol=1e-13"
+# ngspice cuts the truncation-error factor TRTOL from 7 to 1 in any deck with an XSPICE part, here
+# the clkgen bridges, and xtrtol sets it back. At 3 a channel run takes about two thirds of the
+# iterations, and the offset, linearity and gain-drift figures at tt hold (design notes); at 7 the
+# LPF output drifts by about 0.4 mV a period. SANQUIL_XTRTOL sets every run's for a comparison.
+TRTOL = 3
 
 
 @dataclass
@@ -107,7 +108,7 @@ class Run:
     saves: tuple = ("v(outp)", "v(outn)")
     extra: list = field(default_factory=list)
     raw: bool = False              # also write every saved vector to NAME.raw
-    coarse: bool = False           # chgtol 0.1 pC in place of the default 10 fC
+    trtol: int = TRTOL
 
     def code_steps(self, corner):
         if self.codes:
@@ -150,12 +151,14 @@ def start_lines(corner, run, code):
             f"v(sense)={VMID} v(xdut.inn)={VMID}"]
 
 
-def coarse(run):
-    """The run's charge tolerance, unless SANQUIL_CHGTOL (coarse or default) sets every run's."""
-    forced = os.environ.get("SANQUIL_CHGTOL", "")
-    if forced not in ("", "coarse", "default"):
-        raise MeasureError(f"SANQUIL_CHGTOL must be coarse or default, not {forced!r}")
-    return run.coarse if not forced else forced == "coarse"
+def trtol(run):
+    """The run's truncation-error factor, unless SANQUIL_XTRTOL sets every run's."""
+    forced = os.environ.get("SANQUIL_XTRTOL", "")
+    if not forced:
+        return run.trtol
+    if not forced.isdigit() or not 1 <= int(forced) <= 7:
+        raise MeasureError(f"SANQUIL_XTRTOL must be a whole number from 1 to 7, not {forced!r}")
+    return int(forced)
 
 
 def top_level_text():
@@ -177,12 +180,12 @@ def channel_deck(corner: Corner, run: Run) -> str:
               *start_lines(corner, run, codes[0][1]),
               run.cs_source or step_source("Vcs", "cs_ff", run.cs),
               *trim_sources(codes),
-              *([COARSE] if coarse(run) else []),
               *run.extra,
               f".tran 5n {run.stop} 0 20n",
               ".save " + " ".join(run.saves),
               ".control",
               "set num_threads=1",
+              f"set xtrtol={trtol(run)}",
               "run",
               f"wrdata {run.name}.dat " + " ".join(run.traces),
               *(["set filetype=ascii", f"write {run.name}.raw"] if run.raw else []),
@@ -231,12 +234,16 @@ def run_ngspice(folder: Path, deck: Path):
     return output
 
 
+# ngspice only warns of these and simulates on without the logic, or with its ports shifted
+LOGIC_FAULTS = ("failed to load", "cannot open shared library", "mismatched xspice/co-simulator")
+
+
 def check_log(output, deck):
-    """Fails on an error line, and on a d_cosim model that did not load, which ngspice only reports."""
+    """Fails on an error line, and on a d_cosim model that did not load or does not fit its instance."""
     for line in output.splitlines():
         lowered = line.lower()
         failed = "error" in lowered and "simulation interrupted" not in lowered and "error(s)" not in lowered
-        if failed or "failed to load" in lowered or "cannot open shared library" in lowered:
+        if failed or any(fault in lowered for fault in LOGIC_FAULTS):
             raise MeasureError(f"ngspice reported an error on {deck}: {line.strip()}")
 
 

@@ -40,6 +40,20 @@ def test_sine_gain_inverted_output_is_negative():
     assert gain == pytest.approx(-0.025, rel=2e-3)
 
 
+def test_sine_gain_over_half_a_period_with_a_start_transient():
+    # the LPF starts 8 mV off its steady state and relaxes with its own time constant
+    time, output, cs_ff = sine_record()
+    output = output + 0.008 * np.exp(-time / (1 / (2 * np.pi * 20e3)))
+    gain, _ = measure.sine_gain(time, output, cs_ff, 10e3, 5.6, 20e3, 2e-6, 52e-6, ripple_period=1e-6)
+    assert gain == pytest.approx(0.025, rel=2e-3)
+
+
+def test_tone_shorter_than_half_a_period_fails():
+    time, output, _ = sine_record()
+    with pytest.raises(MeasureError, match="half a period"):
+        measure.tone(time, output, 10e3, 0, 40e-6)
+
+
 def test_first_order_gain_at_half_the_pole():
     assert measure.first_order_gain(10e3, 20e3) == pytest.approx(1 / np.sqrt(1.25))
 

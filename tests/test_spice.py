@@ -79,5 +79,13 @@ def test_a_logic_model_that_did_not_load_fails():
         check_log(log, "supply.sp")
 
 
+def test_a_logic_model_with_the_wrong_port_count_fails():
+    # a library built from an older clkgen with one phase fewer
+    log = ("Instance: a.xdut.aclkgen   Message: Warning: mismatched XSPICE/co-simulator output counts: 10/9.\n"
+           "No. of Data Rows : 20\n")
+    with pytest.raises(MeasureError, match="output counts"):
+        check_log(log, "supply.sp")
+
+
 def test_a_clean_log_passes():
     check_log("Note: Dynamic gmin stepping completed\nNo. of Data Rows : 20\n", "supply.sp")

@@ -516,3 +516,15 @@ in the precharge, 12.5 uA in bias and 6.9 uA in clkdrv, 264 uA in all. The rest 
 charges the 22 pF part sets from the supply in each window, through the precharge outputs and the
 switch drivers (about 18 uA for 0.2 V on 22 pF a side, twice a period). The precharge outputs and the
 charge amplifier's share must come down before the row is met again. It is not fixed yet.
+
+## Stale clock generator behind the supply and settling figures
+
+The `supply` figure of 302.9 uA and the local settling, sine and start-up runs of the precharge channel
+were made with a build/clkgen library that predated the PRE phase: it had nine phase outputs where the
+channel's d_cosim instance drives ten. ngspice only printed "mismatched XSPICE/co-simulator output counts:
+10/9" and simulated on with the phases shifted by one line. `signoff sim` does not rebuild the library,
+and `make check` does, so the clean-clone runs A and B were not affected. With the library rebuilt the
+`supply` bench at tt (schematic, `signoff sim`, xtrtol 3) gives 255.4 uA, under the 280 uA row. The
+settling run that seemed to show the coarse charge tolerance breaking the LPF also had the shifted phases,
+so it says nothing about that tolerance. Every channel run now fails on that warning, and a test holds it.
+
