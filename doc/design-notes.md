@@ -516,3 +516,21 @@ in the precharge, 12.5 uA in bias and 6.9 uA in clkdrv, 264 uA in all. The rest 
 charges the 22 pF part sets from the supply in each window, through the precharge outputs and the
 switch drivers (about 18 uA for 0.2 V on 22 pF a side, twice a period). The precharge outputs and the
 charge amplifier's share must come down before the row is met again. It is not fixed yet.
+
+## Crossings of the ranges
+
+### Precharge remainder grows at ss when the capacitors are not high
+
+`benches/precharge_block.sp` (schematic, `review/crossings.toml`) ends the common-mode step to
+1.25 V 22.4 mV above its target at slow_cold. At ss, 1.62 V and -40 C it ends 25.0 mV above with
+typical passives and 27.7 mV above with low passives, over the 25 mV by which we call the range
+reached. Two copies of the low-passives deck with res and cap split gave 22.7 mV (res low, cap high)
+and 29.9 mV (res high, cap low), so the smaller parts of the low cap corner set it. At 1.62 V the
+PMOS-input stage has no headroom at 1.25 V, and the NMOS-input stage alone stops the step.
+
+Attempt 1: XNR at 1.5 um in place of 3 um, so XMN idles at twice the current. Copies of the same
+deck gave 15.2 mV at tt (21.6 before), 55.3 mV at fast_hot (66.7) and 28.7 mV at ss with low
+passives (27.7), with 137.3, 182.5 and 105.8 uA in PRE (135.6, 181.9 and 97.9). It does not help the
+slow case, so `precharge` is unchanged. No row of the specification judges this figure, and the
+levels still reach 0.59 and 1.28 V. The lower remainder at fast_hot may be worth a look for the gain
+drift.
