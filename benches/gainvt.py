@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sanquil.measure import settled_output, spread_percent
 from sanquil.spice import Corner, Run, cpu_seconds, simulate_all
 
-CONDITIONS = [(1.62, -40), (1.62, 105), (1.98, -40), (1.98, 105), (1.8, 27)]
+CONDITIONS = [(1.62, -40), (1.62, 105), (1.98, -40), (1.98, 105)]   # the corners of the supply-temperature box
 LOW_FF, HIGH_FF = 20.7, 30.7
 FIT_START = 2e-6
 STOP = 7e-6

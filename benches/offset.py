@@ -11,6 +11,12 @@ FIT_START = 1e-6
 SEGMENT = 5e-6
 
 
+def offset_at(corner, code, gain_v_ff):
+    stop = FIT_START + SEGMENT
+    time, (output,) = simulate(corner, Run(name=f"code_{code}", code=code, stop=stop))
+    return settled_output(time, output, FIT_START, stop) / gain_v_ff
+
+
 def main():
     corner = Corner.from_environment()
     design = corner.design
@@ -18,20 +24,21 @@ def main():
     # Both figures are referred to the input with the gain of the corner's nominal Cf; mismatch and
     # the LPF move the real gain by a few percent, a few hundredths of a femtofarad here.
     gain_v_ff = design.gain_v_ff
-    stop = FIT_START + SEGMENT
 
-    # mid code
-    time, (output,) = simulate(corner, Run(name="mid_code", code=MID_CODE, stop=stop))
-    untrimmed_ff = settled_output(time, output, FIT_START, stop) / gain_v_ff
+    # The sample runs first at the corner's own code. The untrimmed offset at the mid code follows
+    # from it through the corner's LSB, because the trim steps are large plates whose mismatch is a
+    # few thousandths of a femtofarad. A higher code adds Cr and lowers the output.
+    at_corner_code = offset_at(corner, design.code, gain_v_ff)
+    untrimmed_ff = at_corner_code - (MID_CODE - design.code) * design.lsb_ff
 
-    # A higher code adds Cr and lowers the output. The corner's own LSB gives the code, and one run
-    # checks it.
+    # the sample's own code, checked in a run of its own where it differs
     code = trim_code(untrimmed_ff, -design.lsb_ff, MID_CODE, CODE_BITS)
-    time, (output,) = simulate(corner, Run(name="trimmed", code=code, stop=stop))
-    trimmed_ff = settled_output(time, output, FIT_START, stop) / gain_v_ff
+    trimmed_ff = at_corner_code if code == design.code else offset_at(corner, code, gain_v_ff)
 
     print(f"design_gain_mv_ff = {gain_v_ff * 1e3:.4f}")
     print(f"lsb_ff = {design.lsb_ff:.4f}")
+    print(f"corner_code = {design.code}")
+    print(f"corner_code_ff = {at_corner_code:.4f}")
     print(f"code = {code}")
     print(f"untrimmed_ff = {untrimmed_ff:.4f}")
     print(f"trimmed_ff = {trimmed_ff:.4f}")

@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sanquil.measure import period_average, settle_time, settled_output
-from sanquil.spice import Corner, Run, cpu_seconds, simulate_all
+from sanquil.spice import TRTOL_DYNAMIC, Corner, Run, cpu_seconds, simulate_all
 
 BAND = 0.005
 CARRIER = 1e-6
@@ -35,12 +35,12 @@ def main():
 
     # The LPF starts at its overload output, the slowest case to recover from.
     runs = [Run(name="overload", cs=((0, OVERLOAD_FF), (RELEASE_AT, args.release_ff)),
-                stop=RELEASE_AT + OBSERVE)]
+                stop=RELEASE_AT + OBSERVE, trtol=TRTOL_DYNAMIC)]
     if not args.overload_only:
         # each step in a run of its own, so the two run side by side
         stop = UP_AT + OBSERVE
-        runs.append(Run(name="step_up", cs=((0, LOW_FF), (UP_AT, HIGH_FF)), stop=stop))
-        runs.append(Run(name="step_down", cs=((0, HIGH_FF), (UP_AT, LOW_FF)), stop=stop))
+        runs.append(Run(name="step_up", cs=((0, LOW_FF), (UP_AT, HIGH_FF)), stop=stop, trtol=TRTOL_DYNAMIC))
+        runs.append(Run(name="step_down", cs=((0, HIGH_FF), (UP_AT, LOW_FF)), stop=stop, trtol=TRTOL_DYNAMIC))
     results = simulate_all(corner, runs)
 
     print(f"code = {corner.design.code}")

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from sanquil.measure import first_order_gain, sine_gain
-from sanquil.spice import REST_FF, Corner, Run, cpu_seconds, simulate
+from sanquil.spice import REST_FF, TRTOL_DYNAMIC, Corner, Run, cpu_seconds, simulate
 
 TONE_HZ = 10e3
 SWING_FF = 5.6
@@ -25,7 +25,7 @@ def main():
     # so half a tone period after a short wait is enough.
     lag = np.arctan(TONE_HZ / POLE_HZ)
     start_ff = REST_FF - SWING_FF * first_order_gain(TONE_HZ, POLE_HZ) * np.sin(lag)
-    run = Run(name="sine", stop=FIT_STOP + CARRIER / 2, preset_ff=start_ff,
+    run = Run(name="sine", stop=FIT_STOP + CARRIER / 2, preset_ff=start_ff, trtol=TRTOL_DYNAMIC,
               cs_source=f"Vcs cs_ff 0 sin({REST_FF} {SWING_FF} {TONE_HZ:g} 0 0 0)",
               traces=("v(outp)-v(outn)", "v(cs_ff)"), saves=("v(outp)", "v(outn)", "v(cs_ff)"))
     time, (output, cs_ff) = simulate(corner, run)

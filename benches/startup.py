@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from sanquil.measure import MeasureError, period_average, settle_time, settled_output
-from sanquil.spice import Corner, Run, cpu_seconds, simulate, simulate_all
+from sanquil.spice import TRTOL_DYNAMIC, Corner, Run, cpu_seconds, simulate, simulate_all
 from sanquil.wave import read_ascii_raw
 
 BAND = 0.005
@@ -53,10 +53,11 @@ def main():
     # wake from PD and from a supply ramp, to the awake channel's settled output
     source = ((0, FULL_SCALE_FF),)
     (t_awake, (v_awake,)), (t_pd, (v_pd,)), (t_ramp, (v_ramp,)) = simulate_all(corner, [
-        Run(name="awake", cs=source, stop=6e-6),
+        Run(name="awake", cs=source, stop=6e-6, trtol=TRTOL_DYNAMIC),
         Run(name="power_down_release", cs=source, stop=STOP, start="pd_release",
-            pd_release=RELEASE_AT),
-        Run(name="supply_ramp", cs=source, stop=STOP, start="supply_ramp", supply_ramp=RAMP),
+            pd_release=RELEASE_AT, trtol=TRTOL_DYNAMIC),
+        Run(name="supply_ramp", cs=source, stop=STOP, start="supply_ramp", supply_ramp=RAMP,
+            trtol=TRTOL_DYNAMIC),
     ])
     final = settled_output(t_awake, v_awake, 1e-6, 6e-6)
 

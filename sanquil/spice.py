@@ -24,10 +24,12 @@ EDGE = 1e-9
 SLOTS = ROOT / "build" / "ngspice-slots"
 
 # ngspice cuts the truncation-error factor TRTOL from 7 to 1 in any deck with an XSPICE part, here
-# the clkgen bridges, and xtrtol sets it back. At 3 a channel run takes about two thirds of the
-# iterations, and the offset, linearity and gain-drift figures at tt hold (design notes); at 7 the
-# LPF output drifts by about 0.4 mV a period. SANQUIL_XTRTOL sets every run's for a comparison.
+# the clkgen bridges, and xtrtol sets it back. At 3 a static run takes about two thirds of the
+# iterations and its offset and levels at tt hold; at 7 the settling, sine and start-up runs take about
+# a third less again, and their figures at tt hold too, but a static level walks by tenths of a
+# millivolt (design notes). SANQUIL_XTRTOL sets every run's for a comparison.
 TRTOL = 3
+TRTOL_DYNAMIC = 7
 
 
 @dataclass

@@ -545,3 +545,59 @@ passives (27.7), with 137.3, 182.5 and 105.8 uA in PRE (135.6, 181.9 and 97.9). 
 slow case, so `precharge` is unchanged. No row of the specification judges this figure, and the
 levels still reach 0.59 and 1.28 V. The lower remainder at fast_hot may be worth a look for the gain
 drift.
+
+## Truncation error factor forced to 1 by the logic bridges
+
+A channel run took about 1500 time points a microsecond, a quarter of them rejected, and neither
+`trtol`, `itl4`, `abstol` nor `vntol` changed the count. ngspice sets TRTOL to 1 in any deck with an
+XSPICE part (here the d_cosim bridges of `clkgen`) and prints "Reducing trtol to 1"; only the control
+variable `xtrtol` overrides it. The same 3 us of the awake channel at tt, code 16 (schematic, loaded
+machine) took 22434 Newton iterations at xtrtol 1 and 14624 at 3. Tried only on runs made with the stale
+logic library of the note above, 7 took 9362 iterations against 20244, but the output walked away by
+about 0.4 mV a period over 8 us, so that setting is not used. At 3 the
+same benches at tt (`signoff sim`, two mismatch samples for the offset) gave:
+
+| bench | xtrtol 1 | xtrtol 3 |
+|---|---|---|
+| `offset`, sample 1 | code 15, -0.3669 fF untrimmed, -0.1086 fF trimmed | code 15, -0.3678 fF, -0.1075 fF |
+| `offset`, sample 2 | code 14, -0.5190 fF untrimmed, -0.0016 fF trimmed | code 14, -0.5155 fF, -0.0025 fF |
+| `linearity`, static levels | -122.844, 0.319 mV at 20.7 and 25.7 fF | -122.858, 0.289 mV |
+| CPU of `linearity` | 860 s | 553 s |
+
+so every static channel run now sets `xtrtol=3`. The linearity and gain-drift figures of those runs were
+not comparable, because their fits were wrong (next note). The settling and sine benches at tt compared
+3 with 7 (`signoff sim`, schematic):
+
+| bench | xtrtol 3 | xtrtol 7 |
+|---|---|---|
+| `settle` overload, step up, step down | 42.83, 43.40, 42.59 us | 42.73, 43.01, 43.41 us |
+| `sine` gain | 24.272 mV/fF | 24.310 mV/fF |
+| CPU of `sine` | 889 s | 646 s |
+
+The settling figures move by under 1 us against 50 us and the gain by 0.16%, so the settling, sine and
+start-up runs use 7. The xtrtol 3 settling run had the old pulse clock. The bench clock is also a sine through tanh now,
+with the same 2 ns edges and no breakpoints, which took another 9% of the iterations at the same period
+means within 0.06 mV.
+
+## Static fits need the first two periods left out
+
+With 6 us static runs fitted from 1 us, `linearity` at tt gave 0.72% FS (`signoff sim`, schematic). At
+30.7 and 35.7 fF the fit took the largest ratio it allows (0.97 a period) and put the levels 6 mV low. A
+24 us run at 35.7 fF shows why: the LPF starts about 2% above its final output, because the design gain
+of the preset leaves out the window's settling loss, and relaxes with its own pole (0.88 a period), but
+the first two periods also carry the wake of the charge amplifier and the precharge buffer. Fitted from
+2 to 7 us the same run gives 242.59 mV and a ratio of 0.884, against 242.90 mV from 10 to 24 us; fitted
+from 1 to 6 us it gives 228.8 mV. The linearity, gain-drift and noise-gain runs are now 7 us, fitted from
+2 us. The offset runs keep 6 us from 1 us, because their outputs sit within a few tens of millivolts of
+zero, where the same 2% is a few hundredths of a femtofarad.
+
+## Offset from the run at the corner's code
+
+Each offset sample first runs at the corner's own trim code. The untrimmed offset at the mid code follows
+from that run through the corner's LSB, and the sample's code from the untrimmed offset. Only where the
+sample's code differs from the corner's does a second run check it. The trim steps are plates with only
+the density spread left, so the step from one code to the next is the design's LSB within a few
+thousandths of a femtofarad: two runs of sample 1 at tt (xtrtol 1) gave -0.3669 fF at code 16 and
+-0.1086 fF at code 15, 0.258 fF apart against an LSB of 0.2565 fF. Sample 2 at tt gave -0.5142 fF referred
+from code 14 against -0.5155 fF measured at code 16 (xtrtol 3). About four samples in five need one run.
+
