@@ -599,5 +599,5 @@ sample's code differs from the corner's does a second run check it. The trim ste
 the density spread left, so the step from one code to the next is the design's LSB within a few
 thousandths of a femtofarad: two runs of sample 1 at tt (xtrtol 1) gave -0.3669 fF at code 16 and
 -0.1086 fF at code 15, 0.258 fF apart against an LSB of 0.2565 fF. Sample 2 at tt gave -0.5142 fF referred
-from code 14 against -0.5155 fF measured at code 16 (xtrtol 3). About four samples in five need one run.
+from code 14 against -0.5155 fF measured at code 16 (xtrtol 3).
 
