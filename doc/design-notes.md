@@ -505,7 +505,9 @@ step run at tt (`signoff sim`, schematic) went from a preset of -122 mV at 20.7 
 in four carrier periods, where the default tolerance gives about +122 mV (`linearity` at 30.7 fF) through the
 20 kHz pole. The overload and step figures of that run (3 to 19 us) are therefore not figures of the
 circuit. Every bench now runs with the default tolerance, which roughly doubles the CPU time of those
-four benches; their figures on this channel are not measured yet.
+four benches; their figures on this channel are not measured yet. That settling run had a stale logic
+library with one phase line shifted (the note on the stale clock generator below), so it shows nothing
+about the tolerance.
 
 ## Supply current over the limit with the precharge buffer
 
@@ -516,6 +518,8 @@ in the precharge, 12.5 uA in bias and 6.9 uA in clkdrv, 264 uA in all. The rest 
 charges the 22 pF part sets from the supply in each window, through the precharge outputs and the
 switch drivers (about 18 uA for 0.2 V on 22 pF a side, twice a period). The precharge outputs and the
 charge amplifier's share must come down before the row is met again. It is not fixed yet.
+This run, too, had the stale logic library, and with the library rebuilt the row is met (the note on the
+stale clock generator below).
 
 ## Stale clock generator behind the supply and settling figures
 
