@@ -4,7 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sanquil.measure import settled_output, spread_percent
-from sanquil.spice import Corner, Run, cpu_seconds, simulate_all
+from sanquil.spice import LPF_RATIO, Corner, Run, cpu_seconds, simulate_all
 
 CONDITIONS = [(1.62, -40), (1.62, 105), (1.98, -40), (1.98, 105)]   # the corners of the supply-temperature box
 LOW_FF, HIGH_FF = 20.7, 30.7
@@ -17,7 +17,7 @@ def main():
     cases = [(vdd, temp, cs) for vdd, temp in CONDITIONS for cs in (LOW_FF, HIGH_FF)]
     runs = [Run(name=f"gain_{vdd:.2f}v_{temp:+d}c_{cs:.1f}".replace(".", "p"), cs=((0, cs),), stop=STOP,
                 vdd=vdd, temp=temp) for vdd, temp, cs in cases]
-    levels = {case: settled_output(time, output, FIT_START, STOP)
+    levels = {case: settled_output(time, output, FIT_START, STOP, ratio=LPF_RATIO)
               for case, (time, (output,)) in zip(cases, simulate_all(corner, runs))}
     gains = []
     for vdd, temp in CONDITIONS:

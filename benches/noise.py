@@ -10,7 +10,7 @@ import numpy as np
 from sanquil.measure import MeasureError, settled_output
 from sanquil.noise import (BOLTZMANN, device_densities, folded_density, group_terms, mim_corner, read_noise_raw,
                            sampling_density, subckt_mim_total)
-from sanquil.spice import ROOT, TIMEOUT_S, Corner, Run, run_deck, simulate_all
+from sanquil.spice import LPF_RATIO, ROOT, TIMEOUT_S, Corner, Run, run_deck, simulate_all
 
 SAMPLE_RATE = 2e6                 # window samples per second
 CARRIER_HZ = 1e6
@@ -174,8 +174,8 @@ def main():
     runs = [Run(name=f"gain_{cs:.1f}".replace(".", "p"), cs=((0, cs),), stop=LEVEL)
             for cs in (LOW_FF, HIGH_FF)]
     (t_low, (v_low,)), (t_high, (v_high,)) = simulate_all(corner, runs)
-    gain = (settled_output(t_high, v_high, FIT_START, LEVEL)
-            - settled_output(t_low, v_low, FIT_START, LEVEL)) / ((HIGH_FF - LOW_FF) * 1e-15)
+    gain = (settled_output(t_high, v_high, FIT_START, LEVEL, ratio=LPF_RATIO)
+            - settled_output(t_low, v_low, FIT_START, LEVEL, ratio=LPF_RATIO)) / ((HIGH_FF - LOW_FF) * 1e-15)
     if gain < MIN_GAIN:
         raise MeasureError(f"channel gain {gain * 1e-12:.4g} mV/fF: the channel is not running")
 

@@ -4,17 +4,17 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sanquil.measure import settled_output, trim_code
-from sanquil.spice import CODE_BITS, Corner, Run, cpu_seconds, simulate
+from sanquil.spice import CODE_BITS, LPF_RATIO, Corner, Run, cpu_seconds, simulate
 
 MID_CODE = 16
-FIT_START = 1e-6
-SEGMENT = 5e-6
+FIT_START = 2e-6
+SEGMENT = 4e-6
 
 
 def offset_at(corner, code, gain_v_ff):
     stop = FIT_START + SEGMENT
     time, (output,) = simulate(corner, Run(name=f"code_{code}", code=code, stop=stop))
-    return settled_output(time, output, FIT_START, stop) / gain_v_ff
+    return settled_output(time, output, FIT_START, stop, ratio=LPF_RATIO) / gain_v_ff
 
 
 def main():

@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sanquil.measure import period_average, settle_time, settled_output
-from sanquil.spice import TRTOL_DYNAMIC, Corner, Run, cpu_seconds, simulate_all
+from sanquil.spice import LPF_RATIO, TRTOL_DYNAMIC, Corner, Run, cpu_seconds, simulate_all
 
 BAND = 0.005
 CARRIER = 1e-6
@@ -21,7 +21,7 @@ def settled(result, step_time):
     # the 1 MHz chopping ripple is taken out by a running mean over one carrier period
     time, (output,) = result
     stop = step_time + OBSERVE
-    final = settled_output(time, output, stop - TAIL, stop)
+    final = settled_output(time, output, stop - TAIL, stop, ratio=LPF_RATIO)
     time, output = period_average(time, output, CARRIER)
     return settle_time(time, output, step_time, BAND, stop - TAIL, stop, final=final)
 

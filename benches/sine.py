@@ -7,12 +7,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from sanquil.measure import first_order_gain, sine_gain
-from sanquil.spice import REST_FF, TRTOL_DYNAMIC, Corner, Run, cpu_seconds, simulate
+from sanquil.spice import CARRIER, LPF_POLE_HZ, REST_FF, TRTOL_DYNAMIC, Corner, Run, cpu_seconds, simulate
 
 TONE_HZ = 10e3
 SWING_FF = 5.6
-POLE_HZ = 20e3
-CARRIER = 1e-6
 FIT_START = 2e-6
 FIT_STOP = FIT_START + 0.5 / TONE_HZ
 
@@ -23,13 +21,13 @@ def main():
 
     # The LPF starts on its steady-state response, and the fit takes out what is left of its start,
     # so half a tone period after a short wait is enough.
-    lag = np.arctan(TONE_HZ / POLE_HZ)
-    start_ff = REST_FF - SWING_FF * first_order_gain(TONE_HZ, POLE_HZ) * np.sin(lag)
+    lag = np.arctan(TONE_HZ / LPF_POLE_HZ)
+    start_ff = REST_FF - SWING_FF * first_order_gain(TONE_HZ, LPF_POLE_HZ) * np.sin(lag)
     run = Run(name="sine", stop=FIT_STOP + CARRIER / 2, preset_ff=start_ff, trtol=TRTOL_DYNAMIC,
               cs_source=f"Vcs cs_ff 0 sin({REST_FF} {SWING_FF} {TONE_HZ:g} 0 0 0)",
               traces=("v(outp)-v(outn)", "v(cs_ff)"), saves=("v(outp)", "v(outn)", "v(cs_ff)"))
     time, (output, cs_ff) = simulate(corner, run)
-    gain, lag_deg = sine_gain(time, output, cs_ff, TONE_HZ, SWING_FF, POLE_HZ, FIT_START, FIT_STOP,
+    gain, lag_deg = sine_gain(time, output, cs_ff, TONE_HZ, SWING_FF, LPF_POLE_HZ, FIT_START, FIT_STOP,
                               ripple_period=CARRIER)
     print(f"code = {design.code}")
     print(f"gain_mv_ff = {gain * 1e3:.4f}")

@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from sanquil.measure import MeasureError, period_average, settle_time, settled_output
-from sanquil.spice import TRTOL_DYNAMIC, Corner, Run, cpu_seconds, simulate, simulate_all
+from sanquil.spice import LPF_RATIO, TRTOL_DYNAMIC, Corner, Run, cpu_seconds, simulate, simulate_all
 from sanquil.wave import read_ascii_raw
 
 BAND = 0.005
@@ -59,7 +59,7 @@ def main():
         Run(name="supply_ramp", cs=source, stop=STOP, start="supply_ramp", supply_ramp=RAMP,
             trtol=TRTOL_DYNAMIC),
     ])
-    final = settled_output(t_awake, v_awake, 1e-6, 6e-6)
+    final = settled_output(t_awake, v_awake, 2e-6, 6e-6, ratio=LPF_RATIO)
 
     # the 1 MHz chopping ripple is taken out by a running mean over one carrier period
     t_pd, v_pd = period_average(t_pd, v_pd, CARRIER)

@@ -222,36 +222,39 @@ def period_means(time, value, start, period, count):
                      for k in range(count)])
 
 
-def settled_level(time, value, start, stop, period, ratios=np.linspace(0.3, 0.97, 1341)):
+def settled_level(time, value, start, stop, period, ratios=np.linspace(0.3, 0.97, 1341), ratio=None):
     """Final value of a first-order settling seen over [start, stop], and its ratio per period.
 
     The period means y[k] are fitted with y_end + a r^k: for each trial ratio r the level and
-    amplitude follow by least squares, and the best r wins. The fit's worst residual is returned
-    too, so that a bench can refuse a waveform that is not a first-order settling.
+    amplitude follow by least squares, and the best r wins. With `ratio` the fit takes that r alone,
+    which needs four periods where a free r needs five. The fit's worst residual is returned too, so
+    that a bench can refuse a waveform that is not a first-order settling.
     """
     count = int(round((stop - start) / period))
-    if count < 5:
-        raise MeasureError("settling fit needs at least five periods")
+    if ratio is not None and not 0 < ratio < 1:
+        raise MeasureError("the ratio per period must lie between 0 and 1")
+    if count < (4 if ratio is not None else 5):
+        raise MeasureError("settling fit needs at least five periods, or four with a given ratio")
     means = period_means(time, value, start, period, count)
     index = np.arange(count)
     span = np.ptp(means)
     if span == 0:
         return float(means[-1]), 0.0, 0.0
     best = None
-    for ratio in ratios:
-        basis = np.column_stack([np.ones(count), ratio ** index])
+    for trial in ([ratio] if ratio is not None else ratios):
+        basis = np.column_stack([np.ones(count), trial ** index])
         solution, *_ = np.linalg.lstsq(basis, means, rcond=None)
         error = float(np.max(np.abs(basis @ solution - means)))
         if best is None or error < best[0]:
-            best = (error, float(solution[0]), float(ratio))
-    error, level, ratio = best
-    return level, ratio, error
+            best = (error, float(solution[0]), float(trial))
+    error, level, fitted = best
+    return level, fitted, error
 
 
-def settled_output(time, value, start, stop, period=1e-6, tolerance=1e-3):
+def settled_output(time, value, start, stop, period=1e-6, tolerance=1e-3, ratio=None):
     """Final value of a first-order settling over [start, stop]; fails when the fit misses by more
     than `tolerance` (in the waveform's unit) in any period."""
-    level, ratio, error = settled_level(time, value, start, stop, period)
+    level, _, error = settled_level(time, value, start, stop, period, ratio=ratio)
     if error > tolerance:
         raise MeasureError(f"settling over {start:g}..{stop:g} s is not first order: "
                            f"the fit misses a period mean by {error:g}")

@@ -19,6 +19,13 @@ ROOT = Path(__file__).resolve().parents[1]
 TIMEOUT_S = 7200              # a hung run fails; a sine takes about 35 minutes on a loaded machine
 VMID = 0.9
 REST_FF = 25.7
+CARRIER = 1e-6
+
+# The LPF's decay per carrier period at its 20 kHz pole. Its block bench puts the pole between 19.95 and
+# 20.17 kHz at every corner and crossing, so the static fits take the ratio as given: with a free ratio,
+# five periods of a few millivolts of decay left the fit at its largest ratio and the level 6 mV off.
+LPF_POLE_HZ = 20e3
+LPF_RATIO = float(np.exp(-2 * np.pi * LPF_POLE_HZ * CARRIER))
 CODE_BITS = 5
 EDGE = 1e-9
 SLOTS = ROOT / "build" / "ngspice-slots"

@@ -243,6 +243,23 @@ def test_settled_level_keeps_the_sign_of_a_falling_settling():
     assert level == pytest.approx(-0.1, abs=2e-5)
 
 
+def test_settled_level_with_a_given_ratio_over_four_periods():
+    # a few millivolts of decay under 50 uV of period-to-period scatter, where a free ratio is lost
+    time = np.linspace(0, 6e-6, 60001)
+    ratio = np.exp(-2 * np.pi * 20e3 * 1e-6)
+    scatter = 5e-5 * np.sign(np.sin(2 * np.pi * 0.37e6 * time))
+    value = 0.2429 + 0.0053 * np.exp(-time / 7.96e-6) + scatter
+    level, fitted, _ = settled_level(time, value, 2e-6, 6e-6, 1e-6, ratio=ratio)
+    assert level == pytest.approx(0.2429, abs=3e-4)
+    assert fitted == ratio
+
+
+def test_settled_level_refuses_a_ratio_outside_zero_to_one():
+    time = np.linspace(0, 12e-6, 1201)
+    with pytest.raises(MeasureError, match="ratio"):
+        settled_level(time, np.zeros_like(time), 2e-6, 8e-6, 1e-6, ratio=1.2)
+
+
 def test_settled_level_needs_five_periods():
     time = np.linspace(0, 12e-6, 1201)
     with pytest.raises(MeasureError):
