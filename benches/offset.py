@@ -4,17 +4,19 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sanquil.measure import settled_output, trim_code
-from sanquil.spice import CODE_BITS, LPF_RATIO, Corner, Run, cpu_seconds, simulate
+from sanquil.spice import CODE_BITS, Corner, Run, cpu_seconds, simulate
 
 MID_CODE = 16
 FIT_START = 2e-6
-SEGMENT = 4e-6
+SEGMENT = 6e-6
 
 
 def offset_at(corner, code, gain_v_ff):
+    # Near zero output the slowest part at slow_cold is INN's partial reset (about 0.7 a period), not the
+    # LPF pole, so this fit keeps its ratio free over six periods.
     stop = FIT_START + SEGMENT
     time, (output,) = simulate(corner, Run(name=f"code_{code}", code=code, stop=stop))
-    return settled_output(time, output, FIT_START, stop, ratio=LPF_RATIO) / gain_v_ff
+    return settled_output(time, output, FIT_START, stop) / gain_v_ff
 
 
 def main():

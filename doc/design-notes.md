@@ -583,17 +583,20 @@ start-up runs use 7. The xtrtol 3 settling run had the old pulse clock. The benc
 with the same 2 ns edges and no breakpoints, which took another 9% of the iterations at the same period
 means within 0.06 mV.
 
-## Static fits need the first two periods left out
+## Static fits need the first two periods left out and the LPF's own ratio
 
 With 6 us static runs fitted from 1 us, `linearity` at tt gave 0.72% FS (`signoff sim`, schematic). At
 30.7 and 35.7 fF the fit took the largest ratio it allows (0.97 a period) and put the levels 6 mV low. A
 24 us run at 35.7 fF shows why: the LPF starts about 2% above its final output, because the design gain
 of the preset leaves out the window's settling loss, and relaxes with its own pole (0.88 a period), but
 the first two periods also carry the wake of the charge amplifier and the precharge buffer. Fitted from
-2 to 7 us the same run gives 242.59 mV and a ratio of 0.884, against 242.90 mV from 10 to 24 us; fitted
-from 1 to 6 us it gives 228.8 mV. The linearity, gain-drift and noise-gain runs are now 7 us, fitted from
-2 us. The offset runs keep 6 us from 1 us, because their outputs sit within a few tens of millivolts of
-zero, where the same 2% is a few hundredths of a femtofarad.
+2 to 7 us with a free ratio the same run gives 242.59 mV, against 242.90 mV from 10 to 24 us, but the
+clean-clone run of 3dd5182 showed that five periods with a scatter of about 50 uV still leave a free
+ratio at its limit (230.4 mV at 35.7 fF, tt). The static fits now take the ratio of the 20 kHz pole,
+0.882 a period, which the LPF block bench holds within 1% at every corner and crossing, and leave out
+the first two periods. Refitted that way, the 7 us runs of that clean-clone run give 242.93 mV at 35.7 fF
+and a nonlinearity of 0.160, 0.108 and 0.229% FS at tt, slow_cold and fast_hot, where the free ratio gave
+1.21, 1.39 and 1.85% FS.
 
 ## Offset from the run at the corner's code
 
@@ -604,4 +607,14 @@ the density spread left, so the step from one code to the next is the design's L
 thousandths of a femtofarad: two runs of sample 1 at tt (xtrtol 1) gave -0.3669 fF at code 16 and
 -0.1086 fF at code 15, 0.258 fF apart against an LSB of 0.2565 fF. Sample 2 at tt gave -0.5142 fF referred
 from code 14 against -0.5155 fF measured at code 16 (xtrtol 3).
+
+The offset runs sit within a few millivolts of zero, where a different slow part shows. A 24 us run of
+slow_cold sample 6 at code 2 (schematic, plain ngspice with the sign-off's `.spiceinit`) dips by 3 mV in
+the first two periods and then rises at about 0.7 a period, which is INN's partial reset through the
+16 kOhm gate at slow_cold (doc/crossings.md), and settles near -3.4 mV. Fitted over 2 to 8 us the free
+ratio gives -4.49 mV and the LPF's ratio +0.57 mV, and over the first 6 us of the clean-clone run the free
+ratio had given +30.4 mV. At tt (sample 8, code 14) the same windows give -1.13 and -1.94 mV against about
+-1.75 mV. The offset runs are therefore 8 us, fitted from 2 us with a free ratio, which puts the
+slow_cold sample 0.05 fF off. Runs outside `signoff` need its `.spiceinit` (`ngbehavior=hsa`), or the
+mismatch draws differ.
 
