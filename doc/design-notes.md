@@ -611,7 +611,7 @@ from code 14 against -0.5155 fF measured at code 16 (xtrtol 3).
 The offset runs sit within a few millivolts of zero, where a different slow part shows. A 24 us run of
 slow_cold sample 6 at code 2 (schematic, plain ngspice with the sign-off's `.spiceinit`) dips by 3 mV in
 the first two periods and then rises at about 0.7 a period, which is INN's partial reset through the
-16 kOhm gate at slow_cold (doc/crossings.md), and settles near -3.4 mV. Fitted over 2 to 8 us the free
+16 kOhm gate at slow_cold (see the crossings note), and settles near -3.4 mV. Fitted over 2 to 8 us the free
 ratio gives -4.49 mV and the LPF's ratio +0.57 mV, and over the first 6 us of the clean-clone run the free
 ratio had given +30.4 mV. At tt (sample 8, code 14) the same windows give -1.13 and -1.94 mV against about
 -1.75 mV. The offset runs are therefore 8 us, fitted from 2 us with a free ratio, which puts the
