@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from sanquil.measure import MeasureError, period_average, settle_time, settled_output
-from sanquil.spice import LPF_RATIO, TRTOL_DYNAMIC, Corner, Run, cpu_seconds, simulate, simulate_all
+from sanquil.spice import TRTOL_DYNAMIC, Corner, Run, cpu_seconds, simulate, simulate_all
 from sanquil.wave import read_ascii_raw
 
 BAND = 0.005
@@ -14,6 +14,7 @@ CARRIER = 1e-6
 FULL_SCALE_FF = 35.7
 RELEASE_AT = 1e-6
 RAMP = 10e-6
+TAIL = 20e-6
 STOP = RELEASE_AT + 100e-6    # what the row allows; the output leaves zero only 15 to 35 us after PD
 FIRST = 1e-6
 PINS = {"outp", "outn", "sense", "plate", "ibias", "clk8", "pd", "vrefh", "vrefl",
@@ -50,25 +51,27 @@ def main():
         print(f"{start}: largest excursion outside 0 V to VDD {amount:.4f} V at {node}")
     print(f"excursion_v = {max(worst):.4f}")
 
-    # wake from PD and from a supply ramp, to the awake channel's settled output
+    # Wake from PD and from a supply ramp. Each run's final value is its own settled tail, as in the
+    # settling bench, because a short awake run misses the slow INN reset at slow_cold.
     source = ((0, FULL_SCALE_FF),)
-    (t_awake, (v_awake,)), (t_pd, (v_pd,)), (t_ramp, (v_ramp,)) = simulate_all(corner, [
-        Run(name="awake", cs=source, stop=6e-6, trtol=TRTOL_DYNAMIC),
+    (t_pd, (v_pd,)), (t_ramp, (v_ramp,)) = simulate_all(corner, [
         Run(name="power_down_release", cs=source, stop=STOP, start="pd_release",
             pd_release=RELEASE_AT, trtol=TRTOL_DYNAMIC),
         Run(name="supply_ramp", cs=source, stop=STOP, start="supply_ramp", supply_ramp=RAMP,
             trtol=TRTOL_DYNAMIC),
     ])
-    final = settled_output(t_awake, v_awake, 2e-6, 6e-6, ratio=LPF_RATIO)
+    final_pd = settled_output(t_pd, v_pd, STOP - TAIL, STOP)
+    final_ramp = settled_output(t_ramp, v_ramp, STOP - TAIL, STOP)
 
     # the 1 MHz chopping ripple is taken out by a running mean over one carrier period
     t_pd, v_pd = period_average(t_pd, v_pd, CARRIER)
     t_ramp, v_ramp = period_average(t_ramp, v_ramp, CARRIER)
-    from_release = settle_time(t_pd, v_pd, RELEASE_AT, BAND, STOP - 5e-6, STOP, initial=0.0, final=final)
+    from_release = settle_time(t_pd, v_pd, RELEASE_AT, BAND, STOP - TAIL, STOP, initial=0.0, final=final_pd)
     # the ramp starts at zero, before the first averaged point
-    from_ramp = t_ramp[0] + settle_time(t_ramp, v_ramp, t_ramp[0], BAND, STOP - 5e-6, STOP, initial=0.0,
-                                        final=final)
-    print(f"final_mv = {final * 1e3:.3f}")
+    from_ramp = t_ramp[0] + settle_time(t_ramp, v_ramp, t_ramp[0], BAND, STOP - TAIL, STOP, initial=0.0,
+                                        final=final_ramp)
+    print(f"final_after_release_mv = {final_pd * 1e3:.3f}")
+    print(f"final_after_ramp_mv = {final_ramp * 1e3:.3f}")
     print(f"release_us = {from_release * 1e6:.3f}")
     print(f"ramp_us = {from_ramp * 1e6:.3f}")
     print(f"wake_us = {max(from_release, from_ramp) * 1e6:.3f}")
