@@ -74,56 +74,50 @@ it by at least 5 ns.
 
 ## Results
 
-Every figure below is from the schematic of every block, including `ca_core`, whose drawn layout is not
-yet simulated in the channel. Each channel bench runs at the corner's own trim code, at tt (1.8 V, 27 C),
-slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low). No whole
-`signoff run` of this state has finished yet, so the column "run" names where each figure comes from:
+Every figure below is from run D, the clean-clone `.ci/run` of commit 27e4caa on 8 cores (exit 0, SIGNOFF OPEN), on the schematic
+of every block, including `ca_core`, whose drawn layout is not yet simulated in the channel. Each channel
+bench runs at the corner's own trim code, at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap
+high) and fast_hot (ff, 1.98 V, 105 C, res and cap low). The static runs are 7 us long and take the LPF's
+decay from its 20 kHz pole, the offset runs are 8 us long, and the settling and start-up runs observe the
+50 us and 100 us that their rows allow (design notes).
 
-- A: a clean-clone `.ci/run` of commit 11286cb, stopped after its sine and settling runs hit the 30-minute
-  time-out of one ngspice run. The benches changed since then in run lengths, and the settling, sine,
-  start-up and supply benches left the coarse charge tolerance, which broke the LPF (design notes), so they
-  have no figure of this channel yet.
-- B: a clean-clone `.ci/run` of commit 93110ed, stopped after the ten tt samples of the offset bench.
-- C: `signoff sim signoff/sanquil.toml BENCH --corner tt` on commit 026a6d3, with the default tolerance.
-
-The offset rows give the mean minus and plus 3 sigma of 10 fixed-seed mismatch samples. The noise row is an
+The offset rows give the mean minus and plus 3 sigma of 10 fixed-seed mismatch samples. The untrimmed
+offset at the mid code is referred from each sample's run at the corner's code through the corner's LSB. The noise row is an
 estimate from `.noise` of the charge amplifier in each window, folded at the release instants, plus kT/C
 terms from the netlist's capacitors.
 
-| row | bench | limit | unit | tt | slow_cold | fast_hot | run |
-|---|---|---|---|---|---|---|---|
-| gain_drift | gainvt | <= 2 | % | 4.41 | 5.64 | 9.09 | A |
-| linearity | linearity | <= 0.5 | % FS | 0.161 | 0.0858 | 0.262 | A |
-| offset_trimmed | offset | >= -0.5 and <= 0.5 | fF | -0.24, 0.23 | not finished | not finished | B |
-| offset_untrimmed | offset | reported (stretch) | fF | -0.83, -0.20 | not finished | not finished | B |
-| noise | noise | <= 4 | zF/rtHz | 3.49 | 3.43 | 3.72 | A |
-| settle_step | settle | <= 50 | us | not run | not run | not run |  |
-| settle_overload | settle | <= 50 | us | not run | not run | not run |  |
-| supply | supply | <= 280 | uA | 302.9 | not run | not run | C |
-| function_typical | sine | >= 22.5 and <= 27.5 | mV/fF | not run | not run | not run |  |
-| function_corners | sine | >= 18.75 and <= 31.25 | mV/fF | not run | not run | not run |  |
-| stability_ca_dm | stability | >= 60 | deg | 90.1 | 92.1 | 90.3 | A |
-| stability_ca_cm | stability | >= 45 | deg | 71.1 | 71.6 | 70.8 | A |
-| stability_lpf_dm | stability | >= 60 | deg | 87.6 | 83.1 | 88.2 | A |
-| stability_lpf_cm | stability | >= 45 | deg | 90.1 | 90.1 | 90.3 | A |
-| startup | startup | <= 100 | us | not run | not run | not run |  |
-| phase_gap | phases | >= 5 | ns | 10.0 | 13.8 | 7.53 | A |
-| phase_pattern | phases | <= 0 |  | 0 | 0 | 0 | A |
-| model_agreement, snr_stretch, logic_bench, logic_reset, flow_* | | | | not built | not built | not built | |
+| row | bench | limit | unit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| gain_drift | gainvt | <= 2 | % | 3.58 | 3.50 | 9.01 |
+| linearity | linearity | <= 0.5 | % FS | 0.160 | 0.108 | 0.229 |
+| offset_trimmed | offset | >= -0.5 and <= 0.5 | fF | -0.271, 0.223 | -0.309, 0.267 | -0.170, 0.175 |
+| offset_untrimmed | offset | reported (stretch) | fF | -0.809, -0.215 | -4.650, -3.846 | 2.068, 3.800 |
+| noise | noise | <= 4 | zF/rtHz | 3.48 | 3.42 | 3.73 |
+| settle_step | settle | <= 50 | us | 42.9 | 43.2 | 42.8 |
+| settle_overload | settle | <= 50 | us | 42.7 | 43.6 | 44.6 |
+| supply | supply | <= 280 | uA | 255.7 | | |
+| function_typical | sine | >= 22.5 and <= 27.5 | mV/fF | 24.31 | | |
+| function_corners | sine | >= 18.75 and <= 31.25 | mV/fF | 24.31 | 20.27 | 26.86 |
+| stability_ca_dm | stability | >= 60 | deg | 90.1 | 92.1 | 90.3 |
+| stability_ca_cm | stability | >= 45 | deg | 71.1 | 71.6 | 70.8 |
+| stability_lpf_dm | stability | >= 60 | deg | 87.6 | 83.1 | 88.2 |
+| stability_lpf_cm | stability | >= 45 | deg | 90.1 | 90.1 | 90.3 |
+| startup | startup | <= 100 | us | 75.8 | 79.8 | 66.2 |
+| phase_gap | phases | >= 5 | ns | 10.0 | 13.8 | 7.53 |
+| phase_pattern | phases | <= 0 |  | 0 | 0 | 0 |
+| model_agreement, snr_stretch, logic_bench, logic_reset, flow_* | | | | not built | not built | not built |
 
-The supply row is missed at tt (302.9 uA against 280) and is not on the pending list, because it was met
-before, so CI fails on it until the current comes down. Open, and listed with their reasons in `signoff/pending`: gain drift at every corner, trimmed offset at the
-cap corners (not yet run), start-up, the analog configuration of the drawn core, and every row of the
-model, the logic bench and the flow, which are not built yet. A whole CI run of this channel takes far more
-than the 200 CPU-minute budget (the offset bench alone costs about 11 CPU-minutes a sample on a loaded
-8-core machine).
+Open, and listed with their reasons in `signoff/pending`: gain drift at every corner, the CMC excursion of
+a start with PD high, the drawn core in the channel runs, and every row of the model, the logic bench and
+the flow, which are not built yet. The whole run took 58.6 minutes on the 8-core machine and 408 CPU-minutes, twice the budget of 200
+CPU-minutes. The design notes give the CPU time of each bench.
 
 ![10 kHz sine at tt](doc/img/sine_tt.png)
 
-The plot is the `sine` bench at tt on the schematic of the first-cut channel, before the precharge buffer
-and the larger parts, and has not been redrawn since. `make run` writes the same plot of the current
-channel to `build/run/sine_tt.png`. The output carries the 1 MHz chopping ripple of the two
-windows, which the 10 kHz fit and the settling benches average out over whole periods.
+The plot is the `sine` bench at tt of run D (schematic), drawn by the bench's own plot function from that
+run's data. The run covers half a tone period after a 2 us start, and the fit takes out the LPF's start
+transient. `make run` writes the same plot to `build/run/sine_tt.png`. The output carries the 1 MHz
+chopping ripple of the two windows, which the fit and the settling benches average out over whole periods.
 
 ![ca_core layout](doc/img/ca_core_layout.png)
 
@@ -133,7 +127,8 @@ channel, and above it Cf, the bridge columns and the CMFB caps mirrored about th
 with Ch at the right. `make layout-signoff` runs Magic DRC, netgen LVS and a capacitance-only extraction of
 it through `layout/ca_core.toml`. The channel benches still simulate the schematic, because the schematic
 keeps its estimated wire loads, which LVS does not accept, and because the extracted core gave 18.45 mV/fF
-in the 10 kHz sine at tt against 23.06 mV/fF on the schematic (`signoff/pending` gives the details).
+in the 10 kHz sine at tt against 23.06 mV/fF on the schematic, on the channel before the precharge buffer
+(`signoff/pending` gives the details).
 
 ## Using it
 

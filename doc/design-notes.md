@@ -618,3 +618,35 @@ ratio had given +30.4 mV. At tt (sample 8, code 14) the same windows give -1.13 
 slow_cold sample 0.05 fF off. Runs outside `signoff` need its `.spiceinit` (`ngbehavior=hsa`), or the
 mismatch draws differ.
 
+## Start-up needs the whole 100 us
+
+With 60 us runs the `startup` bench could not give a figure at any corner (`signoff sim`, schematic): the
+output left zero only 15 to 35 us after the PD release and was still outside the 0.5% band at the end. The
+runs now last the 100 us that the row allows, and each run's final value is its own settled tail over
+the last 20 us, because the short awake reference had missed the slow INN reset at slow_cold by about
+4 mV. The clean-clone run of 27e4caa gives 75.8, 79.8 and 66.2 us from the PD release and 57.7, 67.7 and
+58.8 us from the supply ramp at tt, slow_cold and fast_hot. The excursion of CMC in a start with PD high
+(0.62 V below ground at tt, 0.70 V at fast_hot) is not mended and stays listed.
+
+## CPU of the whole run
+
+The clean-clone `.ci/run` of 27e4caa ended in 58.6 minutes on the 8-core machine, with 408 CPU-minutes of
+user and system time (`/usr/bin/time`), against the budget of 200 CPU-minutes. The ngspice CPU of each
+bench, summed over its corners and samples as the benches print it, with every core busy:
+
+| bench | runs | CPU-minutes |
+|---|---|---|
+| `startup` | 3 | 96.9 |
+| `offset` | 30 | 96.7 |
+| `settle` | 3 | 91.2 |
+| `gainvt` | 3 | 46.0 |
+| `linearity` | 3 | 28.5 |
+| `sine` | 3 | 28.3 |
+| `supply` | 1 | 2.1 |
+| others (noise, stability, phases, fault) | | about 18 |
+
+A channel microsecond costs about 15 to 18 s of CPU with eight runs side by side and about half that alone.
+The figures need about 1900 simulated microseconds, of which the settling and start-up runs take two
+thirds, so the budget cannot be met by run lengths alone. Under `taskset -c 0,1` the run was not timed;
+at the CPU above it would take over two hours.
+
