@@ -643,9 +643,9 @@ bench, summed over its corners and samples as the benches print it, with every c
 | `linearity` | 3 | 28.5 |
 | `sine` | 3 | 28.3 |
 | `supply` | 1 | 2.1 |
-| others (noise, stability, phases, fault) | | about 18 |
 
-A channel microsecond costs about 15 to 18 s of CPU with eight runs side by side and about half that alone.
+The remaining 18 CPU-minutes are the noise, stability and phase benches, the fault run, the builds and the
+tests. A channel microsecond costs about 15 to 18 s of CPU with eight runs side by side.
 The figures need about 1900 simulated microseconds, of which the settling and start-up runs take two
 thirds, so the budget cannot be met by run lengths alone. Under `taskset -c 0,1` the run was not timed;
 at the CPU above it would take over two hours.
