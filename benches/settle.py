@@ -5,10 +5,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sanquil.measure import period_average, settle_time, settled_output
-from sanquil.spice import LPF_RATIO, TRTOL_DYNAMIC, Corner, Run, cpu_seconds, simulate_all
+from sanquil.spice import CARRIER, LPF_RATIO, TRTOL_DYNAMIC, Corner, Run, cpu_seconds, simulate_all
 
 BAND = 0.005
-CARRIER = 1e-6
 OBSERVE = 50e-6               # what the row allows
 TAIL = 20e-6                  # fitted for the final value
 LOW_FF, HIGH_FF = 20.7, 30.7

@@ -6,11 +6,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from sanquil.measure import MeasureError, period_average, settle_time, settled_output
-from sanquil.spice import TRTOL_DYNAMIC, Corner, Run, cpu_seconds, simulate, simulate_all
+from sanquil.spice import CARRIER, TRTOL_DYNAMIC, Corner, Run, cpu_seconds, simulate, simulate_all
 from sanquil.wave import read_ascii_raw
 
 BAND = 0.005
-CARRIER = 1e-6
 FULL_SCALE_FF = 35.7
 RELEASE_AT = 1e-6
 RAMP = 10e-6
