@@ -14,7 +14,7 @@ FULL_SCALE_FF = 35.7
 RELEASE_AT = 1e-6
 RAMP = 10e-6
 TAIL = 20e-6
-STOP = RELEASE_AT + 100e-6    # what the row allows; the output leaves zero only 15 to 35 us after PD
+STOP = RELEASE_AT + 100e-6    # what the row allows
 FIRST = 1e-6
 PINS = {"outp", "outn", "sense", "plate", "ibias", "clk8", "pd", "vrefh", "vrefl",
         "trim0", "trim1", "trim2", "trim3", "trim4"}

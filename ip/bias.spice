@@ -13,10 +13,11 @@ XN1 NSRC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 
 XN1C IBIAS NCASC NSRC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * NFET CASCODE GATE
-* 1 uA into a cascode replica over a triode device that stands for the held drain
-XN2S NCASC PREF VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XN2 NCASC NCASC NTRI VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XN2T NTRI NCASC VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* 3 uA into a cascode replica over a triode device that stands for the held drain. The current
+* slews the cascode filter capacitors at wake-up; three fingers of the 1 uA cell keep its voltage.
+XN2S NCASC PREF VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=3 nf=3 as=0.58 ad=0.58 ps=5.16 pd=5.16
+XN2 NCASC NCASC NTRI VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.5 nf=3 as=0.29 ad=0.29 ps=3.16 pd=3.16
+XN2T NTRI NCASC VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=1.5 nf=3 as=0.29 ad=0.29 ps=3.16 pd=3.16
 
 * PFET REFERENCE
 * The sink cascode is an LVT device on VBN rather than on NCASC, so the loop through NCASC
@@ -27,9 +28,9 @@ XP1C PREF PCASC PSRC VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 as=2.9 ad=1.45 
 XP1 PSRC PREF VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58
 
 * PFET CASCODE GATE
-XP2S PCASC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XP2 PCASC PCASC PTRI VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XP2T PTRI PCASC VDD VDD sky130_fd_pr__pfet_01v8 L=4.4 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XP2S PCASC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.5 nf=3 as=0.29 ad=0.29 ps=3.16 pd=3.16
+XP2 PCASC PCASC PTRI VDD sky130_fd_pr__pfet_01v8 L=0.5 W=3 nf=3 as=0.58 ad=0.58 ps=5.16 pd=5.16
+XP2T PTRI PCASC VDD VDD sky130_fd_pr__pfet_01v8 L=4.4 W=1.5 nf=3 as=0.29 ad=0.29 ps=3.16 pd=3.16
 
 * DISTRIBUTION
 * Each OTA gets its own RC-filtered copy, so switching kicks on one bias line stay away from the other OTA.
@@ -44,10 +45,12 @@ XRP3 PCASC VBPC_CA VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
 XRP4 PCASC VBPC_LP VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
 XCN1 VBN_CA VSS sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
 XCN2 VBN_LP VSS sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
-XCN3 VBNC_CA VSS sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
-XCN4 VBNC_LP VSS sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
+* A cascode gate moves its drain current little, so its lines get a quarter of the capacitance and
+* settle within a few microseconds of PD.
+XCN3 VBNC_CA VSS sky130_fd_pr__cap_mim_m3_1 W=35.3 L=35.3
+XCN4 VBNC_LP VSS sky130_fd_pr__cap_mim_m3_1 W=35.3 L=35.3
 XCP1 VBP_CA VDD sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
 XCP2 VBP_LP VDD sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
-XCP3 VBPC_CA VDD sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
-XCP4 VBPC_LP VDD sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
+XCP3 VBPC_CA VDD sky130_fd_pr__cap_mim_m3_1 W=35.3 L=35.3
+XCP4 VBPC_LP VDD sky130_fd_pr__cap_mim_m3_1 W=35.3 L=35.3
 .ends bias

@@ -650,3 +650,36 @@ The figures need about 1900 simulated microseconds, of which the settling and st
 thirds, so the budget cannot be met by run lengths alone. Under `taskset -c 0,1` the run was not timed;
 at the CPU above it would take over two hours.
 
+
+## Cascode bias lines held the wake-up back
+
+A 30 us run of the channel at tt released from PD at 1 us (schematic, bias lines saved) showed the cause
+of the 15 to 35 us before the output moves. The cascode gates NCASC and PCASC came from 1 uA cells, and
+each drove two 10 pF filter capacitors through its resistors, so they slewed for 20 to 30 us. Until
+PCASC was down, the PFET reference's cascode was off and PREF, with both VBP lines, fell to about 50 mV,
+which turned every PMOS current source of both OTAs fully on.
+
+Fix: each cascode cell runs at 3 uA as three fingers of the old device, so its gate voltage at the
+operating point is unchanged (0.936 and 0.373 V at tt, against 0.936 and 0.373 V), and the four cascode
+lines get 2.5 pF in place of 10 pF. The main bias lines keep their 80 kHz filters. The same run now has
+every bias line within 10 mV of its final value by 8 us, and no VBP undershoot. The supply current at the
+operating point rises by 5.3 uA. The `noise` bench at tt gives 3.481 zF/rtHz against 3.48 before.
+
+| corner | release before | ramp before | release now | ramp now |
+|---|---|---|---|---|
+| tt | 75.8 us | 57.7 us | 63.4 us | 63.7 us |
+| fast_hot | 66.2 us | 58.8 us | 57.2 us | 62.2 us |
+
+The figures before are from the clean-clone run of 27e4caa, and those after from `signoff sim` of the
+`startup` bench (schematic). A first try with 80 us runs at slow_cold settled from the PD release by
+about 60 us, but the supply-ramp run was still moving by 1 mV in its last 10 us and gave no figure, so
+the runs keep the 100 us that the row allows. After the supply ramp at slow_cold the bias lines are
+settled by 11 us, but the output leaves zero only at about 25 us, while VBP creeps to its level through
+its filter. The ramp case at slow_cold is not yet explained.
+
+## Offset runs at truncation factor 7
+
+To save CPU the offset bench was run at tt with two mismatch samples at `xtrtol` 7 and at 3 (`signoff
+sim`, schematic). The runs at the corner's code agreed (0.2524 and 0.2531 fF for sample 1), but the
+second run of sample 1, at code 15, gave -0.0940 fF at 7 against 0.0152 fF at 3, where the LSB of
+0.2565 fF predicts -0.0034 fF. The offset runs keep 3.
