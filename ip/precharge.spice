@@ -46,17 +46,22 @@ XB2 DB FB TB TB sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=4 as=2.32 ad=2.9 ps=18
 XB3 DB DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XB4 XN DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* Stage loads to the replicas, parked at the rails outside PRE. About 16 kOhm keeps the gate
-* poles above the 20 MHz crossover that the 22 pF load sets, so no compensation is needed.
-XRP XP RPE VSS sky130_fd_pr__res_high_po_0p35 L=15
-XRN XN RNE VSS sky130_fd_pr__res_high_po_0p35 L=15
+* Stage loads to the replicas, parked at the rails outside PRE. About 32 kOhm sets the loop gain
+* that the hot corners need, and the gate poles still sit above the 35 MHz crossover with the
+* 22 pF load, so no compensation is needed.
+XRP XP RPE VSS sky130_fd_pr__res_high_po_0p35 L=30
+XRN XN RNE VSS sky130_fd_pr__res_high_po_0p35 L=30
 XSP VBPQ RPE PRE PREB VDD VSS precharge_tg
 XSPOFF RPE PRE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XSN VBNQ RNE PRE PREB VDD VSS precharge_tg
 XSNOFF RNE PREB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * class-AB output
-XMP OUT XP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=8 as=3.48 ad=3.92 ps=29.9 pd=33.82
+* The LVT output PMOS leaks about 4 uA into the parts at fast_hot with its gate parked at VDD,
+* and the charge amplifier has to carry that current through its windows. A header that is
+* on in PRE only cuts the leak; the NMOS leaks three decades less and needs none.
+XMH VSP PREB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=48 nf=8 as=8.7 ad=6.96 ps=62.9 pd=50.32  $ 70 Ohm in PRE at slow_cold
+XMP OUT XP VSP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=8 as=3.48 ad=3.92 ps=29.9 pd=33.82
 XMN OUT XN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=12 nf=4 as=1.74 ad=2.18 ps=15.16 pd=19.08
 CwXP XP VSS 5f  $ wire estimate
 CwXN XN VSS 5f  $ wire estimate

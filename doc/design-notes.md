@@ -476,6 +476,72 @@ remainder and the amplifier's settling both depend on temperature, so the gain d
 pending. The next steps are a faster window loop (a larger share of the amplifier's current in the
 input pair, or parts released later in the window) and a precharge whose remainder does not grow when hot.
 
+## Gain drift
+
+The channel gain falls at 105 C at every corner. We split the loss with copies of the `gainvt`
+channel run at fast_hot process, 1.62 V, -40 and 105 C (schematic, Cs of 20.7 and 30.7 fF, 7 us)
+that also save the charge amplifier outputs, the LPF inputs and the part voltages. Each stage is
+taken as the change per femtofarad of the W1 sample at four points: the amplifier output at the
+end of PRE, the LPF input at the end of PRE, the parts at their releases, and the LPF output.
+
+| stage, fast_hot process, 1.62 V | -40 C | 105 C | change |
+|---|---|---|---|
+| amplifier output at the end of PRE | 58.63 mV/fF | 56.88 mV/fF | -3.0% |
+| precharge remainder (LPF input over amplifier output) | 0.990 | 0.960 | -3.0% |
+| window settling (parts over LPF input) | 1.006 | 0.995 | -1.1% |
+| LPF and its charge sharing (output over parts) | 0.9970 | 0.9895 | -0.75% |
+| channel output | 29.11 mV/fF | 26.95 mV/fF | -7.7% |
+
+The charge of the part and demodulator switches was not measured on its own, so it sits inside
+the window and LPF terms. Two causes stand behind these figures:
+
+- The LVT output PMOS of the precharge buffer leaks 3.2 to 4.3 uA into each LPF input at 105 C with
+  its gate parked at VDD (device current in the same run), and the leak falls by 3.8 uA/V as the
+  node rises. The charge amplifier carries this current through its windows, so its loaded level
+  stays about 5% low, and between windows the leak lifts the LPF inputs to 1.4 V. The same device
+  leaks 17 pA as a standard-threshold PMOS and 0.4 uA at L = 0.5 um (DC sweep, fast_hot process,
+  105 C). The precharge block bench at fast_hot shows this leak as 17.5 uA outside PRE.
+- The precharge loop had too little gain when hot. `benches/precharge_block.sp` at fast_hot process
+  and 1.62 V ends the 0.1 V steps 5.3% short differentially at 105 C and 1.6% short at -40 C.
+
+The rest comes from the charge amplifier. Its unloaded 2Q/Cf moves only from 58.79 to 58.43 mV/fF
+between -40 and 105 C (unloaded copy of `benches/ca_block.sp`, fast_hot process, 1.62 V), but when
+hot it is still settling as PRE ends, about 110 ns after the carrier edge, and the parts follow
+that level. At ss the clock drivers' turn-on delays grow by about 12 ns from -40 to 105 C, which
+takes that time from the amplifier before PRE ends and shortens PRE to 44 ns.
+
+Attempt 1: the output PMOS of each precharge half now has a 48 um standard-threshold header
+(`XMH`) that is on in PRE only. Its drop at slow_cold leaves the levels at 0.59 and 1.28 V
+(`benches/precharge_block.sp`, slow_cold). `gainvt` at fast_hot (schematic) gave 3.05% (28.40 to
+29.27 mV/fF), against 9.01% before. tt and slow_cold were not run with this step alone. Kept.
+
+Attempt 2: the stage loads of the precharge buffer are 32 kOhm (L = 30 um) in place of 16 kOhm,
+which raises the DC loop gain from 35.0 to 39.2 dB at fast_hot (`benches/stability_precharge.sp`). In the precharge block bench at fast_hot process and 1.62 V the
+differential shortfall of the 0.1 V steps drops to 1.1% at 105 C and 0.3% at -40 C. Current in PRE
+rose from 170 to 187 uA there. The same bench gives 84.2 / 79.5 deg (DM / CM) at
+fast_hot, 85.7 / 80.3 deg at tt and 115.9 / 109.0 deg at slow_cold. `gainvt` (schematic) gave:
+
+| corner | gain, 1.62 V -40 C | 1.62 V 105 C | 1.98 V -40 C | 1.98 V 105 C | gain_drift |
+|---|---|---|---|---|---|
+| tt | 24.575 | 24.112 | 24.555 | 24.287 | 1.90% |
+| slow_cold | 20.881 | 20.228 | 20.727 | 20.493 | 3.17% |
+| fast_hot | 29.248 | 28.481 | 29.349 | 28.759 | 3.00% |
+
+Gains are in mV/fF. Kept, so the row now meets its limit at tt only. At fast_hot the channel copy
+above gives 58.67 and 57.46 mV/fF at the end of PRE, so the amplifier's unfinished settling
+(-2.1%) now sets most of the drift, and the precharge adds -1.0%. At slow_cold (same copy, ss)
+the amplifier gives -1.2% at the end of PRE, the precharge still loses -2.5% relative to its cold
+figure in the shorter PRE, and W2 picks up 0.6% of the W1 signal through the precharge.
+
+What would close the row, none of it made yet:
+
+- A faster charge amplifier in h0 and h1 when hot. Its currents are constant over temperature, so
+  the input pair's gm falls by about a third from -40 to 105 C. A bias with a positive temperature
+  coefficient, or a larger share of the current in the input pair of `ca_core`, is needed. The
+  supply row leaves about 20 uA at tt, so scaling every amplifier current does not fit.
+- Clock-driver turn-on delays that do not grow when hot at ss, which would return about 12 ns to
+  the amplifier and to PRE without touching the phase order or the 5 ns gaps.
+
 ## CMC kicked below ground in power-down
 
 The `startup` bench saves every node for the first microsecond. With the supply up and PD high at t = 0
