@@ -527,7 +527,7 @@ fast_hot, 85.7 / 80.3 deg at tt and 115.9 / 109.0 deg at slow_cold. `gainvt` (sc
 | slow_cold | 20.881 | 20.228 | 20.727 | 20.493 | 3.17% |
 | fast_hot | 29.248 | 28.481 | 29.349 | 28.759 | 3.00% |
 
-Gains are in mV/fF. The `supply` bench at tt (schematic) gives 256.6 uA against 255.4 uA before. At fast_hot (schematic) `benches/precharge_block.sp` now leaves 39.3 mV at the end of PRE (66.7 before) and draws 3.3 uA outside PRE (17.5 before), and `stability` gives 90.3 / 70.8 deg for the charge amplifier and 88.2 / 90.3 deg for the LPF, with 92.1 / 71.6 and 83.1 / 90.1 deg at slow_cold. Kept, so the row now meets its limit at tt only. At fast_hot the channel copy
+Gains are in mV/fF. The `supply` bench at tt (schematic) gives 256.6 uA against 255.4 uA before. At fast_hot (schematic) `benches/precharge_block.sp` now leaves 39.3 mV at the end of PRE (66.7 before) and draws 3.3 uA outside PRE (17.5 before), and `stability` gives 90.3 / 70.8 deg for the charge amplifier and 88.2 / 90.3 deg for the LPF, with 92.1 / 71.6 and 83.1 / 90.1 deg at slow_cold. The `noise` bench at tt (schematic) gives 3.48 zF/rtHz, with 0.47 zF/rtHz of precharge residue and a measured gain of 24.44 mV/fF. Kept, so the row now meets its limit at tt only. At fast_hot the channel copy
 above gives 58.67 and 57.46 mV/fF at the end of PRE, so the amplifier's unfinished settling
 (-2.1%) now sets most of the drift, and the precharge adds -1.0%. At slow_cold (same copy, ss)
 the amplifier gives -1.2% at the end of PRE, the precharge still loses -2.5% relative to its cold
