@@ -6,6 +6,7 @@ XOFF1 IBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.5
 XOFF2 NCASC PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XOFF3 PREF PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XOFF4 PCASC PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XOFF5 PREF_CA PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * NFET REFERENCE
 * IBIAS itself is the VBN node (wide-swing cascode), 10 uA at 2 uA/um
@@ -32,14 +33,39 @@ XP2S PCASC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.5 nf=3 as=0.29 ad=0.29 
 XP2 PCASC PCASC PTRI VDD sky130_fd_pr__pfet_01v8 L=0.5 W=3 nf=3 as=0.58 ad=0.58 ps=5.16 pd=5.16
 XP2T PTRI PCASC VDD VDD sky130_fd_pr__pfet_01v8 L=4.4 W=1.5 nf=3 as=0.29 ad=0.29 ps=3.16 pd=3.16
 
+* CHARGE AMPLIFIER REFERENCE
+* The amplifier's lines follow a diode whose current rises with temperature, so that the input
+* pair's gm, and with it the settling before PRE ends, moves less from -40 to 105 C. The resistor
+* across the diode takes VGS/R, which falls when hot, from a fixed current. R is set for the old
+* currents at tt and 27 C. The diodes are stacks of the L = 1 units of the amplifier's sources,
+* because a single long diode did not track them over temperature.
+XCAS CAQ PREF VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=7 as=2.03 ad=2.03 ps=14.58 pd=14.58    $ 6.3 uA at tt
+XCASC NREF_CA PCASC CAQ VDD sky130_fd_pr__pfet_01v8 L=0.5 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XRSH NREF_CA VSS VSS sky130_fd_pr__res_high_po W=0.35 L=179    $ 3.9 uA at tt, 2.3 uA left in the diode
+XCANC NREF_CA NCASC CAN1 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XCAN1 CAN1 NREF_CA CAN2 VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XCAN2 CAN2 NREF_CA CAN3 VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XCAN3 CAN3 NREF_CA CAN4 VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XCAN4 CAN4 NREF_CA VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* copy into the PFET diode
+XCAMC PREF_CA NCASC CAM1 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XCAM1 CAM1 NREF_CA CAM2 VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XCAM2 CAM2 NREF_CA CAM3 VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XCAM3 CAM3 NREF_CA CAM4 VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XCAM4 CAM4 NREF_CA VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XCAPC PREF_CA PCASC CAP1 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XCAP1 CAP1 PREF_CA CAP2 VDD sky130_fd_pr__pfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XCAP2 CAP2 PREF_CA VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
 * DISTRIBUTION
 * Each OTA gets its own RC-filtered copy, so switching kicks on one bias line stay away from the other OTA.
 * The 80 kHz pole keeps the reference devices' noise at 1 MHz, which the demodulator folds to DC, off the OTAs.
-XRN1 IBIAS VBN_CA VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
+XRN1 NREF_CA VBN_CA VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
 XRN2 IBIAS VBN_LP VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
 XRN3 NCASC VBNC_CA VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
 XRN4 NCASC VBNC_LP VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
-XRP1 PREF VBP_CA VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
+XRP1 PREF_CA VBP_CA VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
 XRP2 PREF VBP_LP VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
 XRP3 PCASC VBPC_CA VSS sky130_fd_pr__res_high_po W=0.35 L=214.6
 XRP4 PCASC VBPC_LP VSS sky130_fd_pr__res_high_po W=0.35 L=214.6

@@ -30,7 +30,7 @@ VREFH VREFL ──► vmid ──► VMID 0.9 V for resets, CMFB references and 
 | `demod` | `ip/demod.spice` | four cross-coupled transmission gates whose wells follow the signal only while on |
 | `precharge` | `ip/precharge.spice` | buffer with class-AB common-source outputs in a loop, which charges the LPF input parts to the demodulated charge-amplifier output during PRE; it takes the LPF's bias lines through its own filters |
 | `lpf` | `ip/lpf.spice` | first-order SC low-pass at 20 kHz: three released input parts of 7.3 pF a side, bottom-plate sampled and flipped across C2 of 338 pF, chopped folded-cascode OTA with SC CMFB |
-| `bias` | `ip/bias.spice` | wide-swing cascode mirror from IBIAS, one filtered bias set per OTA, power-down |
+| `bias` | `ip/bias.spice` | wide-swing cascode mirror from IBIAS, one filtered bias set per OTA (the charge amplifier's from a reference whose current rises with temperature), power-down |
 | `clkdrv` | `ip/clkdrv.spice` | CLK8 and PD pad buffers, break-before-make drivers for every switch phase |
 | `vmid` | `ip/vmid.spice` | VMID from matched poly resistors and a MIM decoupling capacitor |
 | `sanquil` | `ip/sanquil.spice` | the channel; the logic runs in ngspice's d_cosim |
