@@ -23,9 +23,9 @@ Ribias ibias 0 10meg
 Cibias ibias 0 2p
 
 * CLOCK AND POWER-DOWN
-* The clock is a sine through tanh, with edges of about 2 ns like a pulse source's but no
-* breakpoints, which would cost a channel run about a tenth of its iterations.
-Bclock_unit clock_unit 0 v = 0.5 + 0.5 * tanh(22 * sin(2 * pi * 8e6 * time))
+* The clock unit is a pulse source, so its 2 ns edges are breakpoints. Without them ngspice stepped
+* over an edge in up to 14 ns, and the logic moved the phases by as much from period to period.
+Vclock_unit clock_unit 0 pulse(0 1 0 2n 2n 60.5n 125n)
 Bclock clock_source 0 v = v(vsupply) * v(clock_unit)
 Rclock clock_source clk8 50
 Vpd_unit pd_unit 0 pwl(0 {pd_start} {pd_release + 1n} {pd_start} {pd_release + 3n} 0)

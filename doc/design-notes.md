@@ -607,13 +607,22 @@ The other checks (`signoff sim`, schematic):
 The `noise` bench measures a gain of 24.437 mV/fF at tt against 24.457 before, and the `sine`
 bench at tt gives 24.443 mV/fF.
 
-Kept. The row now meets its limit at every corner on the bench as it stands, so its pending entry
-is removed. At fast_hot only 0.04% is left, and the pulse-clock copy gives 2.09%, so the row is not
-safe there until the bench clock is fixed. The 105 C gain at fast_hot has barely moved (28.58 to
+Kept. With the bench clock as it was, the row met its limit at every corner, with 0.04% left at
+fast_hot. The bench clock is now the pulse source (next note), and with it `gainvt` at fast_hot
+(`signoff sim`, schematic, merged design) gives 2.092% (28.587 to 29.192 mV/fF), so the row stays
+pending at fast_hot after three attempts. The 105 C gain at fast_hot has barely moved (28.58 to
 28.60 mV/fF at 1.62 V), and the precharge and LPF terms of the split above are untouched. The
-`startup`, `settle` and `offset` benches were not run with this change. The amplifier's lines now
-wake from branches of 6.3 and 2.3 uA instead of 10 uA each, so the start-up figures must be rerun
-before this is signed off.
+amplifier's lines now wake from branches of 6.3 and 2.3 uA instead of 10 uA each, so the start-up
+figures come from the runs made after this change.
+
+## Bench clock moved the phases by up to 12 ns
+
+The bench clock was a sine through tanh, with 2 ns edges and no breakpoints, chosen to save about a
+tenth of the iterations. ngspice stepped over its edges in 7 to 14 ns, and the logic saw each edge at
+the next time point, so PRE lasted 52 to 74 ns from period to period (attempt 3 above). A real clock
+has no such jitter, and it moved every channel figure with any change to the netlist. The clock unit
+in `benches/channel.inc` is now a pulse source with the same 2 ns edges, whose edges are breakpoints.
+`gainvt` at fast_hot (`signoff sim`, schematic) took 388.7 s of ngspice CPU with it.
 
 ## CMC kicked below ground in power-down
 
