@@ -834,10 +834,11 @@ second run of sample 1, at code 15, gave -0.0940 fF at 7 against 0.0152 fF at 3,
 
 ## Drawn core with wide source fingers held back
 
-A later cut of the drawn core (branch `layout3`) draws the current sources with fingers of 12.5 to
-25.6 um, adds the power-down clamp of CMC and resizes the bridge shunt for the extracted wiring. With it
-the `stability` bench at tt fails on the schematic as well as on the extraction: the charge amplifier
-loop deck finds no unity-gain crossing ("measure f_dm out of interval"), and the `noise` bench on the
+A later cut of the drawn core, made on a branch, drew the current sources with fingers of 12.5 to
+25.6 um, added the power-down clamp of CMC and resized the bridge shunt for the extracted wiring. With it
+the `stability` bench at tt failed on the schematic as well as on the extraction: the charge amplifier
+loop deck found no unity-gain crossing ("measure f_dm out of interval"), and the `noise` bench on the
 extraction gave a window time constant of 66 ns against 280 ns. The same bench passes on the core of
-main (87.6 and 90.1 deg for the LPF, `signoff sim`, tt). The cause is not found yet, so that core is not
-merged and the channel benches keep the schematic core.
+main (87.6 and 90.1 deg for the LPF, `signoff sim`, tt). The cause was not found, so that core was not
+merged and the channel benches keep the schematic core. The branch did not survive the working copy
+that held it, so its sources are not in the repository and the cut must be redrawn.
