@@ -71,7 +71,7 @@ Rrstb_l rstbsrc rstb_l 100
 Csl plate_l inp_l 25.7f
 Cpl inp_l 0 10f
 Xca_l inp_l inn_l outp_l outn_l crb_l vmid_l trim4 trim3 trim2 trim1 trim0 rst_l rstb_l rst_l rstb_l
-+ vbn_l vbnc_l vbpc_l vbp_l vddl 0 ca_core
++ vbn_l vbnc_l vbpc_l vbp_l pd vddl 0 ca_core
 
 * DEMODULATOR AND PARTS
 * Three 7.3 pF parts a side, bottom-plate sampled at the ends of h4, h5 and h6 (h12, h13, h14)
@@ -157,7 +157,7 @@ Rrstb_u rstbsrc rstb_u 100
 Csu plate_u inp_u 25.7f
 Cpu inp_u 0 10f
 Xca_u inp_u inn_u outp_u outn_u crb_u vmid_u trim4 trim3 trim2 trim1 trim0 rst_u rstb_u rst_u rstb_u
-+ vbn_u vbnc_u vbpc_u vbp_u vddu 0 ca_core
++ vbn_u vbnc_u vbpc_u vbp_u pd vddu 0 ca_core
 
 .control
 set num_threads=1

@@ -28,7 +28,7 @@ Rrstb rstbsrc rstb 100
 Cs plate inp 25.7f
 Cp inp 0 10f
 Xca inp inn outp outn crb vmid trimhi zero zero zero zero rst rstb rst rstb
-+ vbn vbnc vbpc vbp vdd 0 ca_core
++ vbn vbnc vbpc vbp pd vdd 0 ca_core
 
 * The CMFB refresh takes several periods to settle the output common mode, so the run starts
 * from the settled levels instead of from zero charge on the sense caps.

@@ -56,7 +56,7 @@ Csensor plate_cs sense 25.7f
 Cparasitic sense 0 10f
 Xota sense inn ca_outp ca_outn cmc vbn vbnc vbpc vbp vdd 0 ca_ota
 Xnet sense inn ca_outp ca_outn crb vmid on off off off off off on vdd 0 {network}
-Xcmfb ca_outp ca_outn cmc vmid vbn off on 0 ca_cmfb
+Xcmfb ca_outp ca_outn cmc vmid vbn off on off 0 ca_cmfb
 
 * DEMODULATOR AND PARTS
 Xdemod ca_outp ca_outn lp_inp lp_inn {w1} {w1b} {w2} {w2b} vdd 0 demod

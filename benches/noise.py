@@ -60,7 +60,7 @@ Csensor plate_cs sense 25.7f
 Cparasitic sense 0 10f
 Xota sense inn ca_outp ca_outn cmc vbn vbnc vbpc vbp vdd 0 ca_ota
 Xnet sense inn ca_outp ca_outn crb vmid on off off off off off on vdd 0 ca_network
-Xcmfb ca_outp ca_outn cmc_sense vmid vbn off on 0 ca_cmfb
+Xcmfb ca_outp ca_outn cmc_sense vmid vbn off on off 0 ca_cmfb
 
 * A step of the sense-cap voltage, as a refresh leaves it
 Vrefresh cmc_sense cmc dc 0 ac 0

@@ -30,7 +30,7 @@ Isca_zn 0 sca_an dc 0 ac 0
 * network in hold: reset open, mid trim code, CMFB caps as a continuous divider
 Xsca_net sca_inp sca_inn sca_outp sca_outn sca_crb sca_vmid sca_on sca_off sca_off sca_off sca_off
 + sca_off sca_on sca_vdd 0 ca_network
-Xsca_cmfb sca_outp sca_outn sca_cmc sca_vmid sca_vbn sca_on sca_off 0 ca_cmfb
+Xsca_cmfb sca_outp sca_outn sca_cmc sca_vmid sca_vbn sca_on sca_off sca_pd 0 ca_cmfb
 
 * DC operating point only
 * The inputs and the CMFB node have no DC path in hold, so teraohm paths and a CM level shift

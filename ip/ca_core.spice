@@ -60,7 +60,7 @@ CwOUTN OUTN VSS 5f    ; wire estimate
 * SWITCHED-CAPACITOR CMFB
 * Sense caps hold OUT - CMC. During CM the refresh caps, charged to VMID - VBN during CMB,
 * are shared onto them.
-.subckt ca_cmfb OUTP OUTN CMC VMID VBN CM CMB VSS
+.subckt ca_cmfb OUTP OUTN CMC VMID VBN CM CMB PD VSS
 XCSP OUTP CMC sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 XCSN OUTN CMC sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 XCRP TOPP BOTP sky130_fd_pr__cap_mim_m3_1 W=14 L=14    ; a fifth of the sense cap per refresh, about 5 periods to settle
@@ -74,6 +74,13 @@ XS5 TOPN OUTN CM CMB ca_reset_tg
 XS6 TOPN VMID CMB CM ca_reset_tg
 XS7 BOTN CMC CM CMB ca_reset_tg
 XS8 BOTN VBN CMB CM ca_reset_tg
+
+* power-down clamp
+* In power-down the bias lines sit at VSS and only the caps hold CMC, so the output reset pulls it
+* about 0.6 V below ground through the sense caps. The clamp has minimum length to sink that
+* charge within the 5 ns edge. Off, it leaks 0.22 nA at fast_hot and adds 3 fF, against 3.2 pF
+* of sense caps refreshed once a period.
+XPDC CMC PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 CwCMC CMC VSS 2f    ; wire estimate
 .ends ca_cmfb
@@ -196,8 +203,8 @@ CwBRIDGE BRIDGE VSS 8f    ; wire estimate, across the bridge array
 .ends ca_network
 
 * CHARGE AMPLIFIER
-.subckt ca_core INP INN OUTP OUTN CRB VMID TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST RSTB CM CMB VBN VBNC VBPC VBP VDD VSS
+.subckt ca_core INP INN OUTP OUTN CRB VMID TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST RSTB CM CMB VBN VBNC VBPC VBP PD VDD VSS
 XOTA INP INN OUTP OUTN CMC VBN VBNC VBPC VBP VDD VSS ca_ota
-XCMFB OUTP OUTN CMC VMID VBN CM CMB VSS ca_cmfb
+XCMFB OUTP OUTN CMC VMID VBN CM CMB PD VSS ca_cmfb
 XNET INP INN OUTP OUTN CRB VMID TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST RSTB VDD VSS ca_network
 .ends ca_core

@@ -25,7 +25,7 @@ Xcarrier CAR CARB VREFH VREFL PLATE CRB VDD VSS carrier
 * The CA's CMFB refreshes in the reset only, because a refresh between W1 and W2 turns its
 * kick into a differential error through the held INN.
 Xca SENSE INN CA_OUTP CA_OUTN CRB VMID TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST RSTB RST RSTB
-+ VBN_CA VBNC_CA VBPC_CA VBP_CA VDD VSS ca_core
++ VBN_CA VBNC_CA VBPC_CA VBP_CA PDI VDD VSS ca_core
 Xdemod CA_OUTP CA_OUTN LP_INP LP_INN W1 W1B W2 W2B VDD VSS demod
 Xprecharge CA_OUTP CA_OUTN LP_INP LP_INN CAR CARB PRE PREB VBN_LP VBP_LP VMID VDD VSS precharge
 Xlpf LP_INP LP_INN OUTP OUTN VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB XF XFB CH CHB

@@ -36,6 +36,7 @@ OTA_PCASCODE = (25, 0.5, 4)
 OTA_NCASCODE = (12.5, 0.5, 2)
 OTA_BOTTOM = (25, 1, 6)
 OTA_DECAP = (120, 10, 12)
+PD_CLAMP = (4, 0.15, 1)
 RESET_N = (0.84, 0.15, 1)
 RESET_P = (0.84, 0.35, 1)
 WELL_SWITCH_N = (0.42, 0.15, 1)
@@ -70,7 +71,7 @@ BRIDGE_COLUMNS = [
 ]   # 86 fixed units, 2 x 15 trim units and 180 shunt plates; PLATE0 sits beside the coupling cap
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "CRB", "VMID", "TRIM4", "TRIM3", "TRIM2", "TRIM1",
-         "TRIM0", "RST", "RSTB", "CM", "CMB", "VBN", "VBNC", "VBPC", "VBP", "VDD", "VSS"]
+         "TRIM0", "RST", "RSTB", "CM", "CMB", "VBN", "VBNC", "VBPC", "VBP", "PD", "VDD", "VSS"]
 
 # CHANNEL ORDER
 # Tracks run from the devices (bottom) to the capacitors (top). The inputs sit at the bottom and
@@ -363,6 +364,7 @@ def draw():
     dummy = ("n", half_pair, "VSS", "VSS", "VSS", True)
     left_half = [("n", OTA_DECAP, "VSS", "VBN", "VSS", False, 2)] + [
         ("n", TRIM_INV_N, f"TRIMB{bit}", f"TRIM{bit}", "VSS") for bit in range(5)] + [
+        ("n", PD_CLAMP, "CMC", "PD", "VSS"),
         ("n", OTA_BOTTOM, "BOTN", "CMC", "VSS"),
         ("n", OTA_BOTTOM, "SINKN", "CMC", "BOTN"),
         ("n", OTA_NCASCODE, "OUTN", "VBNC", "SINKN"),

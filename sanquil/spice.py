@@ -306,7 +306,7 @@ Vcrb_{name} crb_{name} 0 dc {vmid} ac {crb_ac}
 Voutp_{name} outp_{name} 0 dc {vmid}
 Voutn_{name} outn_{name} 0 dc {vmid} ac {outn_ac}
 Xca_{name} inp_{name} inn_{name} outp_{name} outn_{name} crb_{name} vmid {trim} low high low high
-+ low low high high vdd 0 ca_core
++ low low high high low vdd 0 ca_core
 """
 
 
