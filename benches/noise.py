@@ -72,10 +72,12 @@ Xdemod ca_outp ca_outn lp_inp lp_inn {w1} {w1b} {w2} {w2b} vdd 0 demod
 * DC OPERATING POINT ONLY
 * Held nodes have no DC path, so noiseless teraohm paths and a CM level shift set the clocked
 * bias point and leave the circuit open above 1 Hz.
+* CMC takes 10 MOhm, still open at the noise frequencies, because the off power-down clamp
+* leaks up to 0.22 nA into it.
 Rdcp ca_outn sense 1T noisy=0
 Rdcn ca_outp inn 1T noisy=0
 Ecm cmset 0 vol='(v(ca_outp) + v(ca_outn)) / 2 - v(vmid) + v(vbn)'
-Rcm cmset cmc 1T noisy=0
+Rcm cmset cmc 10Meg noisy=0
 
 .control
 set num_threads=1

@@ -34,13 +34,14 @@ Xsca_cmfb sca_outp sca_outn sca_cmc sca_vmid sca_vbn sca_on sca_off sca_pd 0 ca_
 
 * DC operating point only
 * The inputs and the CMFB node have no DC path in hold, so teraohm paths and a CM level shift
-* set the bias point and leave every loop open above 1 Hz.
+* set the bias point and leave every loop open above 1 Hz. CMC takes 10 MOhm instead, because
+* the off power-down clamp leaks up to 0.22 nA into it, which a teraohm path turns into volts.
 Rsca_dcp sca_outn sca_inp 1T
 Rsca_dcpm sca_inp sca_vmid 1T
 Rsca_dcn sca_outp sca_inn 1T
 Rsca_dcnm sca_inn sca_vmid 1T
 Esca_cm sca_cmset 0 vol='(v(sca_outp) + v(sca_outn)) / 2 - v(sca_vmid) + v(sca_vbn)'
-Rsca_cm sca_cmset sca_cmc 1T
+Rsca_cm sca_cmset sca_cmc 10Meg
 
 * window load, the demodulator's resistance and three 7.3 pF parts a side, opened for the unloaded case
 Rsca_lp sca_outp sca_lpfp 500
