@@ -130,7 +130,7 @@ V1 to V5 from the review of the revised plan. Figures name their run (bench, cor
      - The bench's IBIAS source has no compliance: 60 V on the bias lines at t = 0.
      - serious
      - A bias source that cannot pull its pin above the supply, and sources that follow the supply ramp.
-     - ``startup`` bench, largest excursion in the first microsecond. Clean-clone run: within 0.22 V of the rails when awake and 0.022 V on a supply ramp, but CMC of the charge amplifier reaches -0.62 V (tt) and -0.71 V (fast_hot) when PD is high at t = 0. Open (design notes).
+     - ``startup`` bench, largest excursion in the first microsecond. Clean-clone run: within 0.22 V of the rails when awake and 0.022 V on a supply ramp, but CMC of the charge amplifier reaches -0.62 V (tt) and -0.71 V (fast_hot) when PD is high at t = 0. With the power-down clamp of CMC, ``signoff sim`` (schematic) gives 0.187 V (tt), 0.240 V (slow_cold) and 0.173 V (fast_hot), and CMC stays above -0.1 V (design notes).
    * - R14
      - The LPF parts are not bottom-plate sampled.
      - serious

@@ -25,7 +25,7 @@ VREFH VREFL ──► vmid ──► VMID 0.9 V for resets, CMFB references and 
 
 | block | file | contents |
 |---|---|---|
-| `ca_core` | `ip/ca_core.spice` | fully differential folded-cascode OTA with an LVT input pair and switched-capacitor CMFB, Cf+ and Cf- of 19.5 fF, the INN hold capacitor Ch of 4.9 pF, Cr with its 5-bit trim bridge, reset gates |
+| `ca_core` | `ip/ca_core.spice` | fully differential folded-cascode OTA with an LVT input pair and switched-capacitor CMFB, Cf+ and Cf- of 19.5 fF, the INN hold capacitor Ch of 4.9 pF, Cr with its 5-bit trim bridge, reset gates, a power-down clamp of the CMFB line |
 | `carrier` | `ip/carrier.spice` | switches PLATE and CRB between VREFH and VREFL in antiphase |
 | `demod` | `ip/demod.spice` | four cross-coupled transmission gates whose wells follow the signal only while on |
 | `precharge` | `ip/precharge.spice` | buffer with class-AB common-source outputs in a loop, which charges the LPF input parts to the demodulated charge-amplifier output during PRE; it takes the LPF's bias lines through its own filters |
@@ -107,9 +107,8 @@ terms from the netlist's capacitors.
 | phase_pattern | phases | <= 0 |  | 0 | 0 | 0 |
 | model_agreement, snr_stretch, logic_bench, logic_reset, flow_* | | | | not built | not built | not built |
 
-Open, and listed with their reasons in `signoff/pending`: gain drift at every corner, the CMC excursion of
-a start with PD high, the drawn core in the channel runs, and every row of the model, the logic bench and
-the flow, which are not built yet. The whole run took 58.6 minutes on the 8-core machine and 408 CPU-minutes, twice the budget of 200
+Open, and listed with their reasons in `signoff/pending`: gain drift at every corner, the drawn core in the
+channel runs, and every row of the model, the logic bench and the flow, which are not built yet. The whole run took 58.6 minutes on the 8-core machine and 408 CPU-minutes, twice the budget of 200
 CPU-minutes. The design notes give the CPU time of each bench.
 
 ![10 kHz sine at tt](doc/img/sine_tt.png)

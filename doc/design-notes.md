@@ -548,9 +548,70 @@ The `startup` bench saves every node for the first microsecond. With the supply 
 (clean-clone run, schematic), the charge amplifier's CMC node sat at 8 mV and was kicked to -0.62 V at
 21 ns at tt and -0.71 V at fast_hot, which forward-biases the bottom sources' junctions. In power-down
 the bias lines are at VSS, so CMC is held only by the CMFB capacitors, and the first clock edges couple
-charge onto it. Every other node stayed within 0.22 V of the rails in all three starts. The fix is a
-power-down clamp of CMC to VSS inside `ca_cmfb`, which needs a PD pin on `ca_core` and a change of the
-drawn core; it is not made yet.
+charge onto it. Every other node stayed within 0.22 V of the rails in all three starts.
+
+The same start run alone at tt (the bench's first-microsecond deck outside signoff, same kit header,
+schematic) shows which edge does it. In power-down both outputs float up to 1.74 V. At about 16 ns the
+first RST turns the output reset on, which pulls them to VMID in about 5 ns, and the 3.2 pF of sense
+caps carry that 0.83 V step onto CMC (-0.605 V in that run).
+
+Fix: `ca_core` has a PD pin, driven by PDI, the chip's internal power-down, and `ca_cmfb` clamps CMC
+to VSS with an NMOS that is on in power-down only. The clamp must sink about 2.6 pC within the 5 ns
+edge, so it is sized by the depth of the dip. We tried these sizes in that deck, with PD high at t = 0
+(CMC minimum, schematic):
+
+| clamp W/L (um) | tt | fast_hot | kept |
+|---|---|---|---|
+| none | -0.605 V | | |
+| 1/0.5 | -0.316 V | not run | no |
+| 2/0.5 | -0.205 V | not run | no |
+| 4/0.5 | -0.121 V | -0.233 V | no, 0.07 V of margin at fast_hot |
+| 4/0.15 | -0.053 V | -0.098 V | yes |
+
+The tt figure of the kept size is from the `signoff sim` run below. Off, at 0.7 V on CMC, the clamp
+leaks 1.7 pA at tt and 0.22 nA at fast_hot and adds 2.9 fF (tt), from the operating point and AC of
+the device alone. Against the sense caps that is under 0.1 mV of common-mode droop per carrier period,
+which the refresh in RST takes out.
+
+With the clamp, `signoff sim` of the `startup` bench (schematic) gives the figures below. The wake
+times are from the PD release and from the supply ramp.
+
+| corner | excursion_v | worst node | CMC minimum, PD high at t = 0 | wake from PD | wake from ramp |
+|---|---|---|---|---|---|
+| tt | 0.187 V | clkdrv CH gate, awake start | -0.053 V | 55.7 us | 63.6 us |
+| slow_cold | 0.240 V | bias NTRI, PD start | -0.048 V | 55.2 us | 72.1 us |
+| fast_hot | 0.173 V | precharge half, PD start | -0.098 V | 56.2 us | 62.1 us |
+
+CMC is no longer the worst node in any start, and every excursion is inside the 0.3 V band. The drawn
+core has the clamp beside the bottom sources and a PD port. Magic DRC and netgen LVS against the
+schematic copy without wire loads still pass (388 devices and 22 ports), and the extracted `ca_gain`
+is 48.50 mV/fF at tt as before.
+
+The clamp's leakage broke the `stability` bench at first, with "measure f_dm out of interval" at tt,
+the message that the wide-finger core below also gave (that core was not rerun). The bench sets the
+held CMC through 1 TOhm from a CM level shift, so the 0.9 pA of the off clamp pulled CMC 0.9 V low and
+the outputs to the rail. That path is now 10 MOhm in `benches/stability_ca.sp`, `benches/noise.py`
+and `benches/ca_noise.py`, which holds the shift under 3 mV at fast_hot and is still open far below
+every crossing. Without the clamp the change moves the CA margins from 90.14 and 71.10 deg to 90.18
+and 71.10 deg (the deck run alone at tt, schematic), because the teraohm path had already let the
+switch junctions lift CMC by 29 mV. With the clamp, `signoff sim` of `stability` (schematic) gives:
+
+| corner | CA DM | CA CM | LPF DM | LPF CM |
+|---|---|---|---|---|
+| tt | 90.18 deg | 71.16 deg | 87.59 deg | 90.09 deg |
+| slow_cold | 92.88 deg | 71.56 deg | 83.11 deg | 90.06 deg |
+| fast_hot | 90.22 deg | 70.96 deg | 88.16 deg | 90.27 deg |
+
+The `supply` bench at tt (`signoff sim`, schematic) gives 263.69 uA with the clamp against 261.92 uA
+on the same bench without it. The difference comes from the start, not from the clamp's current. At
+the operating point of an awake run the off clamp is the only DC path of CMC, which starts at 0.52 V
+instead of 0.71 V. The first refresh brings it to 0.71 V within 300 ns, and from there it settles
+towards 0.70 V over tens of microseconds. In 15 us runs of the same deck at tt (outside signoff) the
+mean current over 3 to 7, 7 to 11 and 11 to 15 us is 263.7, 261.3 and 260.5 uA with the clamp and
+261.9, 262.3 and 263.2 uA without it, so neither run is at its final current within the bench's
+window. The `noise` bench at tt (`signoff sim`, schematic) shows the same start in its gain runs. It
+gives 3.492 zF/rtHz with a channel gain of 24.35 mV/fF, against 3.478 zF/rtHz and 24.46 mV/fF without
+the clamp. The other channel benches start the same way and were not rerun.
 
 ## Noise row met with the larger parts
 
@@ -692,7 +753,8 @@ runs now last the 100 us that the row allows, and each run's final value is its 
 the last 20 us, because the short awake reference had missed the slow INN reset at slow_cold by about
 4 mV. The clean-clone run of 27e4caa gives 75.8, 79.8 and 66.2 us from the PD release and 57.7, 67.7 and
 58.8 us from the supply ramp at tt, slow_cold and fast_hot. The excursion of CMC in a start with PD high
-(0.62 V below ground at tt, 0.70 V at fast_hot) is not mended and stays listed.
+(0.62 V below ground at tt, 0.70 V at fast_hot) was mended later by a power-down clamp (see "CMC kicked
+below ground in power-down").
 
 ## CPU of the whole run
 
