@@ -157,7 +157,16 @@ def start_lines(corner, run, code):
     half = corner.design.output_v(preset_ff, code) / 2
     return [f".ic v(outp)={VMID + half:.6f} v(outn)={VMID - half:.6f} v(xdut.xlpf.sump)={VMID} "
             f"v(xdut.xlpf.sumn)={VMID} v(xdut.ca_outp)={VMID} v(xdut.ca_outn)={VMID} "
-            f"v(sense)={VMID} v(xdut.inn)={VMID}"]
+            f"v(sense)={VMID} v(xdut.inn)={VMID}",
+            *CMC_START]
+
+
+# The switched-capacitor CMFB holds CMC at VBN_CA when the outputs sit at VMID, but in the operating
+# point CMC has only the off power-down clamp to ground. Started elsewhere, the refresh caps pull the
+# filtered VBN_CA line for several microseconds. The awake start ties CMC to VBN_CA until 1 ns.
+CMC_START = ["Scmc_start xdut.xca.cmc xdut.vbn_ca cmc_start 0 start_switch",
+             ".model start_switch sw vt=0.5 vh=0.1 ron=10 roff=1e13",
+             "Vcmc_start cmc_start 0 pwl(0 1 1n 1 2n 0)"]
 
 
 def trtol(run):

@@ -695,6 +695,18 @@ window. The `noise` bench at tt (`signoff sim`, schematic) shows the same start 
 gives 3.492 zF/rtHz with a channel gain of 24.35 mV/fF, against 3.478 zF/rtHz and 24.46 mV/fF without
 the clamp. The other channel benches start the same way and were not rerun.
 
+## Awake start with CMC off its steady state
+
+With the power-down clamp in place, the first clean-clone run failed `gainvt`, `linearity` and
+`noise` at slow_cold: the static fit of the 1.62 V, -40 C run at 30.7 fF missed a period mean by
+1.0 mV, because the period means rose from 106.8 to 112.0 mV and fell to 99.7 mV over 7 us. In the
+operating point of an awake run CMC has no DC path but the off clamp, so it starts away from the
+value that the switched-capacitor CMFB holds (VBN_CA, with the outputs at VMID). The refresh
+capacitors then pull the filtered VBN_CA line, which fell from 0.751 to 0.742 V over the run and
+moved the amplifier's currents with it. The awake start now ties CMC to VBN_CA through a bench
+switch that opens after 1 ns. The same run then gives period means of 101.35 to 101.13 mV, and
+`gainvt` at slow_cold (`signoff sim`, schematic) gives 1.28% (20.52 to 20.78 mV/fF).
+
 ## Noise row met with the larger parts
 
 With the 7.3 pF parts, the precharge buffer and the short LVT pair, the noise estimate of the clean-clone
