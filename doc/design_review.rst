@@ -113,7 +113,7 @@ V1 to V5 from the review of the revised plan. Figures name their run (bench, cor
      - LPF parts of about 7.3 pF (three a side) behind the precharge buffer, and a short LVT input pair whose
        flicker stays below thermal at 1 MHz.
      - ``noise`` row at every corner, term by term; ``benches/ca_block.sp`` remainder at the releases.
-       Clean-clone run (schematic): 3.49, 3.43 and 3.72 zF/rtHz at tt, slow_cold and fast_hot. Met.
+       Run F (clean clone of 6d4092d, schematic): 3.48, 3.44 and 3.49 zF/rtHz at tt, slow_cold and fast_hot. Met.
    * - R11
      - The held INN turns output common-mode noise into differential noise.
      - serious
@@ -130,12 +130,12 @@ V1 to V5 from the review of the revised plan. Figures name their run (bench, cor
      - The bench's IBIAS source has no compliance: 60 V on the bias lines at t = 0.
      - serious
      - A bias source that cannot pull its pin above the supply, and sources that follow the supply ramp.
-     - ``startup`` bench, largest excursion in the first microsecond. Clean-clone run: within 0.22 V of the rails when awake and 0.022 V on a supply ramp, but CMC of the charge amplifier reaches -0.62 V (tt) and -0.71 V (fast_hot) when PD is high at t = 0. With the power-down clamp of CMC, ``signoff sim`` (schematic) gives 0.187 V (tt), 0.240 V (slow_cold) and 0.173 V (fast_hot), and CMC stays above -0.1 V (design notes).
+     - ``startup`` bench, largest excursion in the first microsecond. Before the power-down clamp of CMC, CMC reached -0.62 V (tt) and -0.71 V (fast_hot) when PD is high at t = 0. Run F (schematic): 0.187, 0.216 and 0.173 V at tt, slow_cold and fast_hot, every node in every start. Met.
    * - R14
      - The LPF parts are not bottom-plate sampled.
      - serious
      - The VMID-side switch of each part opens before its input switch (S1E, S2E, S3E).
-     - ``gain_drift`` row at every corner. Clean-clone run: 4.41%, 5.64% and 9.09% at tt, slow_cold and fast_hot. Pending.
+     - ``gain_drift`` row at every corner. Run F: 1.34%, 1.28% and 2.10% at tt, slow_cold and fast_hot. Pending at fast_hot after three attempts (design notes).
    * - R15
      - The benches run at code 16 at every corner.
      - serious
@@ -148,13 +148,13 @@ V1 to V5 from the review of the revised plan. Figures name their run (bench, cor
      - The fixed part of Cr and the bank share one bridge whose coupling plate and shunt plates are large,
        so only the density spread remains. The AC run gives 0.52 fF of margin at code 0 (cap high) and
        0.38 fF at code 31 (cap low).
-     - ``offset_trimmed`` row, ten samples at every corner. Clean-clone run at tt, ten samples: -0.24 to 0.23 fF (mean and 3 sigma), codes 13 to 15. The cap corners did not finish. Pending.
+     - ``offset_trimmed`` row, ten samples at every corner. Run F (mean and 3 sigma): -0.16 to 0.20 fF at tt, -0.28 to 0.26 fF at slow_cold and -0.16 to 0.24 fF at fast_hot. Met.
    * - R17
      - CI is too slow for a two-core machine.
      - serious
      - Benches start awake, static runs are short, and one pool of slots keeps ngspice runs at the cores.
        The larger channel costs about twice the CPU time per microsecond of the first cut.
-     - ``.ci/run`` on a clean clone, 8 cores: no whole run of the current channel finished. Measured CPU per corner: offset about 110 CPU-minutes (ten samples), gainvt 35 to 39, linearity about 17, so the budget is not met. Open.
+     - ``.ci/run`` on a clean clone. Run F: 20.6 minutes and 137.6 CPU-minutes on 8 cores. Commit 5c6d599 under ``taskset -c 0,1``: 70.9 minutes and 140.4 CPU-minutes. Met on this machine unloaded (design notes, CPU of the whole run).
    * - R18
      - ``make run`` fails on a fresh machine (no matplotlib).
      - serious
@@ -192,6 +192,6 @@ V1 to V5 from the review of the revised plan. Figures name their run (bench, cor
    * - V5
      - The CI budget does not close as first written.
      - serious
-     - Not closed. The benches were cut to their figures, but the larger channel doubles the CPU time per
-       microsecond.
-     - ``.ci/run`` on a clean clone, 8 cores: no whole run of the current channel finished. Measured CPU per corner: offset about 110 CPU-minutes (ten samples), gainvt 35 to 39, linearity about 17, so the budget is not met. Open.
+     - The benches were cut to their figures and share one pool of slots. The larger channel doubles the CPU
+       time per microsecond of the first cut, and the whole run fits only on an unloaded machine.
+     - ``.ci/run`` on a clean clone. Run F: 20.6 minutes and 137.6 CPU-minutes on 8 cores. Commit 5c6d599 under ``taskset -c 0,1``: 70.9 minutes and 140.4 CPU-minutes. Met on this machine unloaded (design notes, CPU of the whole run).

@@ -37,9 +37,13 @@ def main() -> int:
     for spec in specs:
         rows = values.get(spec["name"], [])
         cells = []
+        judged = spec.get("corners", CORNERS)
         for corner in CORNERS:
             found = [r for r in rows if r["where"].split(",")[0].strip() == corner]
-            cells.append(", ".join(f"{float(r['value']):.4g}" for r in found) if found else "not run")
+            if found:
+                cells.append(", ".join(f"{float(r['value']):.4g}" for r in found))
+            else:
+                cells.append("not run" if corner in judged else "")
         view = sorted({r["netlist"] for r in rows}) or ["none"]
         bench = spec["figure"].split(".")[0]
         print(f"| {spec['name']} | {bench} | {limit_text(spec)} | {spec.get('unit', '')} | "

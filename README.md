@@ -74,48 +74,59 @@ it by at least 5 ns.
 
 ## Results
 
-Every figure below is from run D, the clean-clone `.ci/run` of commit 27e4caa on 8 cores (exit 0, SIGNOFF OPEN), on the schematic
-of every block, including `ca_core`, whose drawn layout is not yet simulated in the channel. Each channel
-bench runs at the corner's own trim code, at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap
-high) and fast_hot (ff, 1.98 V, 105 C, res and cap low). The static runs are 7 us long and take the LPF's
-decay from its 20 kHz pole, the offset runs are 8 us long, and the settling and start-up runs observe the
-50 us and 100 us that their rows allow (design notes).
+Every figure below is from run F, the clean-clone `.ci/run` of commit 6d4092d on 8 cores (exit 0, SIGNOFF
+OPEN), on the schematic of every block, including `ca_core`, whose drawn layout is not yet simulated in the
+channel. Each channel bench runs at the corner's own trim code, at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V,
+-40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low). The static runs are 7 us long
+and take the LPF's decay from its 20 kHz pole, the offset runs are 8 us long, and the settling and start-up
+runs observe the 50 us and 100 us that their rows allow (design notes).
 
 The offset rows give the mean minus and plus 3 sigma of 10 fixed-seed mismatch samples. The untrimmed
-offset at the mid code is referred from each sample's run at the corner's code through the corner's LSB. The noise row is an
-estimate from `.noise` of the charge amplifier in each window, folded at the release instants, plus kT/C
-terms from the netlist's capacitors.
+offset at the mid code is referred from each sample's run at the corner's code through the corner's LSB.
+The noise row is an estimate from `.noise` of the charge amplifier in each window, folded at the release
+instants, plus kT/C terms from the netlist's capacitors. The table is printed by `scripts/results_table.py`
+from the run's `values.csv`. A blank cell is a corner at which the row is not judged.
 
-| row | bench | limit | unit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|---|
-| gain_drift | gainvt | <= 2 | % | 3.58 | 3.50 | 9.01 |
-| linearity | linearity | <= 0.5 | % FS | 0.160 | 0.108 | 0.229 |
-| offset_trimmed | offset | >= -0.5 and <= 0.5 | fF | -0.271, 0.223 | -0.309, 0.267 | -0.170, 0.175 |
-| offset_untrimmed | offset | reported (stretch) | fF | -0.809, -0.215 | -4.650, -3.846 | 2.068, 3.800 |
-| noise | noise | <= 4 | zF/rtHz | 3.48 | 3.42 | 3.73 |
-| settle_step | settle | <= 50 | us | 42.9 | 43.2 | 42.8 |
-| settle_overload | settle | <= 50 | us | 42.7 | 43.6 | 44.6 |
-| supply | supply | <= 280 | uA | 255.7 | | |
-| function_typical | sine | >= 22.5 and <= 27.5 | mV/fF | 24.31 | | |
-| function_corners | sine | >= 18.75 and <= 31.25 | mV/fF | 24.31 | 20.27 | 26.86 |
-| stability_ca_dm | stability | >= 60 | deg | 90.1 | 92.1 | 90.3 |
-| stability_ca_cm | stability | >= 45 | deg | 71.1 | 71.6 | 70.8 |
-| stability_lpf_dm | stability | >= 60 | deg | 87.6 | 83.1 | 88.2 |
-| stability_lpf_cm | stability | >= 45 | deg | 90.1 | 90.1 | 90.3 |
-| startup | startup | <= 100 | us | 75.8 | 79.8 | 66.2 |
-| phase_gap | phases | >= 5 | ns | 10.0 | 13.8 | 7.53 |
-| phase_pattern | phases | <= 0 |  | 0 | 0 | 0 |
-| model_agreement, snr_stretch, logic_bench, logic_reset, flow_* | | | | not built | not built | not built |
+| row | bench | limit | unit | tt | slow_cold | fast_hot | view |
+|---|---|---|---|---|---|---|---|
+| gain_drift | gainvt | <= 2 | % | 1.337 | 1.283 | 2.096 | schematic |
+| linearity | linearity | <= 0.5 | % FS | 0.1264 | 0.1114 | 0.1969 | schematic |
+| offset_trimmed | offset | >= -0.5 and <= 0.5 | fF | -0.1555, 0.2011 | -0.275, 0.2556 | -0.1645, 0.2413 | schematic |
+| offset_untrimmed | offset | reported (stretch) | fF | -0.7534, -0.2234 | -4.617, -3.779 | 2.569, 3.282 | schematic |
+| noise | noise | <= 4 | zF/rtHz | 3.481 | 3.436 | 3.493 | schematic |
+| settle_step | settle | <= 50 | us | 42.69 | 43.02 | 42.75 | schematic |
+| settle_overload | settle | <= 50 | us | 42.65 | 42.91 | 44.09 | schematic |
+| supply | supply | <= 280 | uA | 269.8 |  |  | schematic |
+| snr_stretch | model | >= 34 (stretch) | dB | not run | not run | not run | none |
+| gain_drift_stretch | gainvt | <= 0.5 (stretch) | % | 1.337 | 1.283 | 2.096 | schematic |
+| model_agreement | agree | <= 3 | % | not run | not run | not run | none |
+| function_typical | sine | >= 22.5 and <= 27.5 | mV/fF | 24.42 |  |  | schematic |
+| function_corners | sine | >= 18.75 and <= 31.25 | mV/fF | 24.42 | 20.7 | 28.6 | schematic |
+| stability_ca_dm | stability | >= 60 | deg | 90.2 | 92.83 | 90.17 | schematic |
+| stability_ca_cm | stability | >= 45 | deg | 71.11 | 71.3 | 71.11 | schematic |
+| stability_lpf_dm | stability | >= 60 | deg | 87.59 | 83.11 | 88.16 | schematic |
+| stability_lpf_cm | stability | >= 45 | deg | 90.09 | 90.06 | 90.27 | schematic |
+| startup | startup | <= 100 | us | 71.88 | 78.95 | 67.69 | schematic |
+| logic_bench | clkgen_bench | <= 0 |  | not run |  |  | none |
+| logic_reset | clkgen_reset | <= 0 |  | not run |  |  | none |
+| flow_violations | flow | <= 0 |  | not run |  |  | none |
+| flow_setup | flow | >= 0 | ns | not run |  |  | none |
+| flow_hold | flow | >= 0 | ns | not run |  |  | none |
+| phase_gap | phases | >= 5 | ns | 10 | 13.77 | 7.525 | schematic |
+| phase_pattern | phases | <= 0 |  | 0 | 0 | 0 | schematic |
 
-Open, and listed with their reasons in `signoff/pending`: gain drift at every corner, the drawn core in the
-channel runs, and every row of the model, the logic bench and the flow, which are not built yet. The whole run took 58.6 minutes on the 8-core machine and 408 CPU-minutes, twice the budget of 200
-CPU-minutes. The design notes give the CPU time of each bench.
+Open, and listed with their reasons in `signoff/pending`: gain drift at fast_hot (2.10% after three
+attempts), the drawn core in the channel runs, and every row of the model, the logic bench and the flow,
+which are not built yet. Run F took 20.6 minutes on the 8-core machine and 137.6 CPU-minutes of user and
+system time, within the budget of 200 CPU-minutes. The design notes give the CPU time of each bench and the
+run under `taskset -c 0,1`.
 
 ![10 kHz sine at tt](doc/img/sine_tt.png)
 
-The plot is the `sine` bench at tt of run D (schematic), drawn by the bench's own plot function from that
-run's data. The run covers half a tone period after a 2 us start, and the fit takes out the LPF's start
-transient. `make run` writes the same plot to `build/run/sine_tt.png`. The output carries the 1 MHz
+The plot is the `sine` bench at tt (schematic) of `make run` in a fresh clone of 6d4092d with an empty HOME,
+drawn by the bench's own plot function from that run's data (24.42 mV/fF). The run covers half a tone
+period after a 2 us start, and the fit takes out the LPF's start transient. `make run` writes the same plot
+to `build/run/sine_tt.png`. The output carries the 1 MHz
 chopping ripple of the two windows, which the fit and the settling benches average out over whole periods.
 
 ![ca_core layout](doc/img/ca_core_layout.png)

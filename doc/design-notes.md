@@ -873,6 +873,28 @@ thirds, so the budget cannot be met by run lengths alone. Under `taskset -c 0,1`
 at the CPU above it would take over two hours.
 
 
+Two later clean-clone runs of `.ci/run` with an empty HOME, with the same run lengths:
+
+| bench | runs | commit 5c6d599 under `taskset -c 0,1` | run F, commit 6d4092d, 8 cores |
+|---|---|---|---|
+| `startup` | 3 | 33.9 | 36.2 |
+| `offset` | 30 | 33.1 | 30.6 |
+| `settle` | 3 | 29.2 | 28.6 |
+| `gainvt` | 3 | 16.2 | 16.3 |
+| `linearity` | 3 | 10.6 | 9.7 |
+| `sine` | 3 | 8.7 | 9.3 |
+| `supply` | 1 | 0.8 | 0.7 |
+| whole run | | 140.4 CPU-minutes, 70.9 minutes | 137.6 CPU-minutes, 20.6 minutes |
+
+Figures are ngspice CPU-minutes as the benches print them, and user and system time of the whole run
+(`/usr/bin/time`). Both runs fit the budget of 200 CPU-minutes, and the two-core run ends within 110
+minutes. The earlier runs above took three times the CPU on the same benches because the machine was
+loaded then: a channel iteration cost about 2.3 ms, against 1.1 ms in a 2 us run of the supply deck at
+tt before these runs (9397 iterations in 13.7 s of CPU). With eight such runs side by side each took 0.9
+to 1.2 times the CPU of one alone. The budget therefore holds with about 30% to spare on this machine
+when it is not loaded, and not on a loaded one. Commit 5c6d599 still had the tanh clock, whose runs took
+about as long as those with the pulse clock of run F.
+
 ## Cascode bias lines held the wake-up back
 
 A 30 us run of the channel at tt released from PD at 1 us (schematic, bias lines saved) showed the cause
