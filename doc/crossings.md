@@ -130,3 +130,27 @@ Margins that shrink at a crossing but still hold:
   capacitor was sized for. fast_hot shows the same.
 - The demodulator's on-resistance doubles at ff when the supply drops to 1.62 V (141 to 282 Ohm), and
   stays under the 461 Ohm of the slow corners.
+
+## Charge-amplifier reference after the temperature-rising bias
+
+The charge amplifier later took its bias lines from a reference whose current rises with temperature
+(design notes, gain drift, attempt 3). That reference subtracts VGS/R of a high-poly resistor from a
+fixed current, so its current also follows the resistor corner. We reran the blocks it feeds at commit
+8e4277d (schematic, the same `signoff sim review/crossings.toml` commands), and `gainvt` at the two
+crossings of the passives through a temporary copy of that configuration with the channel bench added.
+
+| block | bench | figure | tt | slow_cold | fast_hot | ss typical | ff 1.62 V | ss low | ff high |
+|---|---|---|---|---|---|---|---|---|---|
+| bias | `bias_block` | `n_ca_ua` | 9.81 | 9.27 | 10.07 | 7.31 | 10.01 | 4.76 | 13.87 |
+| bias | `bias_block` | `p_ca_ua` | 9.71 | 9.50 | 9.65 | 7.54 | 9.58 | 4.95 | 13.38 |
+| bias | `bias_block` | `idd_ua` | 36.2 | 35.7 | 36.8 | 35.2 | 36.5 | 34.6 | 37.6 |
+| ca_core | `ca_gain` | `gain_mv_ff` | 49.67 | 42.01 | 59.03 | 49.69 | 58.73 | 59.29 | 41.91 |
+| ca_core | `stability_ca` | `ca_dm_pm_deg` | 90.2 | 92.8 | 90.2 | 92.3 | 90.9 | 91.6 | 90.3 |
+| ca_core | `stability_ca` | `ca_cm_pm_deg` | 71.1 | 71.3 | 71.1 | 71.3 | 71.3 | 71.3 | 70.7 |
+| channel | `gainvt` | `drift_pct` | 1.34 | 1.28 | 2.10 | | | 0.97 | 1.51 |
+
+The `gainvt` figures at the project corners are from the clean-clone run of 6d4092d. At ss with low
+passives the reference gives half its typical current, and at ff with high passives 1.4 times. The
+stability rows and the gain drift still hold there (0.97% and 1.51%), and the charge gain still follows the MIM corner, but the
+amplifier's current now spreads with the poly resistors, which the earlier rows of this note did not
+show. The noise, settling and start-up benches were not run at the crossings.
