@@ -887,7 +887,9 @@ Two later clean-clone runs of `.ci/run` with an empty HOME, with the same run le
 | whole run | | 140.4 CPU-minutes, 70.9 minutes | 137.6 CPU-minutes, 20.6 minutes |
 
 Figures are ngspice CPU-minutes as the benches print them, and user and system time of the whole run
-(`/usr/bin/time`). Both runs fit the budget of 200 CPU-minutes, and the two-core run ends within 110
+(`/usr/bin/time`). A third clean-clone run, of 8e4277d under `taskset -c 0,1` with the pulse clock, gave
+the figures of run F and took 67.6 minutes and 133.7 CPU-minutes (`startup` 36.5, `offset` 29.2, `settle`
+27.6, `gainvt` 15.3, `linearity` 9.3, `sine` 9.0, `supply` 0.7). Both runs fit the budget of 200 CPU-minutes, and the two-core run ends within 110
 minutes. The earlier runs above took three times the CPU on the same benches because the machine was
 loaded then: a channel iteration cost about 2.3 ms, against 1.1 ms in a 2 us run of the supply deck at
 tt before these runs (9397 iterations in 13.7 s of CPU). With eight such runs side by side each took 0.9
