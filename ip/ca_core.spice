@@ -6,11 +6,12 @@ XN A G B A sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 as=0.2436 ad=0.2436 ps=2.26
 XP A GB B B sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 .ends ca_reset_tg
 
-* OUTPUT RESET SWITCH
-* The outputs clip near the rails in overload, so the wells of this gate follow A only while it
-* is on and sit on the gate lines while it is off (p-well on G at VSS, n-well on GB at VDD). The
-* NMOS sits in a deep n-well.
-.subckt ca_out_reset A B G GB
+* SWITCHED-WELL GATE
+* For the outputs, which clip near the rails in overload, and the CMFB switches onto them. The
+* wells follow A only while the gate is on and sit on the gate lines while it is off (p-well on
+* G at VSS, n-well on GB at VDD), so no junction conducts for any voltage on A or B. The NMOS
+* sits in a deep n-well.
+.subckt ca_switched_tg A B G GB
 XN A G B PWELL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XP A GB B NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
@@ -19,7 +20,7 @@ XNON PWELL G A PWELL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 as=0.122 ad=0.122
 XNOFF PWELL GB G PWELL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XPON NWELL GB A NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XPOFF NWELL G GB NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
-.ends ca_out_reset
+.ends ca_switched_tg
 
 * FOLDED-CASCODE OTA
 .subckt ca_ota INP INN OUTP OUTN CMC VBN VBNC VBPC VBP VDD VSS
@@ -52,9 +53,6 @@ XM11S BOTP CMC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=25 nf=6 as=4.833 ad=3.625 p
 * bias line decoupling, with the 10 pF in bias a 40 kHz pole against resistor noise at 1 MHz
 XDN VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=120 nf=12 as=20.3 ad=17.4 ps=144.1 pd=123.5
 XDP VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 L=10 W=120 nf=12 as=20.3 ad=17.4 ps=144.1 pd=123.5
-
-CwOUTP OUTP VSS 5f    ; wire estimate
-CwOUTN OUTN VSS 5f    ; wire estimate
 .ends ca_ota
 
 * SWITCHED-CAPACITOR CMFB
@@ -66,11 +64,11 @@ XCSN OUTN CMC sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 XCRP TOPP BOTP sky130_fd_pr__cap_mim_m3_1 W=14 L=14    ; a fifth of the sense cap per refresh, about 5 periods to settle
 XCRN TOPN BOTN sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
-XS1 TOPP OUTP CM CMB ca_reset_tg
+XS1 TOPP OUTP CM CMB ca_switched_tg
 XS2 TOPP VMID CMB CM ca_reset_tg
 XS3 BOTP CMC CM CMB ca_reset_tg
 XS4 BOTP VBN CMB CM ca_reset_tg
-XS5 TOPN OUTN CM CMB ca_reset_tg
+XS5 TOPN OUTN CM CMB ca_switched_tg
 XS6 TOPN VMID CMB CM ca_reset_tg
 XS7 BOTN CMC CM CMB ca_reset_tg
 XS8 BOTN VBN CMB CM ca_reset_tg
@@ -81,17 +79,23 @@ XS8 BOTN VBN CMB CM ca_reset_tg
 * charge within the 5 ns edge. Off, it leaks 0.22 nA at fast_hot and adds 3 fF, against 3.2 pF
 * of sense caps refreshed once a period.
 XPDC CMC PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-
-CwCMC CMC VSS 2f    ; wire estimate
 .ends ca_cmfb
+
+* RAIL-BODY GATE
+* For the static trim bits. An off gate carries up to 0.25 V between its plate and CRB or VMID,
+* which a well on either terminal would forward-bias. 34 kOhm at worst at slow_cold.
+.subckt ca_rail_tg A B G GB VDD VSS
+XN A G B VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+.ends ca_rail_tg
 
 * TRIM BIT
 * Each unit bottom plate goes to CRB when the bit is set and to VMID when it is clear.
 .subckt ca_trim_bit TRIM PLATE CRB VMID VDD VSS
 XN TRIMB TRIM VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XP TRIMB TRIM VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XON PLATE CRB TRIM TRIMB ca_reset_tg
-XOFF PLATE VMID TRIMB TRIM ca_reset_tg
+XON PLATE CRB TRIM TRIMB VDD VSS ca_rail_tg
+XOFF PLATE VMID TRIMB TRIM VDD VSS ca_rail_tg
 .ends ca_trim_bit
 
 * BRIDGE CAPACITORS
@@ -193,13 +197,9 @@ XB4 TRIM4 PLATE4 CRB VMID VDD VSS ca_trim_bit
 * The bridge is reset while CRB is high, so it only swings below VMID.
 XRINP INP VMID RST RSTB ca_reset_tg
 XRINN INN VMID RST RSTB ca_reset_tg
-XROUTP OUTP VMID RST RSTB ca_out_reset
-XROUTN OUTN VMID RST RSTB ca_out_reset
+XROUTP OUTP VMID RST RSTB ca_switched_tg
+XROUTN OUTN VMID RST RSTB ca_switched_tg
 XRBR BRIDGE VMID RST RSTB ca_reset_tg
-
-CwINP INP VSS 3f          ; wire estimate
-CwINN INN VSS 2f          ; wire estimate
-CwBRIDGE BRIDGE VSS 8f    ; wire estimate, across the bridge array
 .ends ca_network
 
 * CHARGE AMPLIFIER
