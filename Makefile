@@ -1,5 +1,6 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/sanquil.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
@@ -45,13 +46,17 @@ check: setup clkgen layout test signoff
 test: setup
 	$(PYTHON) -m pytest
 
-signoff: setup clkgen
+# every configuration runs, and the target fails if any of them did
+signoff: setup clkgen layout
 	@echo "== signoff/pending"; cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
-# DRAWN CORE, OUTSIDE CI UNTIL ITS LVS MATCHES ip/ca_core.spice
+# DRAWN CORE ALONE
 layout-signoff: setup layout
-	$(SIGNOFF) run layout/ca_core.toml
+	$(SIGNOFF) run signoff/ca_core.toml
 
 clean:
 	rm -rf build

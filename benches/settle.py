@@ -13,7 +13,7 @@ TAIL = 20e-6                  # fitted for the final value
 LOW_FF, HIGH_FF = 20.7, 30.7
 UP_AT = 2e-6
 REST_FF, OVERLOAD_FF = 15.7, 50.0
-RELEASE_AT = 2e-6
+OVERLOAD_HOLD = 20e-6         # long enough for the clipped amplifier, CMFB, INN and wells to sit in overload
 
 
 def settled(result, step_time):
@@ -32,9 +32,10 @@ def main():
     args = parser.parse_args()
     corner = Corner.from_environment()
 
-    # The LPF starts at its overload output, the slowest case to recover from.
-    runs = [Run(name="overload", cs=((0, OVERLOAD_FF), (RELEASE_AT, args.release_ff)),
-                stop=RELEASE_AT + OBSERVE, trtol=TRTOL_DYNAMIC)]
+    # The LPF starts at its overload output, the slowest case to recover from, and the overload is
+    # held before its release.
+    runs = [Run(name="overload", cs=((0, OVERLOAD_FF), (OVERLOAD_HOLD, args.release_ff)),
+                stop=OVERLOAD_HOLD + OBSERVE, trtol=TRTOL_DYNAMIC)]
     if not args.overload_only:
         # each step in a run of its own, so the two run side by side
         stop = UP_AT + OBSERVE
@@ -43,7 +44,7 @@ def main():
     results = simulate_all(corner, runs)
 
     print(f"code = {corner.design.code}")
-    print(f"overload_us = {settled(results[0], RELEASE_AT) * 1e6:.3f}")
+    print(f"overload_us = {settled(results[0], OVERLOAD_HOLD) * 1e6:.3f}")
     if not args.overload_only:
         up = settled(results[1], UP_AT)
         down = settled(results[2], UP_AT)
