@@ -1,3 +1,5 @@
+import contextlib
+import math
 import pathlib
 import sys
 
@@ -28,14 +30,15 @@ CAPM = (89, 44)
 
 # DEVICE SIZES (ip/ca_core.spice)
 # Each entry is (total W, L, nf) as in the schematic. The layout draws nf fingers of W/nf, or
-# nf/fold fingers of fold times that width where draw() folds a device to shorten the row.
-OTA_INPUT = (9.84, 0.15, 2)
-OTA_TAIL = (135, 1, 28)
+# nf/fold fingers of fold times that width where a device is folded to shorten the row.
+# Devices shared by the two halves are drawn as two parallel halves, one on each side.
+PAIR_HALF = (4.92, 0.15, 1)
+TAIL_HALF = (67.5, 1, 14)
 OTA_TOP = (185, 1, 38)
 OTA_PCASCODE = (25, 0.5, 4)
 OTA_NCASCODE = (12.5, 0.5, 2)
 OTA_BOTTOM = (25, 1, 6)
-OTA_DECAP = (120, 10, 12)
+DECAP_HALF = (60, 10, 6)
 PD_CLAMP = (4, 0.15, 1)
 RESET_N = (0.84, 0.15, 1)
 RESET_P = (0.84, 0.35, 1)
@@ -53,36 +56,18 @@ COUPLING = 4.3
 UNIT = 2.5
 SHUNT = 1
 
-# BRIDGE COLUMNS, from the pair axis outwards, one on each side
-# (bottom net, plate side, rows, plates across)
-BRIDGE_COLUMNS = [
-    ("PLATE1", UNIT, 1, 1),
-    ("PLATE2", UNIT, 2, 1),
-    ("PLATE3", UNIT, 4, 1),
-    ("PLATE4", UNIT, 8, 1),
-    ("CRB", UNIT, 15, 1),
-    ("VMID", SHUNT, 9, 2),
-    ("CRB", UNIT, 14, 1),
-    ("VMID", SHUNT, 9, 2),
-    ("CRB", UNIT, 14, 1),
-    ("VMID", SHUNT, 9, 2),
-    ("VMID", SHUNT, 9, 2),
-    ("VMID", SHUNT, 9, 2),
-]   # 86 fixed units, 2 x 15 trim units and 180 shunt plates; PLATE0 sits beside the coupling cap
+# BRIDGE COLUMNS, from the input caps outwards: (bottom net, plate side, rows, plates across)
+# The shunt columns next to the coupling plate keep the switched plates away from INP.
+LEFT_COLUMNS = [("VMID", SHUNT, 9, 2)] * 2 + [
+    ("CRB", UNIT, 15, 1), ("CRB", UNIT, 15, 1), ("CRB", UNIT, 14, 1),
+    ("CRB", UNIT, 14, 1), ("CRB", UNIT, 14, 1), ("CRB", UNIT, 14, 1),
+    ("PLATE4", UNIT, 8, 2), ("PLATE3", UNIT, 8, 1), ("PLATE2", UNIT, 4, 1),
+    ("PLATE1", UNIT, 2, 1), ("PLATE0", UNIT, 1, 1),
+]
+RIGHT_COLUMNS = [("VMID", SHUNT, 9, 2)] * 8   # 86 fixed units, 31 trim units, 180 shunt plates
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "CRB", "VMID", "TRIM4", "TRIM3", "TRIM2", "TRIM1",
          "TRIM0", "RST", "RSTB", "CM", "CMB", "VBN", "VBNC", "VBPC", "VBP", "PD", "VDD", "VSS"]
-
-# CHANNEL ORDER
-# Tracks run from the devices (bottom) to the capacitors (top). The inputs sit at the bottom and
-# the outputs at the top, so that the two met4 drops of each Cf never run far side by side.
-# Each sensitive track has quiet neighbours and extra space on both sides.
-BOTTOM_TRACKS = ["VSS", "INP", "VDD", "INN", "VMID"]
-TOP_TRACKS = ["CTOPP", "TRIM0", "CTOPN", "TRIM1", "CBOTP", "TRIM2", "CBOTN", "TRIM3", "CMC",
-              "TRIM4", "PLATE0", "TRIMB0", "PLATE1", "TRIMB1", "PLATE2", "TRIMB2", "PLATE3",
-              "TRIMB3", "PLATE4", "TRIMB4", "BRIDGE", "VBP", "OUTP", "VBPC", "OUTN"]
-SHIELDED = {"INP", "INN", "BRIDGE", "OUTP", "OUTN"}
-SHIELD_SPACE = 1.2
 
 # RULE VALUES (um)
 GRID = 0.005
@@ -91,10 +76,25 @@ SD = 0.30            # source/drain column between gates
 TAP_WIDTH = 0.41
 PIN = 0.32           # met1 landing and met2 riser width
 TRACK = 0.4
-TRACK_PITCH = 0.7
+PITCH = 0.8
 DEVICE_GAP = 1.0
 DNW_GAP = 7.0        # deep n-well islands are 6.3 um apart at least
 ISLAND_GAP = 2.5
+CAP_GAP = 3.0
+
+# TRACK LEVELS
+# Met3 tracks run above the row (toward the capacitors) and below it. Nets on one level share
+# it only where their spans do not overlap, which route() checks.
+ABOVE = 7.8
+BELOW = -4.6
+
+
+def above(level):
+    return ABOVE + (level - 1) * PITCH
+
+
+def below(level):
+    return BELOW - (level - 1) * PITCH
 
 
 def snap(value):
@@ -109,20 +109,42 @@ def finger_width(device):
 class Layout:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.pins = {}      # net -> met2 risers (x, y) from the devices
-        self.drops = {}     # net -> met4 drops (x, y) from the capacitors
+        self.points = {}    # net -> [(x, y, layer)]: met2 risers from devices, met4 drops from caps
+        self.joined = set()
+        self.tracks = []    # (net, y, x0, x1)
+        self.labelled = set()
         self.x = 0.0
-        self.placed = []    # (x0, x1) of every device drawn
-        self.tops = [0.0]   # top edge of every island
+        self.flip = False   # draw mirrored about the pair axis (x = 0)
+
+    @contextlib.contextmanager
+    def side(self, x, flip):
+        self.x, self.flip = x, flip
+        try:
+            yield
+        finally:
+            self.flip = False
 
     def rect(self, layer, x0, y0, x1, y1):
+        if self.flip:
+            x0, x1 = -x0, -x1
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
+    def polygon(self, polygon):
+        if self.flip:
+            polygon.mirror((0, 0), (0, 1))
+        self.cell.add(polygon)
+
     def square(self, layer, x, y, size):
         left, bottom = snap(x - size / 2), snap(y - size / 2)
         self.rect(layer, left, bottom, left + size, bottom + size)
+
+    def point(self, net, x, y, layer=MET2):
+        x = snap(-x if self.flip else x)
+        entry = (x, snap(y), layer)
+        if entry not in self.points.setdefault(net, []):
+            self.points[net].append(entry)
 
     def contacts(self, x, y0, y1):
         # licons in a column between y0 and y1, 0.06 from the ends
@@ -138,14 +160,12 @@ class Layout:
         # li to met1 to met2, then a riser from here to the net's track
         self.square(LI, x, y, 0.33)
         self.square(MCON, x, y, CONTACT)
-        self.square(MET1, x, y, PIN)
-        self.square(VIA1, x, y, 0.15)
-        self.pins.setdefault(net, []).append((x, y))
+        self.met1_landing(net, x, y)
 
     def met1_landing(self, net, x, y):
         self.square(MET1, x, y, PIN)
         self.square(VIA1, x, y, 0.15)
-        self.pins.setdefault(net, []).append((x, y))
+        self.point(net, x, y)
 
     # MOSFET
     def mos(self, kind, size, drain, gate, source, lvt=False, fold=1):
@@ -194,7 +214,6 @@ class Layout:
         self.met1_landing(drain, x1 + 1.1, (drain_strap[0] + drain_strap[1]) / 2)
 
         self.x = x1 + 1.26 + DEVICE_GAP
-        self.placed.append((x0, x1))
         return x0, x1, width
 
     # GUARD RINGS AND WELLS
@@ -216,7 +235,8 @@ class Layout:
 
     # ISLANDS
     def island(self, kind, body, devices):
-        """A row of devices of one type in its own guard ring (p tap for n devices)."""
+        """A row of devices of one type in its own guard ring (p tap for n devices).
+        Returns the ring's outer edge."""
         tallest = max(finger_width(device) for device in devices)
         top = tallest + 0.64 + 0.6 + TAP_WIDTH
         x0 = self.x
@@ -227,12 +247,13 @@ class Layout:
         self.ring("p" if kind == "n" else "n", body, x0, -2.21, x1, top)
         if kind == "p":
             self.rect(NWELL, x0 - 0.18, -2.21 - 0.18, x1 + 0.18, top + 0.18)
-        self.x = x1 + ISLAND_GAP
-        self.tops.append(top + 0.18)
+            x1 += 0.18
+        return x1
 
-    def isolated(self, nwell, switches):
+    def isolated(self, nwell, switches, width=None):
         """Switches whose n devices sit in their own p-well holes over one deep n-well, with the
-        p devices in the n-well between the holes. switches: (p-well net, n devices, p devices)."""
+        p devices in the n-well between the holes. switches: (p-well net, n devices, p devices).
+        Returns the outer edge; width pads the island to match its mirror image."""
         tallest = max(finger_width(device) for _, ndevices, pdevices in switches
                       for device in ndevices + pdevices)
         # the p-well rings hug their devices, because each hole is a junction to the deep n-well
@@ -256,18 +277,19 @@ class Layout:
             for device in pdevices:
                 self.mos(*device)
         outer_x1 = self.x + 0.1 + 0.6
+        if width is not None:
+            outer_x1 = max(outer_x1, outer_x0 + width)
         self.ring("n", nwell, outer_x0 + 0.2, outer_y0 + 0.2, outer_x1 - 0.2, outer_y1 - 0.2)
         outer = gdstk.rectangle((outer_x0, outer_y0), (outer_x1, outer_y1))
         for polygon in gdstk.boolean(outer, holes, "not", layer=NWELL[0], datatype=NWELL[1]):
-            self.cell.add(polygon)
+            self.polygon(polygon)
         self.rect(DNWELL, outer_x0 + 0.4, outer_y0 + 0.4, outer_x1 - 0.4, outer_y1 - 0.4)
-        self.x = outer_x1 + DNW_GAP
-        self.tops.append(outer_y1)
+        return outer_x1
 
     # CAPACITORS
-    def mim(self, top, bottom, side, x0, y0, rows=1, across=1):
-        """A column of cap_mim_m3_1 plates on one met3 bottom plate. Both nets drop to the
-        channel on met4 from the lower edge."""
+    def mim(self, top, bottom, side, x0, y0, rows=1, across=1, top_outside=False):
+        """A column of cap_mim_m3_1 plates on one met3 bottom plate. Both nets drop to their
+        tracks on met4 from the lower edge, the top net on the inner side unless top_outside."""
         # Magic adds the met4-met3 overlap inside the capm to the device value, so the top plates
         # are joined by met4 lines beside the bottom plate, each reached by a short stub.
         pitch = side + 0.84
@@ -276,8 +298,9 @@ class Layout:
         plate_top = y0 + rows * pitch - 0.84 + 0.14
         for column in range(across):
             cx0 = x0 + column * pitch
-            via_x = cx0 + 0.25 if column == 0 else cx0 + side - 0.25
-            line_x = x0 - 1.1 if column == 0 else x1 + 1.1
+            outer = (column == 1) != top_outside
+            via_x = cx0 + side - 0.25 if outer else cx0 + 0.25
+            line_x = x1 + 1.1 if outer else x0 - 1.1
             for row in range(rows):
                 cy0 = y0 + row * pitch
                 self.rect(CAPM, cx0, cy0, cx0 + side, cy0 + side)
@@ -288,46 +311,70 @@ class Layout:
         if across > 1:
             self.rect(MET4, x0 - 1.3, plate_top + 0.5, x1 + 1.3, plate_top + 0.9)
         self.rect(MET3, x0 - 0.14, y0 - 1.3, x1 + 0.14, plate_top)
-        self.drops.setdefault(top, []).append((x0 - 1.1, y0))
-        self.square(VIA3, x1 - 0.45, y0 - 0.8, 0.2)
-        self.rect(MET4, x1 - 0.65, y0 - 1.0, x1 - 0.25, y0 - 0.6)
-        self.drops.setdefault(bottom, []).append((x1 - 0.45, y0 - 0.6))
-        return width
+        top_x = x1 + 1.1 if top_outside else x0 - 1.1
+        bottom_x = x0 + 0.45 if top_outside else x1 - 0.45
+        self.point(top, top_x, y0, MET4)
+        self.square(VIA3, bottom_x, y0 - 0.8, 0.2)
+        self.rect(MET4, bottom_x - 0.2, y0 - 1.0, bottom_x + 0.2, y0 - 0.6)
+        self.point(bottom, bottom_x, y0 - 0.6, MET4)
+        return x1
 
-    # CHANNEL
-    def channel(self, bottom):
-        """One met3 track per net; met2 risers come up from the devices, met4 drops come down
-        from the capacitors."""
-        def leftmost(net):
-            return min(x for x, _ in self.pins.get(net, []) + self.drops.get(net, []))
+    def columns(self, columns, x, y):
+        for bottom, side, rows, across in columns:
+            x = self.mim("BRIDGE", bottom, side, x, y, rows, across) + CAP_GAP
+        return x
 
-        rest = sorted(set(self.pins) | set(self.drops), key=leftmost)
-        nets = [net for net in BOTTOM_TRACKS if net in rest]
-        nets += [net for net in rest if net not in BOTTOM_TRACKS + TOP_TRACKS]
-        nets += [net for net in TOP_TRACKS if net in rest]
-        risers = sorted(x for net in self.pins for x, _ in self.pins[net])
-        drops = sorted(x for net in self.drops for x, _ in self.drops[net])
-        for name, xs in (("met2 risers", risers), ("met4 drops", drops)):
-            for left, right in zip(xs, xs[1:]):
-                if right - left < 0.5:
-                    raise SystemExit(f"{name} too close at x = {left:.3f} and {right:.3f}")
-        y = bottom + TRACK / 2
-        for net in nets:
-            if net in SHIELDED:
-                y += SHIELD_SPACE
-            xs = [x for x, _ in self.pins.get(net, [])] + [x for x, _ in self.drops.get(net, [])]
-            self.rect(MET3, min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
-            if net in PORTS:
-                self.cell.add(gdstk.Label(net, ((min(xs) + max(xs)) / 2, y),
-                                          layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
-            for x, pin_y in self.pins.get(net, []):
-                self.rect(MET2, x - PIN / 2, pin_y - PIN / 2, x + PIN / 2, y + 0.185)
-                self.square(VIA2, x, y, 0.2)
-            for x, drop_y in self.drops.get(net, []):
-                self.rect(MET4, x - 0.2, y - 0.2, x + 0.2, drop_y)
+    # ROUTES
+    def route(self, net, y, xmin=-math.inf, xmax=math.inf, label=None):
+        """One met3 track at y for the net's points between xmin and xmax: met2 risers from the
+        devices and met4 drops from the capacitors."""
+        # tracks below the row take device pins only; the capacitors drop to tracks above it
+        points = [point for point in self.points.get(net, []) if xmin <= point[0] <= xmax
+                  and (y > 0 or point[2] != MET4)]
+        if not points:
+            raise SystemExit(f"{net}: no points between {xmin} and {xmax}")
+        xs = [x for x, _, _ in points]
+        x0, x1 = min(xs) - 0.3, max(xs) + 0.3
+        for other, other_y, other_x0, other_x1 in self.tracks:
+            if other != net and abs(other_y - y) < TRACK + 0.3 \
+                    and other_x0 < x1 + 0.3 and x0 < other_x1 + 0.3:
+                raise SystemExit(f"tracks {net} and {other} overlap at y = {y:.2f}")
+        self.tracks.append((net, y, x0, x1))
+        self.rect(MET3, x0, y - TRACK / 2, x1, y + TRACK / 2)
+        if net in PORTS and net not in self.labelled:
+            self.labelled.add(net)
+            at = label if label is not None else (x0 + x1) / 2
+            self.cell.add(gdstk.Label(net, (snap(at), snap(y)),
+                                      layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
+        for x, point_y, layer in points:
+            self.joined.add((net, x, point_y, layer))
+            if layer == MET4:
+                if point_y < y:
+                    raise SystemExit(f"{net}: drop at x = {x} below its track")
+                self.rect(MET4, x - 0.2, y - 0.2, x + 0.2, point_y)
                 self.square(VIA3, x, y, 0.2)
-            y += TRACK_PITCH + (SHIELD_SPACE if net in SHIELDED else 0)
-        return y
+            elif y > point_y:
+                self.rect(MET2, x - PIN / 2, point_y - PIN / 2, x + PIN / 2, y + 0.185)
+                self.square(VIA2, x, y, 0.2)
+            else:
+                self.rect(MET2, x - PIN / 2, y - 0.185, x + PIN / 2, point_y + PIN / 2)
+                self.square(VIA2, x, y, 0.2)
+
+    def check(self):
+        for layer, space, name in ((MET2, 0.5, "met2 risers"), (MET4, 0.75, "met4 drops")):
+            points = sorted((x, net) for net in self.points for x, _, kind in self.points[net]
+                            if kind == layer)
+            for (left, net), (right, other) in zip(points, points[1:]):
+                # risers of one net may overlap, but must not leave a gap narrower than a rule
+                if right - left < space and not (net == other and right - left < PIN):
+                    raise SystemExit(f"{name} of {net} and {other} too close at x = {left:.3f}")
+        for net in self.points:
+            for x, y, layer in self.points[net]:
+                if (net, x, y, layer) not in self.joined:
+                    raise SystemExit(f"{net}: point at ({x}, {y}) has no route")
+        missing = set(PORTS) - self.labelled
+        if missing:
+            raise SystemExit(f"ports without a label: {sorted(missing)}")
 
 
 def reset_switch(a, b, g, gb):
@@ -335,7 +382,8 @@ def reset_switch(a, b, g, gb):
     return a, [("n", RESET_N, a, g, b, True)], [("p", RESET_P, a, gb, b, True)]
 
 
-def output_reset(a, b, g, gb, pwell, nwell):
+def switched(a, b, g, gb, pwell, nwell):
+    """ca_switched_tg: p-well and n-well on their own nets"""
     return pwell, [("n", RESET_N, a, g, b, True),
                    ("n", WELL_SWITCH_N, pwell, g, a, True),
                    ("n", WELL_SWITCH_N, pwell, gb, g, True)], \
@@ -344,100 +392,170 @@ def output_reset(a, b, g, gb, pwell, nwell):
          ("p", WELL_SWITCH_P, nwell, g, gb, True)]
 
 
+def halves(layout, x, draw):
+    """Draws one block on the right and its mirror image on the left; draw(flip) returns the
+    block's outer edge."""
+    ends = []
+    for flip in (False, True):
+        with layout.side(x, flip):
+            ends.append(draw(flip))
+    return max(ends)
+
+
 def draw():
     layout = Layout("ca_core")
 
-    # PMOS ISLAND
-    layout.island("p", "VDD", [
-        ("p", OTA_DECAP, "VDD", "VBP", "VDD", False, 2),
-    ] + [("p", TRIM_INV_P, f"TRIMB{bit}", f"TRIM{bit}", "VDD") for bit in range(5)] + [
-        ("p", OTA_TOP, "TOPN", "VBP", "VDD", False, 2),
-        ("p", OTA_TOP, "FOLDN", "VBP", "TOPN", False, 2),
-        ("p", OTA_PCASCODE, "OUTN", "VBPC", "FOLDN"),
-        ("p", OTA_PCASCODE, "OUTP", "VBPC", "FOLDP"),
-        ("p", OTA_TOP, "FOLDP", "VBP", "TOPP", False, 2),
-        ("p", OTA_TOP, "TOPP", "VBP", "VDD", False, 2),
-    ])
+    def name(flip, right, left):
+        return left if flip else right
 
-    # NMOS ISLAND, input pair common-centroid between dummies
-    half_pair = (OTA_INPUT[0] / 2, OTA_INPUT[1], 1)
-    dummy = ("n", half_pair, "VSS", "VSS", "VSS", True)
-    left_half = [("n", OTA_DECAP, "VSS", "VBN", "VSS", False, 2)] + [
-        ("n", TRIM_INV_N, f"TRIMB{bit}", f"TRIM{bit}", "VSS") for bit in range(5)] + [
-        ("n", PD_CLAMP, "CMC", "PD", "VSS"),
-        ("n", OTA_BOTTOM, "BOTN", "CMC", "VSS"),
-        ("n", OTA_BOTTOM, "SINKN", "CMC", "BOTN"),
-        ("n", OTA_NCASCODE, "OUTN", "VBNC", "SINKN"),
-        ("n", OTA_TAIL, "TAILS", "VBN", "VSS", False, 2),
-        dummy,
-        ("n", half_pair, "FOLDN", "INP", "TAIL", True),
-        ("n", half_pair, "FOLDP", "INN", "TAIL", True),
-    ]
-    right_half = [
-        ("n", half_pair, "FOLDP", "INN", "TAIL", True),
-        ("n", half_pair, "FOLDN", "INP", "TAIL", True),
-        dummy,
-        ("n", OTA_TAIL, "TAIL", "VBN", "TAILS", False, 2),
-        ("n", OTA_NCASCODE, "OUTP", "VBNC", "SINKP"),
-        ("n", OTA_BOTTOM, "SINKP", "CMC", "BOTP"),
-        ("n", OTA_BOTTOM, "BOTP", "CMC", "VSS"),
-    ]
-    first = len(layout.placed) + len(left_half)
-    layout.island("n", "VSS", left_half + right_half)
-    inner_left, inner_right = layout.placed[first - 1], layout.placed[first]
-    axis = (inner_left[1] + 1.26 + inner_right[0] - 0.765) / 2
+    # INPUT PAIR, common-centroid D A B | B A D
+    # The two B gates meet on the axis, where their landings coincide.
+    def pair(flip):
+        layout.mos("n", PAIR_HALF, "FOLDP", "INN", "TAIL", True)
+        layout.mos("n", PAIR_HALF, "FOLDN", "INP", "TAIL", True)
+        layout.mos("n", PAIR_HALF, "VSS", "VSS", "VSS", True)
+        return layout.x + 0.1
 
-    # ISOLATED SWITCHES, grouped by n-well net, the input resets nearest the pair
-    layout.x += DNW_GAP - ISLAND_GAP
-    layout.isolated("VMID", [reset_switch(node, "VMID", "RST", "RSTB")
-                             for node in ("INP", "INN", "BRIDGE")]
-                    + [reset_switch(f"PLATE{bit}", "VMID", f"TRIMB{bit}", f"TRIM{bit}")
-                       for bit in range(5)]
-                    + [reset_switch("CTOPP", "VMID", "CMB", "CM"),
-                       reset_switch("CTOPN", "VMID", "CMB", "CM")])
-    layout.isolated("CRB", [reset_switch(f"PLATE{bit}", "CRB", f"TRIM{bit}", f"TRIMB{bit}")
-                            for bit in range(5)])
-    layout.isolated("NWELLP", [output_reset("OUTP", "VMID", "RST", "RSTB", "PWELLP", "NWELLP")])
-    layout.isolated("NWELLN", [output_reset("OUTN", "VMID", "RST", "RSTB", "PWELLN", "NWELLN")])
-    layout.isolated("OUTP", [reset_switch("CTOPP", "OUTP", "CM", "CMB")])
-    layout.isolated("OUTN", [reset_switch("CTOPN", "OUTN", "CM", "CMB")])
-    layout.isolated("CMC", [reset_switch("CBOTP", "CMC", "CM", "CMB"),
-                            reset_switch("CBOTN", "CMC", "CM", "CMB")])
-    layout.isolated("VBN", [reset_switch("CBOTP", "VBN", "CMB", "CM"),
-                            reset_switch("CBOTN", "VBN", "CMB", "CM")])
-    row_top = max(layout.tops)
+    pair_edge = halves(layout, 0.0, pair)
+    pair_top = PAIR_HALF[0] + 0.64 + 0.6 + TAP_WIDTH
+    layout.ring("p", "VSS", -pair_edge, -2.21, pair_edge, pair_top)
 
-    # CAPACITORS, mirrored about the pair axis
-    channel_bottom = row_top + 3.0
-    nets = set(layout.pins) | {"OUTP", "OUTN", "CMC", "CTOPP", "CBOTP", "CTOPN", "CBOTN",
-                               "INP", "INN", "VSS", "CRB", "BRIDGE", "VMID"} \
-        | {f"PLATE{bit}" for bit in range(5)}
-    channel_top = channel_bottom + sum(TRACK_PITCH + (2 * SHIELD_SPACE if net in SHIELDED else 0)
-                                       for net in nets)
-    cap_y = channel_top + 3.0
-    gap = 3.0
+    # INPUT RESETS, with the bridge reset on the INP side
+    x = pair_edge + DNW_GAP
+    with layout.side(x, True):
+        reset_end = layout.isolated("VMID", [reset_switch("INP", "VMID", "RST", "RSTB"),
+                                             reset_switch("BRIDGE", "VMID", "RST", "RSTB")])
+    with layout.side(x, False):
+        layout.isolated("VMID", [reset_switch("INN", "VMID", "RST", "RSTB")], reset_end - x)
 
-    # coupling cap on the axis, Cf beside it, bridge columns mirrored, then the CMFB caps
-    layout.mim("BRIDGE", "INP", COUPLING, axis - COUPLING / 2, cap_y)
-    left = axis - COUPLING / 2 - gap
-    right = axis + COUPLING / 2 + gap
-    pairs = [(("INP", "OUTN"), ("INN", "OUTP"), FEEDBACK, 1, 1)]
-    pairs += [(("BRIDGE", bottom), ("BRIDGE", bottom), side, rows, across)
-              for bottom, side, rows, across in BRIDGE_COLUMNS]
-    pairs += [(("CTOPP", "CBOTP"), ("CTOPN", "CBOTN"), CMFB_REFRESH, 1, 1),
-              (("OUTP", "CMC"), ("OUTN", "CMC"), CMFB_SENSE, 1, 1)]
-    for index, (left_nets, right_nets, side, rows, across) in enumerate(pairs):
-        width = across * side + (across - 1) * 0.84
-        left -= width
-        layout.mim(*left_nets, side, left, cap_y, rows, across)
-        left -= gap
-        layout.mim(*right_nets, side, right, cap_y, rows, across)
-        right += width + gap
-        if index == 0:
-            right += layout.mim("BRIDGE", "PLATE0", UNIT, right, cap_y) + gap
-    layout.mim("INN", "VSS", HOLD, right, cap_y)
+    # TAIL, BOTTOM SOURCES AND N CASCODES
+    def nmos(flip):
+        out, sink, bottom = name(flip, "OUTP", "OUTN"), name(flip, "SINKP", "SINKN"), \
+            name(flip, "BOTP", "BOTN")
+        return layout.island("n", "VSS", [
+            ("n", TAIL_HALF, "TAIL", "VBN", "TAILS", False, 2),
+            ("n", TAIL_HALF, "TAILS", "VBN", "VSS", False, 2),
+            ("n", OTA_BOTTOM, bottom, "CMC", "VSS"),
+            ("n", OTA_BOTTOM, sink, "CMC", bottom),
+            ("n", OTA_NCASCODE, out, "VBNC", sink),
+        ])
 
-    assert abs(layout.channel(channel_bottom) - TRACK / 2 - channel_top) < 0.01
+    x = halves(layout, reset_end + DNW_GAP, nmos)
+
+    # OUTPUT RESETS AND CMFB OUTPUT SWITCHES, switched wells
+    def output_reset(flip):
+        out = name(flip, "OUTP", "OUTN")
+        return layout.isolated(out + "_NW", [switched(out, "VMID", "RST", "RSTB", out + "_PW",
+                                                      out + "_NW")])
+
+    def cmfb_switch(flip):
+        out, top = name(flip, "OUTP", "OUTN"), name(flip, "CTOPP", "CTOPN")
+        return layout.isolated(top + "_NW", [switched(top, out, "CM", "CMB", top + "_PW",
+                                                      top + "_NW")])
+
+    x = halves(layout, x + DNW_GAP, output_reset)
+    x = halves(layout, x + DNW_GAP, cmfb_switch)
+
+    # TOP SOURCES AND P CASCODES
+    def pmos(flip):
+        out, fold, top = name(flip, "OUTP", "OUTN"), name(flip, "FOLDP", "FOLDN"), \
+            name(flip, "TOPP", "TOPN")
+        return layout.island("p", "VDD", [
+            ("p", OTA_PCASCODE, out, "VBPC", fold),
+            ("p", OTA_TOP, fold, "VBP", top, False, 2),
+            ("p", OTA_TOP, top, "VBP", "VDD", False, 2),
+            ("p", DECAP_HALF, "VDD", "VBP", "VDD", False, 2),
+        ])
+
+    x = halves(layout, x + DNW_GAP, pmos)
+
+    # CMFB REFRESH SWITCHES
+    for nwell, a, b, g, gb in (("VMID", "CTOP", "VMID", "CMB", "CM"),
+                               ("CMC", "CBOT", "CMC", "CM", "CMB"),
+                               ("VBN", "CBOT", "VBN", "CMB", "CM")):
+        x = halves(layout, x + DNW_GAP, lambda flip: layout.isolated(
+            nwell, [reset_switch(a + name(flip, "P", "N"), b, g, gb)]))
+
+    # BIAS DECOUPLING, with the power-down clamp on the right
+    decap_x = x + DNW_GAP
+    with layout.side(decap_x, False):
+        layout.island("n", "VSS", [("n", DECAP_HALF, "VSS", "VBN", "VSS", False, 2),
+                                   ("n", PD_CLAMP, "CMC", "PD", "VSS")])
+    with layout.side(decap_x, True):
+        x = layout.island("n", "VSS", [("n", DECAP_HALF, "VSS", "VBN", "VSS", False, 2)])
+
+    # TRIM GATES, on the left beyond the bridge's own end of the row
+    # Each bit drives its plate to CRB when set and to VMID when clear, with bodies on the rails.
+    with layout.side(x + ISLAND_GAP, True):
+        x = layout.island("n", "VSS", [
+            device for bit in range(5) for device in (
+                ("n", TRIM_INV_N, f"TRIMB{bit}", f"TRIM{bit}", "VSS"),
+                ("n", RESET_N, f"PLATE{bit}", f"TRIM{bit}", "CRB", True),
+                ("n", RESET_N, f"PLATE{bit}", f"TRIMB{bit}", "VMID", True))])
+    with layout.side(x + ISLAND_GAP, True):
+        layout.island("p", "VDD", [
+            device for bit in range(5) for device in (
+                ("p", TRIM_INV_P, f"TRIMB{bit}", f"TRIM{bit}", "VDD"),
+                ("p", RESET_P, f"PLATE{bit}", f"TRIMB{bit}", "CRB", True),
+                ("p", RESET_P, f"PLATE{bit}", f"TRIM{bit}", "VMID", True))])
+
+    # CAPACITORS
+    # Cf+ and Cf- are mirror images on either side of the axis, with the coupling plate outside
+    # Cf+. These three sit lower than the bridge, over the few tracks that cross the axis.
+    inner_y = above(6) + 2.0
+    cap_y = above(13) + 2.0
+    with layout.side(0, True):
+        edge = layout.mim("INP", "OUTN", FEEDBACK, 3.0, inner_y)
+        edge = layout.mim("BRIDGE", "INP", COUPLING, edge + CAP_GAP, inner_y, top_outside=True)
+        edge = layout.columns(LEFT_COLUMNS, edge + 3.7, cap_y)
+        edge = layout.mim("CTOPN", "CBOTN", CMFB_REFRESH, edge, cap_y) + CAP_GAP
+        layout.mim("OUTN", "CMC", CMFB_SENSE, edge, cap_y)
+    with layout.side(0, False):
+        edge = layout.mim("INN", "OUTP", FEEDBACK, 3.0, inner_y)
+        edge = layout.columns(RIGHT_COLUMNS, edge + 4.0, cap_y)
+        edge = layout.mim("CTOPP", "CBOTP", CMFB_REFRESH, edge, cap_y) + CAP_GAP
+        edge = layout.mim("OUTP", "CMC", CMFB_SENSE, edge, cap_y) + CAP_GAP
+        layout.mim("INN", "VSS", HOLD, edge, cap_y, top_outside=True)
+
+    # ROUTES BELOW THE ROW
+    for level, net in enumerate(["VSS", "VDD", "VBN", "VBP", "VBNC", "VBPC", "RST", "RSTB",
+                                 "CM", "CMB", "FOLDN", "FOLDP", "TAIL", "TAILS"], start=1):
+        layout.route(net, below(level))
+    for net in ("TOPN", "TOPP"):
+        layout.route(net, below(15))
+    for net in ("SINKN", "SINKP"):
+        layout.route(net, below(16))
+    for net in ("BOTN", "BOTP"):
+        layout.route(net, below(17))
+    for out in ("OUTP", "OUTN", "CTOPP", "CTOPN"):
+        layout.route(out + "_PW", below(18))
+        layout.route(out + "_NW", below(19))
+    layout.route("PD", below(20))
+    for bit in range(5):
+        layout.route(f"TRIM{bit}", below(11 + bit))
+        layout.route(f"TRIMB{bit}", below(16 + bit))
+
+
+    # ROUTES ABOVE THE ROW
+    # INP takes the lowest level, so that only its own drops and risers reach it. VMID and CMC
+    # run over it as quiet lines, and the plate nets stay beyond the shunt columns.
+    layout.route("INP", above(1))
+    layout.route("CTOPP", above(1))
+    layout.route("INN", above(2))
+    layout.route("CTOPN", above(2))
+    layout.route("OUTN", above(3))
+    layout.route("OUTP", above(3))
+    layout.route("VMID", above(4))
+    layout.route("CMC", above(5))
+    layout.route("BRIDGE", above(6))
+    layout.route("CBOTP", above(6))
+    layout.route("CBOTN", above(7))
+    layout.route("VSS", above(7), 40, 200)
+    layout.route("CRB", above(8))
+    for bit in range(5):
+        layout.route(f"PLATE{bit}", above(9 + bit))
+
+    layout.check()
     return layout
 
 
