@@ -80,6 +80,7 @@ PITCH = 0.8
 DEVICE_GAP = 1.0
 DNW_GAP = 7.0        # deep n-well islands are 6.3 um apart at least
 ISLAND_GAP = 2.5
+RESET_GAP = 2.0      # pair ring to the input reset islands, which hold no n-well of another net
 CAP_GAP = 3.0
 
 # TRACK LEVELS
@@ -115,6 +116,7 @@ class Layout:
         self.labelled = set()
         self.x = 0.0
         self.flip = False   # draw mirrored about the pair axis (x = 0)
+        self.upside = None  # draw mirrored about y = upside / 2
 
     @contextlib.contextmanager
     def side(self, x, flip):
@@ -124,9 +126,19 @@ class Layout:
         finally:
             self.flip = False
 
+    @contextlib.contextmanager
+    def upside_down(self, height):
+        self.upside = height
+        try:
+            yield
+        finally:
+            self.upside = None
+
     def rect(self, layer, x0, y0, x1, y1):
         if self.flip:
             x0, x1 = -x0, -x1
+        if self.upside is not None:
+            y0, y1 = self.upside - y0, self.upside - y1
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
@@ -142,6 +154,8 @@ class Layout:
 
     def point(self, net, x, y, layer=MET2):
         x = snap(-x if self.flip else x)
+        if self.upside is not None:
+            y = self.upside - y
         entry = (x, snap(y), layer)
         if entry not in self.points.setdefault(net, []):
             self.points[net].append(entry)
@@ -168,8 +182,9 @@ class Layout:
         self.point(net, x, y)
 
     # MOSFET
-    def mos(self, kind, size, drain, gate, source, lvt=False, fold=1):
-        """fold > 1 draws nf / fold fingers of fold times the schematic finger width."""
+    def mos(self, kind, size, drain, gate, source, lvt=False, fold=1, drain_pin=True):
+        """fold > 1 draws nf / fold fingers of fold times the schematic finger width.
+        drain_pin=False leaves the drain strap to be joined in met1."""
         total, length, fingers = size
         fingers //= fold
         width = snap(total / fingers)
@@ -211,7 +226,8 @@ class Layout:
         self.rect(MET1, x0, source_strap[0], x1 + 0.66, source_strap[1])
         self.rect(MET1, x0 + pitch, drain_strap[0], x1 + 1.26, drain_strap[1])
         self.met1_landing(source, x1 + 0.5, (source_strap[0] + source_strap[1]) / 2)
-        self.met1_landing(drain, x1 + 1.1, (drain_strap[0] + drain_strap[1]) / 2)
+        if drain_pin:
+            self.met1_landing(drain, x1 + 1.1, (drain_strap[0] + drain_strap[1]) / 2)
 
         self.x = x1 + 1.26 + DEVICE_GAP
         return x0, x1, width
@@ -250,10 +266,11 @@ class Layout:
             x1 += 0.18
         return x1
 
-    def isolated(self, nwell, switches, width=None):
+    def isolated(self, nwell, switches, width=None, compact=False):
         """Switches whose n devices sit in their own p-well holes over one deep n-well, with the
         p devices in the n-well between the holes. switches: (p-well net, n devices, p devices).
-        Returns the outer edge; width pads the island to match its mirror image."""
+        Returns the outer edge; width pads the island to match its mirror image. compact draws
+        each hole around its one n device and a tap tied to the drain."""
         tallest = max(finger_width(device) for _, ndevices, pdevices in switches
                       for device in ndevices + pdevices)
         # the p-well rings hug their devices, because each hole is a junction to the deep n-well
@@ -262,8 +279,17 @@ class Layout:
         outer_x0 = self.x
         outer_y0, outer_y1 = hole_y0 - 1.6, hole_y1 + 1.6
         holes = []
-        self.x = outer_x0 + 1.6
+        self.x = outer_x0 + (2.2 if compact else 1.6)
         for pwell, ndevices, pdevices in switches:
+            if compact:
+                # one riser for A: the p device's drain strap joins the n device's in met1
+                holes.append(self.tight_hole(ndevices))
+                (device,) = pdevices
+                width = finger_width(device)
+                joint = self.x - DEVICE_GAP
+                x0, _, _ = self.mos(*device, drain_pin=False)
+                self.rect(MET1, joint, width + 0.35, x0 + device[1][1] + SD, width + 0.64)
+                continue
             hole_x0 = self.x
             ring_x0 = hole_x0 + 0.3
             self.x = ring_x0 + 0.9
@@ -286,10 +312,29 @@ class Layout:
         self.rect(DNWELL, outer_x0 + 0.4, outer_y0 + 0.4, outer_x1 - 0.4, outer_y1 - 0.4)
         return outer_x1
 
+    def tight_hole(self, ndevices):
+        """The hole of a switch on a high-impedance node: each hole is a junction to the deep
+        n-well and a wiring load on its net in the extraction, so it only just holds the n device
+        and a p tap beside the drain, joined in li."""
+        (device,) = ndevices
+        hole_x0 = self.x
+        self.x = hole_x0 + 0.34 - 0.6
+        x0, x1, width = self.mos(*device)
+        tap_x0 = x1 + 0.27
+        tap_x1 = tap_x0 + TAP_WIDTH
+        self.rect(TAP, tap_x0, 0, tap_x1, width)
+        self.rect(PSDM, tap_x0 - 0.125, -0.125, tap_x1 + 0.125, width + 0.125)
+        center = (tap_x0 + tap_x1) / 2
+        first, last = self.contacts(center, 0, width)
+        self.rect(LI, x1 - SD / 2 - 0.085, first - 0.08, center + 0.085, last + 0.08)
+        self.x = max(self.x, tap_x1 + 0.13 + 1.0)
+        return gdstk.rectangle((x0 - 0.34, -0.34), (tap_x1 + 0.13, width + 0.34))
+
     # CAPACITORS
-    def mim(self, top, bottom, side, x0, y0, rows=1, across=1, top_outside=False):
+    def mim(self, top, bottom, side, x0, y0, rows=1, across=1, top_outside=False, top_drop=True):
         """A column of cap_mim_m3_1 plates on one met3 bottom plate. Both nets drop to their
-        tracks on met4 from the lower edge, the top net on the inner side unless top_outside."""
+        tracks on met4 from the lower edge, the top net on the inner side unless top_outside.
+        top_drop=False leaves the top plates to be joined across the top."""
         # Magic adds the met4-met3 overlap inside the capm to the device value, so the top plates
         # are joined by met4 lines beside the bottom plate, each reached by a short stub.
         pitch = side + 0.84
@@ -313,15 +358,16 @@ class Layout:
         self.rect(MET3, x0 - 0.14, y0 - 1.3, x1 + 0.14, plate_top)
         top_x = x1 + 1.1 if top_outside else x0 - 1.1
         bottom_x = x0 + 0.45 if top_outside else x1 - 0.45
-        self.point(top, top_x, y0, MET4)
+        if top_drop:
+            self.point(top, top_x, y0, MET4)
         self.square(VIA3, bottom_x, y0 - 0.8, 0.2)
         self.rect(MET4, bottom_x - 0.2, y0 - 1.0, bottom_x + 0.2, y0 - 0.6)
         self.point(bottom, bottom_x, y0 - 0.6, MET4)
         return x1
 
-    def columns(self, columns, x, y):
+    def columns(self, columns, x, y, top_drop=True):
         for bottom, side, rows, across in columns:
-            x = self.mim("BRIDGE", bottom, side, x, y, rows, across) + CAP_GAP
+            x = self.mim("BRIDGE", bottom, side, x, y, rows, across, top_drop=top_drop) + CAP_GAP
         return x
 
     # ROUTES
@@ -346,8 +392,13 @@ class Layout:
             at = label if label is not None else (x0 + x1) / 2
             self.cell.add(gdstk.Label(net, (snap(at), snap(y)),
                                       layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
-        for x, point_y, layer in points:
+        vias = []
+        for x, point_y, layer in sorted(points):
             self.joined.add((net, x, point_y, layer))
+            # risers of one net that overlap share the via of the first
+            shared = bool(vias) and x - vias[-1] < 0.5
+            if not shared:
+                vias.append(x)
             if layer == MET4:
                 if point_y < y:
                     raise SystemExit(f"{net}: drop at x = {x} below its track")
@@ -355,9 +406,9 @@ class Layout:
                 self.square(VIA3, x, y, 0.2)
             elif y > point_y:
                 self.rect(MET2, x - PIN / 2, point_y - PIN / 2, x + PIN / 2, y + 0.185)
-                self.square(VIA2, x, y, 0.2)
             else:
                 self.rect(MET2, x - PIN / 2, y - 0.185, x + PIN / 2, point_y + PIN / 2)
+            if layer == MET2 and not shared:
                 self.square(VIA2, x, y, 0.2)
 
     def check(self):
@@ -409,24 +460,28 @@ def draw():
         return left if flip else right
 
     # INPUT PAIR, common-centroid D A B | B A D
-    # The two B gates meet on the axis, where their landings coincide.
+    # The two B gates meet on the axis, where their landings coincide. The pair is drawn upside
+    # down, so that its gates face the INP track.
     def pair(flip):
-        layout.mos("n", PAIR_HALF, "FOLDP", "INN", "TAIL", True)
-        layout.mos("n", PAIR_HALF, "FOLDN", "INP", "TAIL", True)
-        layout.mos("n", PAIR_HALF, "VSS", "VSS", "VSS", True)
+        with layout.upside_down(PAIR_HALF[0]):
+            layout.mos("n", PAIR_HALF, "FOLDP", "INN", "TAIL", True)
+            layout.mos("n", PAIR_HALF, "FOLDN", "INP", "TAIL", True)
+            layout.mos("n", PAIR_HALF, "VSS", "VSS", "VSS", True)
         return layout.x + 0.1
 
     pair_edge = halves(layout, 0.0, pair)
-    pair_top = PAIR_HALF[0] + 0.64 + 0.6 + TAP_WIDTH
+    pair_top = PAIR_HALF[0] + 1.2 + 0.35 + TAP_WIDTH
     layout.ring("p", "VSS", -pair_edge, -2.21, pair_edge, pair_top)
 
     # INPUT RESETS, with the bridge reset on the INP side
-    x = pair_edge + DNW_GAP
+    x = pair_edge + RESET_GAP
     with layout.side(x, True):
         reset_end = layout.isolated("VMID", [reset_switch("INP", "VMID", "RST", "RSTB"),
-                                             reset_switch("BRIDGE", "VMID", "RST", "RSTB")])
+                                             reset_switch("BRIDGE", "VMID", "RST", "RSTB")],
+                                    compact=True)
     with layout.side(x, False):
-        layout.isolated("VMID", [reset_switch("INN", "VMID", "RST", "RSTB")], reset_end - x)
+        layout.isolated("VMID", [reset_switch("INN", "VMID", "RST", "RSTB")], reset_end - x,
+                        compact=True)
 
     # TAIL, BOTTOM SOURCES AND N CASCODES
     def nmos(flip):
@@ -503,19 +558,26 @@ def draw():
     # Cf+ and Cf- are mirror images on either side of the axis, with the coupling plate outside
     # Cf+. These three sit lower than the bridge, over the few tracks that cross the axis.
     inner_y = above(6) + 2.0
-    cap_y = above(13) + 2.0
+    cap_y = above(15) + 2.0
     with layout.side(0, True):
         edge = layout.mim("INP", "OUTN", FEEDBACK, 3.0, inner_y)
         edge = layout.mim("BRIDGE", "INP", COUPLING, edge + CAP_GAP, inner_y, top_outside=True)
-        edge = layout.columns(LEFT_COLUMNS, edge + 3.7, cap_y)
+        left_shunts = edge + 3.7
+        edge = layout.columns(LEFT_COLUMNS, left_shunts, cap_y)
         edge = layout.mim("CTOPN", "CBOTN", CMFB_REFRESH, edge, cap_y) + CAP_GAP
         layout.mim("OUTN", "CMC", CMFB_SENSE, edge, cap_y)
     with layout.side(0, False):
         edge = layout.mim("INN", "OUTP", FEEDBACK, 3.0, inner_y)
-        edge = layout.columns(RIGHT_COLUMNS, edge + 4.0, cap_y)
+        right_shunts = edge + 4.0
+        edge = layout.columns(RIGHT_COLUMNS, right_shunts, cap_y, top_drop=False)
+        shunts_end = edge - CAP_GAP
         edge = layout.mim("CTOPP", "CBOTP", CMFB_REFRESH, edge, cap_y) + CAP_GAP
         edge = layout.mim("OUTP", "CMC", CMFB_SENSE, edge, cap_y) + CAP_GAP
         layout.mim("INN", "VSS", HOLD, edge, cap_y, top_outside=True)
+
+    # The right shunt columns join the bridge over the top of the input caps, far from INP.
+    shunt_top = cap_y + RIGHT_COLUMNS[0][2] * (SHUNT + 0.84) - 0.84 + 0.14
+    layout.rect(MET4, -(left_shunts - 1.3), shunt_top + 0.5, shunts_end + 1.3, shunt_top + 0.9)
 
     # ROUTES BELOW THE ROW
     for level, net in enumerate(["VSS", "VDD", "VBN", "VBP", "VBNC", "VBPC", "RST", "RSTB",
@@ -535,25 +597,25 @@ def draw():
         layout.route(f"TRIM{bit}", below(11 + bit))
         layout.route(f"TRIMB{bit}", below(16 + bit))
 
-
     # ROUTES ABOVE THE ROW
-    # INP takes the lowest level, so that only its own drops and risers reach it. VMID and CMC
-    # run over it as quiet lines, and the plate nets stay beyond the shunt columns.
+    # INP takes the lowest level, so that only its own drops and risers reach it, with the
+    # level above it left free over its length. VMID runs between it and the outputs, and CMC
+    # between the outputs and INN, as quiet lines. The plate nets stay beyond the shunt columns.
     layout.route("INP", above(1))
-    layout.route("CTOPP", above(1))
-    layout.route("INN", above(2))
-    layout.route("CTOPN", above(2))
-    layout.route("OUTN", above(3))
-    layout.route("OUTP", above(3))
-    layout.route("VMID", above(4))
+    layout.route("CTOPP", above(2))
+    layout.route("VMID", above(3))
+    layout.route("OUTN", above(4))
+    layout.route("OUTP", above(4))
     layout.route("CMC", above(5))
-    layout.route("BRIDGE", above(6))
-    layout.route("CBOTP", above(6))
-    layout.route("CBOTN", above(7))
-    layout.route("VSS", above(7), 40, 200)
-    layout.route("CRB", above(8))
+    layout.route("INN", above(6))
+    layout.route("BRIDGE", above(7))
+    layout.route("CBOTP", above(7))
+    layout.route("CTOPN", above(8))
+    layout.route("VSS", above(8), 40, 200)
+    layout.route("CBOTN", above(9))
+    layout.route("CRB", above(10))
     for bit in range(5):
-        layout.route(f"PLATE{bit}", above(9 + bit))
+        layout.route(f"PLATE{bit}", above(11 + bit))
 
     layout.check()
     return layout
