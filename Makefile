@@ -50,8 +50,10 @@ signoff: setup clkgen
 	$(SIGNOFF) run $(CONFIG)
 
 # DRAWN CORE, OUTSIDE CI UNTIL ITS LVS MATCHES ip/ca_core.spice
+# The wiring figures come from the same extraction, and are printed even when signoff fails.
 layout-signoff: setup layout
-	$(SIGNOFF) run layout/ca_core.toml
+	$(SIGNOFF) run layout/ca_core.toml; status=$$?; \
+	$(SIGNOFF) extract layout/ca_core.toml ca_core && $(PYTHON) layout/wiring.py && exit $$status
 
 clean:
 	rm -rf build

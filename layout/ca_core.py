@@ -331,10 +331,12 @@ class Layout:
         return gdstk.rectangle((x0 - 0.34, -0.34), (tap_x1 + 0.13, width + 0.34))
 
     # CAPACITORS
-    def mim(self, top, bottom, side, x0, y0, rows=1, across=1, top_outside=False, top_drop=True):
+    def mim(self, top, bottom, side, x0, y0, rows=1, across=1, top_outside=False, top_drop=True,
+            line=1.1):
         """A column of cap_mim_m3_1 plates on one met3 bottom plate. Both nets drop to their
         tracks on met4 from the lower edge, the top net on the inner side unless top_outside.
-        top_drop=False leaves the top plates to be joined across the top."""
+        top_drop=False leaves the top plates to be joined across the top. line is the gap from
+        the plate to the met4 line of the top net."""
         # Magic adds the met4-met3 overlap inside the capm to the device value, so the top plates
         # are joined by met4 lines beside the bottom plate, each reached by a short stub.
         pitch = side + 0.84
@@ -345,7 +347,7 @@ class Layout:
             cx0 = x0 + column * pitch
             outer = (column == 1) != top_outside
             via_x = cx0 + side - 0.25 if outer else cx0 + 0.25
-            line_x = x1 + 1.1 if outer else x0 - 1.1
+            line_x = x1 + line if outer else x0 - line
             for row in range(rows):
                 cy0 = y0 + row * pitch
                 self.rect(CAPM, cx0, cy0, cx0 + side, cy0 + side)
@@ -356,7 +358,7 @@ class Layout:
         if across > 1:
             self.rect(MET4, x0 - 1.3, plate_top + 0.5, x1 + 1.3, plate_top + 0.9)
         self.rect(MET3, x0 - 0.14, y0 - 1.3, x1 + 0.14, plate_top)
-        top_x = x1 + 1.1 if top_outside else x0 - 1.1
+        top_x = x1 + line if top_outside else x0 - line
         bottom_x = x0 + 0.45 if top_outside else x1 - 0.45
         if top_drop:
             self.point(top, top_x, y0, MET4)
@@ -381,6 +383,11 @@ class Layout:
             raise SystemExit(f"{net}: no points between {xmin} and {xmax}")
         xs = [x for x, _, _ in points]
         x0, x1 = min(xs) - 0.3, max(xs) + 0.3
+        # Magic loses a via2 that overlaps a via3 on the same track
+        risers = [x for x, _, layer in points if layer == MET2]
+        for drop in (x for x, _, layer in points if layer == MET4):
+            if any(abs(drop - riser) < 0.45 for riser in risers):
+                raise SystemExit(f"{net}: drop and riser meet at x = {drop}")
         for other, other_y, other_x0, other_x1 in self.tracks:
             if other != net and abs(other_y - y) < TRACK + 0.3 \
                     and other_x0 < x1 + 0.3 and x0 < other_x1 + 0.3:
@@ -561,8 +568,10 @@ def draw():
     cap_y = above(15) + 2.0
     with layout.side(0, True):
         edge = layout.mim("INP", "OUTN", FEEDBACK, 3.0, inner_y)
-        edge = layout.mim("BRIDGE", "INP", COUPLING, edge + CAP_GAP, inner_y, top_outside=True)
-        left_shunts = edge + 3.7
+        # the bridge track ends below the coupling plate, so its drop keeps 1.34 um from the capm
+        edge = layout.mim("BRIDGE", "INP", COUPLING, edge + CAP_GAP, inner_y, top_outside=True,
+                          line=2.6)
+        left_shunts = edge + 5.5
         edge = layout.columns(LEFT_COLUMNS, left_shunts, cap_y)
         edge = layout.mim("CTOPN", "CBOTN", CMFB_REFRESH, edge, cap_y) + CAP_GAP
         layout.mim("OUTN", "CMC", CMFB_SENSE, edge, cap_y)

@@ -30,5 +30,5 @@ for (layer, datatype), color in COLORS.items():
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1600, 260)
+view.save_image(png, 1800, 200)
 sys.exit(0)
