@@ -80,7 +80,7 @@ PITCH = 0.8
 DEVICE_GAP = 1.0
 DNW_GAP = 7.0        # deep n-well islands are 6.3 um apart at least
 ISLAND_GAP = 2.5
-RESET_GAP = 2.0      # pair ring to the input reset islands, which hold no n-well of another net
+RESET_GAP = 1.0      # pair ring to the input reset islands, which hold no n-well of another net
 CAP_GAP = 3.0
 
 # TRACK LEVELS
@@ -279,7 +279,7 @@ class Layout:
         outer_x0 = self.x
         outer_y0, outer_y1 = hole_y0 - 1.6, hole_y1 + 1.6
         holes = []
-        self.x = outer_x0 + (2.2 if compact else 1.6)
+        self.x = outer_x0 + (1.3 if compact else 1.6)
         for pwell, ndevices, pdevices in switches:
             if compact:
                 # one riser for A: the p device's drain strap joins the n device's in met1
@@ -305,7 +305,8 @@ class Layout:
         outer_x1 = self.x + 0.1 + 0.6
         if width is not None:
             outer_x1 = max(outer_x1, outer_x0 + width)
-        self.ring("n", nwell, outer_x0 + 0.2, outer_y0 + 0.2, outer_x1 - 0.2, outer_y1 - 0.2)
+        self.ring("n", nwell, outer_x0 + 0.2, outer_y0 + 0.2, outer_x1 - 0.2, outer_y1 - 0.2,
+                  pin_right=compact)
         outer = gdstk.rectangle((outer_x0, outer_y0), (outer_x1, outer_y1))
         for polygon in gdstk.boolean(outer, holes, "not", layer=NWELL[0], datatype=NWELL[1]):
             self.polygon(polygon)
@@ -466,13 +467,13 @@ def draw():
     def name(flip, right, left):
         return left if flip else right
 
-    # INPUT PAIR, common-centroid D A B | B A D
-    # The two B gates meet on the axis, where their landings coincide. The pair is drawn upside
-    # down, so that its gates face the INP track.
+    # INPUT PAIR, common-centroid D B A | A B D
+    # The two INP gates meet on the axis, where their landings coincide. The pair is drawn
+    # upside down, so that its gates face the INP track.
     def pair(flip):
         with layout.upside_down(PAIR_HALF[0]):
-            layout.mos("n", PAIR_HALF, "FOLDP", "INN", "TAIL", True)
             layout.mos("n", PAIR_HALF, "FOLDN", "INP", "TAIL", True)
+            layout.mos("n", PAIR_HALF, "FOLDP", "INN", "TAIL", True)
             layout.mos("n", PAIR_HALF, "VSS", "VSS", "VSS", True)
         return layout.x + 0.1
 
@@ -571,13 +572,13 @@ def draw():
         # the bridge track ends below the coupling plate, so its drop keeps 1.34 um from the capm
         edge = layout.mim("BRIDGE", "INP", COUPLING, edge + CAP_GAP, inner_y, top_outside=True,
                           line=2.6)
-        left_shunts = edge + 5.5
+        left_shunts = edge + 7.5
         edge = layout.columns(LEFT_COLUMNS, left_shunts, cap_y)
         edge = layout.mim("CTOPN", "CBOTN", CMFB_REFRESH, edge, cap_y) + CAP_GAP
         layout.mim("OUTN", "CMC", CMFB_SENSE, edge, cap_y)
     with layout.side(0, False):
         edge = layout.mim("INN", "OUTP", FEEDBACK, 3.0, inner_y)
-        right_shunts = edge + 4.0
+        right_shunts = edge + 5.0
         edge = layout.columns(RIGHT_COLUMNS, right_shunts, cap_y, top_drop=False)
         shunts_end = edge - CAP_GAP
         edge = layout.mim("CTOPP", "CBOTP", CMFB_REFRESH, edge, cap_y) + CAP_GAP
