@@ -279,7 +279,7 @@ class Layout:
         outer_x0 = self.x
         outer_y0, outer_y1 = hole_y0 - 1.6, hole_y1 + 1.6
         holes = []
-        self.x = outer_x0 + (1.3 if compact else 1.6)
+        self.x = outer_x0 + (1.45 if compact else 1.6)
         for pwell, ndevices, pdevices in switches:
             if compact:
                 # one riser for A: the p device's drain strap joins the n device's in met1
@@ -578,7 +578,7 @@ def draw():
         layout.mim("OUTN", "CMC", CMFB_SENSE, edge, cap_y)
     with layout.side(0, False):
         edge = layout.mim("INN", "OUTP", FEEDBACK, 3.0, inner_y)
-        right_shunts = edge + 5.0
+        right_shunts = edge + 5.3
         edge = layout.columns(RIGHT_COLUMNS, right_shunts, cap_y, top_drop=False)
         shunts_end = edge - CAP_GAP
         edge = layout.mim("CTOPP", "CBOTP", CMFB_REFRESH, edge, cap_y) + CAP_GAP
