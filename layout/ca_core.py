@@ -64,7 +64,8 @@ LEFT_COLUMNS = [("VMID", SHUNT, 9, 2)] * 2 + [
     ("PLATE4", UNIT, 8, 2), ("PLATE3", UNIT, 8, 1), ("PLATE2", UNIT, 4, 1),
     ("PLATE1", UNIT, 2, 1), ("PLATE0", UNIT, 1, 1),
 ]
-RIGHT_COLUMNS = [("VMID", SHUNT, 9, 2)] * 8   # 86 fixed units, 31 trim units, 180 shunt plates
+RIGHT_COLUMNS = [("VMID", SHUNT, 9, 2)] * 8
+# 86 fixed units, 31 trim units and 180 shunt plates in all
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "CRB", "VMID", "TRIM4", "TRIM3", "TRIM2", "TRIM1",
          "TRIM0", "RST", "RSTB", "CM", "CMB", "VBN", "VBNC", "VBPC", "VBP", "PD", "VDD", "VSS"]
@@ -283,12 +284,12 @@ class Layout:
         for pwell, ndevices, pdevices in switches:
             if compact:
                 # one riser for A: the p device's drain strap joins the n device's in met1
-                holes.append(self.tight_hole(ndevices))
+                hole, strap_end = self.tight_hole(ndevices)
+                holes.append(hole)
                 (device,) = pdevices
                 width = finger_width(device)
-                joint = self.x - DEVICE_GAP
                 x0, _, _ = self.mos(*device, drain_pin=False)
-                self.rect(MET1, joint, width + 0.35, x0 + device[1][1] + SD, width + 0.64)
+                self.rect(MET1, strap_end, width + 0.35, x0 + device[1][1] + SD, width + 0.64)
                 continue
             hole_x0 = self.x
             ring_x0 = hole_x0 + 0.3
@@ -316,10 +317,10 @@ class Layout:
     def tight_hole(self, ndevices):
         """The hole of a switch on a high-impedance node: each hole is a junction to the deep
         n-well and a wiring load on its net in the extraction, so it only just holds the n device
-        and a p tap beside the drain, joined in li."""
+        and a p tap beside the drain, joined in li. Returns the hole and the drain strap's end."""
         (device,) = ndevices
         hole_x0 = self.x
-        self.x = hole_x0 + 0.34 - 0.6
+        self.x = hole_x0 + 0.34 - 0.6    # n diffusion 0.34 inside the hole
         x0, x1, width = self.mos(*device)
         tap_x0 = x1 + 0.27
         tap_x1 = tap_x0 + TAP_WIDTH
@@ -329,7 +330,7 @@ class Layout:
         first, last = self.contacts(center, 0, width)
         self.rect(LI, x1 - SD / 2 - 0.085, first - 0.08, center + 0.085, last + 0.08)
         self.x = max(self.x, tap_x1 + 0.13 + 1.0)
-        return gdstk.rectangle((x0 - 0.34, -0.34), (tap_x1 + 0.13, width + 0.34))
+        return gdstk.rectangle((x0 - 0.34, -0.34), (tap_x1 + 0.13, width + 0.34)), x1 + 1.26
 
     # CAPACITORS
     def mim(self, top, bottom, side, x0, y0, rows=1, across=1, top_outside=False, top_drop=True,
@@ -374,7 +375,7 @@ class Layout:
         return x
 
     # ROUTES
-    def route(self, net, y, xmin=-math.inf, xmax=math.inf, label=None):
+    def route(self, net, y, xmin=-math.inf, xmax=math.inf):
         """One met3 track at y for the net's points between xmin and xmax: met2 risers from the
         devices and met4 drops from the capacitors."""
         # tracks below the row take device pins only; the capacitors drop to tracks above it
@@ -384,7 +385,7 @@ class Layout:
             raise SystemExit(f"{net}: no points between {xmin} and {xmax}")
         xs = [x for x, _, _ in points]
         x0, x1 = min(xs) - 0.3, max(xs) + 0.3
-        # Magic loses a via2 that overlaps a via3 on the same track
+        # A via2 that overlapped a via3 on one track was lost in Magic's extraction.
         risers = [x for x, _, layer in points if layer == MET2]
         for drop in (x for x, _, layer in points if layer == MET4):
             if any(abs(drop - riser) < 0.45 for riser in risers):
@@ -397,27 +398,25 @@ class Layout:
         self.rect(MET3, x0, y - TRACK / 2, x1, y + TRACK / 2)
         if net in PORTS and net not in self.labelled:
             self.labelled.add(net)
-            at = label if label is not None else (x0 + x1) / 2
-            self.cell.add(gdstk.Label(net, (snap(at), snap(y)),
+            self.cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap(y)),
                                       layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
-        vias = []
+        last_via = -math.inf
         for x, point_y, layer in sorted(points):
             self.joined.add((net, x, point_y, layer))
-            # risers of one net that overlap share the via of the first
-            shared = bool(vias) and x - vias[-1] < 0.5
-            if not shared:
-                vias.append(x)
             if layer == MET4:
                 if point_y < y:
                     raise SystemExit(f"{net}: drop at x = {x} below its track")
                 self.rect(MET4, x - 0.2, y - 0.2, x + 0.2, point_y)
                 self.square(VIA3, x, y, 0.2)
-            elif y > point_y:
+                continue
+            if y > point_y:
                 self.rect(MET2, x - PIN / 2, point_y - PIN / 2, x + PIN / 2, y + 0.185)
             else:
                 self.rect(MET2, x - PIN / 2, y - 0.185, x + PIN / 2, point_y + PIN / 2)
-            if layer == MET2 and not shared:
+            # risers of one net that overlap share one via2
+            if x - last_via >= 0.5:
                 self.square(VIA2, x, y, 0.2)
+                last_via = x
 
     def check(self):
         for layer, space, name in ((MET2, 0.5, "met2 risers"), (MET4, 0.75, "met4 drops")):
@@ -547,7 +546,7 @@ def draw():
     with layout.side(decap_x, True):
         x = layout.island("n", "VSS", [("n", DECAP_HALF, "VSS", "VBN", "VSS", False, 2)])
 
-    # TRIM GATES, on the left beyond the bridge's own end of the row
+    # TRIM GATES, at the left end of the row
     # Each bit drives its plate to CRB when set and to VMID when clear, with bodies on the rails.
     with layout.side(x + ISLAND_GAP, True):
         x = layout.island("n", "VSS", [
@@ -572,13 +571,14 @@ def draw():
         # the bridge track ends below the coupling plate, so its drop keeps 1.34 um from the capm
         edge = layout.mim("BRIDGE", "INP", COUPLING, edge + CAP_GAP, inner_y, top_outside=True,
                           line=2.6)
+        # the shunt drops keep clear of the VMID risers of the reset islands below them
         left_shunts = edge + 7.5
         edge = layout.columns(LEFT_COLUMNS, left_shunts, cap_y)
         edge = layout.mim("CTOPN", "CBOTN", CMFB_REFRESH, edge, cap_y) + CAP_GAP
         layout.mim("OUTN", "CMC", CMFB_SENSE, edge, cap_y)
     with layout.side(0, False):
         edge = layout.mim("INN", "OUTP", FEEDBACK, 3.0, inner_y)
-        right_shunts = edge + 5.3
+        right_shunts = edge + 5.3    # clear of the XRINN risers
         edge = layout.columns(RIGHT_COLUMNS, right_shunts, cap_y, top_drop=False)
         shunts_end = edge - CAP_GAP
         edge = layout.mim("CTOPP", "CBOTP", CMFB_REFRESH, edge, cap_y) + CAP_GAP
@@ -621,7 +621,7 @@ def draw():
     layout.route("BRIDGE", above(7))
     layout.route("CBOTP", above(7))
     layout.route("CTOPN", above(8))
-    layout.route("VSS", above(8), 40, 200)
+    layout.route("VSS", above(8), 40, 200)    # Ch to the right NMOS island
     layout.route("CBOTN", above(9))
     layout.route("CRB", above(10))
     for bit in range(5):
