@@ -9,7 +9,7 @@ import gdstk
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnum]?)f?$", re.IGNORECASE)
 
-# BUDGETS (fF), from the review of the drawn core
+# BUDGETS (fF)
 TOTAL_LIMITS = {"INP": 10.0, "OUTP": 60.0, "OUTN": 60.0}
 TO_INP_LIMIT = 0.02
 SWITCHED = [f"xnet_plate{bit}" for bit in range(5)] + ["CRB"]
@@ -29,7 +29,7 @@ def read_couplings(path):
         sys.exit(f"wiring: {path} is missing; run 'signoff extract layout/ca_core.toml ca_core'")
     pairs = collections.Counter()
     for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line[:1].upper() == "C":
+        if line[:1].upper() != "C":
             continue
         fields = line.split()
         value = farads(fields[3]) if len(fields) == 4 else None
