@@ -300,7 +300,7 @@ class Layout:
             ring_x1 = self.x + 0.7
             self.ring("p", pwell, ring_x0, bottom, ring_x1, top, pin_right=True)
             holes.append(gdstk.rectangle((hole_x0, hole_y0), (ring_x1 + 0.3, hole_y1)))
-            self.x = ring_x1 + 0.6
+            self.x = ring_x1 + (0.6 if pdevices else 1.6)    # n-well between holes
             for device in pdevices:
                 self.mos(*device)
         outer_x1 = self.x + 0.1 + 0.6
@@ -532,11 +532,22 @@ def draw():
     x = halves(layout, x + DNW_GAP, pmos)
 
     # CMFB REFRESH SWITCHES
-    for nwell, a, b, g, gb in (("VMID", "CTOP", "VMID", "CMB", "CM"),
-                               ("CMC", "CBOT", "CMC", "CM", "CMB"),
-                               ("VBN", "CBOT", "VBN", "CMB", "CM")):
-        x = halves(layout, x + DNW_GAP, lambda flip: layout.isolated(
-            nwell, [reset_switch(a + name(flip, "P", "N"), b, g, gb)]))
+    # The n devices sit in p-well holes over a deep n-well on VDD, so that every hole stays
+    # reversed whatever the outputs do, and the p devices in n-wells of their own body nets.
+    def refresh(flip):
+        top, bottom = "CTOP" + name(flip, "P", "N"), "CBOT" + name(flip, "P", "N")
+        edge = layout.isolated("VDD", [
+            (top, [("n", RESET_N, top, "CMB", "VMID", True)], []),
+            (bottom, [("n", RESET_N, bottom, "CM", "CMC", True),
+                      ("n", RESET_N, bottom, "CMB", "VBN", True)], [])])
+        gap = DNW_GAP
+        for a, b, gb in ((top, "VMID", "CM"), (bottom, "CMC", "CMB"), (bottom, "VBN", "CM")):
+            layout.x = edge + gap
+            edge = layout.island("p", b, [("p", RESET_P, a, gb, b, True)])
+            gap = ISLAND_GAP
+        return edge
+
+    x = halves(layout, x + DNW_GAP, refresh)
 
     # BIAS DECOUPLING, with the power-down clamp on the right
     decap_x = x + DNW_GAP
