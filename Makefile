@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 # the benches that signoff starts as python3 find the venv first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup run check test signoff tables review clean layout layout-image layout-signoff
+.PHONY: all setup run check test signoff tables review clean layout layout-image layout-signoff wiring
 
 all: clkgen
 
@@ -41,7 +41,7 @@ run: setup clkgen
 	@echo "plot: build/run/sine_tt.png"
 
 # WHAT CI RUNS
-check: setup clkgen layout test signoff
+check: setup clkgen layout test wiring signoff
 
 test: setup
 	$(PYTHON) -m pytest
@@ -56,7 +56,12 @@ signoff: setup clkgen layout
 
 # DRAWN CORE ALONE
 layout-signoff: setup layout
-	$(SIGNOFF) run signoff/ca_core.toml
+	$(SIGNOFF) run signoff/ca_core.toml; status=$$?; $(MAKE) --no-print-directory wiring && exit $$status
+
+# the extraction's wiring on INP and the outputs, and the couplings onto INP, against their budgets
+wiring: setup layout
+	$(SIGNOFF) extract signoff/ca_core.toml ca_core
+	$(PYTHON) layout/wiring.py
 
 clean:
 	rm -rf build
