@@ -8,9 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from sanquil.measure import MeasureError, settled_output
-from sanquil.noise import (BOLTZMANN, device_densities, folded_density, group_terms, mim_corner, read_noise_raw,
-                           sampling_density, subckt_mim_total)
-from sanquil.spice import LPF_RATIO, ROOT, TIMEOUT_S, Corner, Run, run_deck, simulate_all
+from sanquil.netlist import flat_devices
+from sanquil.noise import (BOLTZMANN, cmfb_caps, core_noise_names, device_densities, folded_density, group_terms,
+                           mim_corner, read_noise_raw, sampling_density, subckt_mim_total)
+from sanquil.spice import CODE_BITS, LPF_RATIO, ROOT, TIMEOUT_S, Corner, Run, run_deck, simulate_all
 
 SAMPLE_RATE = 2e6                 # window samples per second
 CARRIER_HZ = 1e6
@@ -23,12 +24,14 @@ LOW_FF, HIGH_FF = 20.7, 30.7
 LEVEL = 7e-6
 FIT_START = 2e-6
 MIN_GAIN = 5e12                   # V/F, a fifth of the design's gain
+REFRESH_HZ = 10e3                 # the signal and refresh transfers
 
-# A device goes to the first row that matches its name.
+# A device goes to the first row that matches its name. The core's devices are named ca.ROLE.PATH by
+# what they connect to (sanquil.noise.core_role).
 TERMS = [
-    (r"^m\.xota\.xm[12]\.", "pair_thermal", "pair_flicker"),
-    (r"^m\.xota\.xm3s?\.|^m\.xbias\.|^r\.xbias\.|^m\.xcmfb\.", "converted_common_mode", None),
-    (r"^m\.xota\.|^m\.xnet\.", "ca_sources", None),
+    (r"^ca\.pair_in[pn]\.", "pair_thermal", "pair_flicker"),
+    (r"^ca\.(tail|cmfb)\.|^m\.xbias\.|^r\.xbias\.", "converted_common_mode", None),
+    (r"^ca\.", "ca_sources", None),
     (r"^m\.xdemod\.|^m\.xpart", "window_switches", None),
     (r"^m\.xvmid\.|^r\.xvmid\.|^m\.xcarrier\.|^r", "vmid_references", None),
 ]
@@ -58,12 +61,13 @@ Xcarrier {car} {carb} vrefh vrefl plate crb vdd 0 carrier
 Vsignal plate plate_cs dc 0 ac 1
 Csensor plate_cs sense 25.7f
 Cparasitic sense 0 10f
-Xota sense inn ca_outp ca_outn cmc vbn vbnc vbpc vbp vdd 0 ca_ota
-Xnet sense inn ca_outp ca_outn crb vmid on off off off off off on vdd 0 ca_network
-Xcmfb ca_outp ca_outn cmc_sense vmid vbn off on off 0 ca_cmfb
+Xca sense inn ca_outp ca_outn crb vmid {trim} off on off on vbn vbnc vbpc vbp pd vdd 0 ca_core
 
 * A step of the sense-cap voltage, as a refresh leaves it
-Vrefresh cmc_sense cmc dc 0 ac 0
+* A source in series with the sense caps cannot be placed in a flat core, so each sense cap gets
+* the current that a unit step in series with it drives, j w Cs at 10 kHz, from CMC to its output.
+Irefresh_p xca.cmc ca_outp dc 0 ac 0 90
+Irefresh_n xca.cmc ca_outn dc 0 ac 0 90
 
 * DEMODULATOR AND LPF INPUT PARTS
 Xdemod ca_outp ca_outn lp_inp lp_inn {w1} {w1b} {w2} {w2b} vdd 0 demod
@@ -77,7 +81,7 @@ Xdemod ca_outp ca_outn lp_inp lp_inn {w1} {w1b} {w2} {w2b} vdd 0 demod
 Rdcp ca_outn sense 1T noisy=0
 Rdcn ca_outp inn 1T noisy=0
 Ecm cmset 0 vol='(v(ca_outp) + v(ca_outn)) / 2 - v(vmid) + v(vbn)'
-Rcm cmset cmc 10Meg noisy=0
+Rcm cmset xca.cmc 10Meg noisy=0
 
 .control
 set num_threads=1
@@ -94,14 +98,16 @@ let signal_im = imag(signal)
 echo "signal_re = $&signal_re"
 echo "signal_im = $&signal_im"
 alter Vsignal ac = 0
-alter Vrefresh ac = 1
+alter @Irefresh_p[acmag] = {refresh_p}
+alter @Irefresh_n[acmag] = {refresh_n}
 ac lin 1 10k 10k
 let refresh = v(lp_inp) - v(lp_inn)
 let refresh_re = real(refresh)
 let refresh_im = imag(refresh)
 echo "refresh_re = $&refresh_re"
 echo "refresh_im = $&refresh_im"
-alter Vrefresh ac = 0
+alter @Irefresh_p[acmag] = 0
+alter @Irefresh_n[acmag] = 0
 alter Vsignal ac = 1
 
 * closed-loop bandwidth into the parts
@@ -141,11 +147,18 @@ def parts_text(sizes):
     return "\n".join(lines)
 
 
-def run_window(corner, phase, parts):
+def trim_nodes(code):
+    return " ".join("on" if (code >> bit) & 1 else "off" for bit in reversed(range(CODE_BITS)))
+
+
+def run_window(corner, phase, parts, sense):
     folder = corner.folder / f"noise_{phase}"
     folder.mkdir(parents=True, exist_ok=True)
+    admittance = [2 * np.pi * REFRESH_HZ * capacitance for capacitance in sense]
     deck = WINDOW_DECK.format(phase=phase, header=corner.header, netlist=corner.netlist, parts=parts,
-                              lines=ODD_LINES, top=2 * ODD_LINES - 1, **STATES[phase])
+                              trim=trim_nodes(corner.design.code), refresh_p=f"{admittance[0]:.6e}",
+                              refresh_n=f"{admittance[1]:.6e}", lines=ODD_LINES, top=2 * ODD_LINES - 1,
+                              **STATES[phase])
     (folder / "window.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "window.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=TIMEOUT_S)
@@ -183,27 +196,32 @@ def main():
 
     # CHARGE AMPLIFIER IN BOTH WINDOWS, FOLDED
     parts = parts_text(part_sizes(netlist))
+    _, core = flat_devices(netlist, "ca_core")
+    sense_sides, refresh_cap = cmfb_caps(core, cap_corner)
     terms = {}
     refresh = 0j
     time_constants = []
     pair_lines = {}
     for phase in ("w1", "w2"):
-        figures, frequency, devices = run_window(corner, phase, parts)
+        figures, frequency, devices = run_window(corner, phase, parts, sense_sides)
+        devices = core_noise_names(devices, core)
         for term, psd in group_terms(devices, TERMS).items():
             psd = np.broadcast_to(psd, frequency.shape)
             terms[term] = terms.get(term, 0.0) + folded_density(frequency, psd, HALF_SLOT, CARRIER_HZ) / 2
         refresh += complex(figures["refresh_re"], figures["refresh_im"]) / 2
         time_constants.append(1 / (2 * np.pi * figures["bandwidth_hz"]))
         for name, parts_psd in devices.items():
-            if phase == "w1" and re.match(r"m\.xota\.xm[12]\.", name):
-                pair_lines[name] = parts_psd
+            found = re.match(r"ca\.pair_(in[pn])\.", name)
+            if phase == "w1" and found:
+                side = pair_lines.setdefault(found.group(1), {"thermal": 0.0, "flicker": 0.0})
+                for kind in side:
+                    side[kind] = side[kind] + parts_psd[kind][0]
     switches = terms.pop("window_switches")
 
     # CMFB REFRESH IN RESET
     # The step is held through both windows and cancels in the demodulator except for the
     # difference of its transfer between W1 and W2.
-    sense = subckt_mim_total(netlist, "ca_cmfb", "XCS", cap_corner, 2) / 2
-    refresh_cap = subckt_mim_total(netlist, "ca_cmfb", "XCR", cap_corner, 2) / 2
+    sense = sum(sense_sides) / 2
     step_variance = kt * refresh_cap / (refresh_cap + sense) ** 2
     terms["cmfb_refresh"] = 2 * step_variance * abs(refresh) ** 2 / CARRIER_HZ
 
@@ -230,10 +248,9 @@ def main():
     print(f"ca_window_tau_ns = {tau * 1e9:.2f}")
     print(f"precharge_residue_pct = {residue * 100:.2f}")
     print(f"cmfb_refresh_uncancelled_v_per_v = {abs(refresh):.3g}")
-    for name, parts_psd in sorted(pair_lines.items()):
-        device = name.split(".")[2]
-        print(f"pair_{device}_thermal_1mhz_nv_rthz = {np.sqrt(parts_psd['thermal'][0]) * 1e9:.3f}")
-        print(f"pair_{device}_flicker_1mhz_nv_rthz = {np.sqrt(parts_psd['flicker'][0]) * 1e9:.3f}")
+    for side, parts_psd in sorted(pair_lines.items()):
+        print(f"pair_{side}_thermal_1mhz_nv_rthz = {np.sqrt(parts_psd['thermal']) * 1e9:.3f}")
+        print(f"pair_{side}_flicker_1mhz_nv_rthz = {np.sqrt(parts_psd['flicker']) * 1e9:.3f}")
     for name, psd in terms.items():
         print(f"{name}_zf_rthz = {to_zf(psd):.4f}")
     print(f"window_switches_in_lpf_parts_zf_rthz = {to_zf(switches):.4f}")

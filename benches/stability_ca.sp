@@ -1,6 +1,7 @@
 * ca_core loop stability: differential and common-mode loop gain by a Tian probe in the hold configuration
 .include $ROOT/ip/ca_core.spice
 .include $ROOT/ip/bias.spice
+.include ca_core_probed.spice
 
 * BEGIN CIRCUIT
 Vsca_dd sca_vdd 0 {vdd}
@@ -20,17 +21,17 @@ Rsca_crb sca_crbsrc sca_crb 100
 Csca_s sca_plate sca_inp 25.7f
 Csca_p sca_inp 0 10f
 
-* amplifier, probes between its outputs and everything they drive
-Xsca_ota sca_inp sca_inn sca_ap sca_an sca_cmc sca_vbn sca_vbnc sca_vbpc sca_vbp sca_vdd 0 ca_ota
+* amplifier in hold: reset open, mid trim code, CMFB caps as a continuous divider
+* The probes sit between the OTA's output cascodes and everything else on OUTP and OUTN.
+* stability.py writes ca_core_probed.spice, the corner's ca_core flattened with the cascodes'
+* side of each output on a port of its own.
+Xsca_core sca_inp sca_inn sca_outp sca_outn sca_crb sca_vmid sca_on sca_off sca_off sca_off sca_off
++ sca_off sca_on sca_on sca_off sca_vbn sca_vbnc sca_vbpc sca_vbp sca_pd sca_vdd 0 sca_ap sca_an
++ ca_core_probed
 Vsca_zp sca_outp sca_ap dc 0 ac 0
 Vsca_zn sca_outn sca_an dc 0 ac 0
 Isca_zp 0 sca_ap dc 0 ac 0
 Isca_zn 0 sca_an dc 0 ac 0
-
-* network in hold: reset open, mid trim code, CMFB caps as a continuous divider
-Xsca_net sca_inp sca_inn sca_outp sca_outn sca_crb sca_vmid sca_on sca_off sca_off sca_off sca_off
-+ sca_off sca_on sca_vdd 0 ca_network
-Xsca_cmfb sca_outp sca_outn sca_cmc sca_vmid sca_vbn sca_on sca_off sca_pd 0 ca_cmfb
 
 * DC operating point only
 * The inputs and the CMFB node have no DC path in hold, so teraohm paths and a CM level shift
@@ -41,7 +42,7 @@ Rsca_dcpm sca_inp sca_vmid 1T
 Rsca_dcn sca_outp sca_inn 1T
 Rsca_dcnm sca_inn sca_vmid 1T
 Esca_cm sca_cmset 0 vol='(v(sca_outp) + v(sca_outn)) / 2 - v(sca_vmid) + v(sca_vbn)'
-Rsca_cm sca_cmset sca_cmc 10Meg
+Rsca_cm sca_cmset xsca_core.cmc 10Meg
 
 * window load, the demodulator's resistance and three 7.3 pF parts a side, opened for the unloaded case
 Rsca_lp sca_outp sca_lpfp 500

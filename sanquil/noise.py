@@ -4,6 +4,7 @@ import re
 import numpy as np
 
 from .measure import MeasureError
+from .netlist import mim_total
 
 BOLTZMANN = 1.380649e-23
 
@@ -136,3 +137,78 @@ def group_terms(devices, groups):
         else:
             terms[term] = terms[term] + parts["total"]
     return terms
+
+
+# ROLES OF THE CHARGE AMPLIFIER'S DEVICES
+# Roles follow what a device's gate and channel are connected to, so that the schematic and a flat
+# extraction, whose devices are renumbered and split into fingers, give the same terms.
+CMFB_GATES = ("cm", "cmb", "pd")
+
+
+def core_role(device):
+    """pair_inp, pair_inn, tail, cmfb or other, for one device of the flat ca_core."""
+    if not device.is_mos:
+        return "other"
+    gate = device.gate.lower()
+    if gate in ("inp", "inn"):
+        return f"pair_{gate}"
+    if gate == "vbn" and device.drain.lower() != device.source.lower():
+        return "tail"
+    if gate in CMFB_GATES:
+        return "cmfb"
+    return "other"
+
+
+def core_noise_names(devices, core_devices, instance="xca"):
+    """Device densities with the core's own renamed ca.ROLE.PATH, every other device as it was.
+
+    ngspice names a kit device of the core m.INSTANCE.PATH.LEAF (r. for a resistor); one that the
+    flat core does not hold fails.
+    """
+    by_path = {device.name: device for device in core_devices}
+    renamed = {}
+    for name, parts in devices.items():
+        found = re.match(rf"^[mr]\.{instance}\.(.+)\.[^.]+$", name)
+        if not found:
+            if f".{instance}." in f".{name}":
+                raise MeasureError(f"no noise role for {name}")
+            renamed[name] = parts
+            continue
+        device = by_path.get(found.group(1))
+        if device is None:
+            raise MeasureError(f"{name} is no device of the flat ca_core")
+        renamed[f"ca.{core_role(device)}.{found.group(1)}"] = parts
+    return renamed
+
+
+def switched_nets(devices, net, gates=("cm", "cmb")):
+    """Nets that the channel of a MOS gated by one of `gates` joins to `net`."""
+    found = set()
+    for device in devices:
+        if not device.is_mos or device.gate.lower() not in gates:
+            continue
+        ends = (device.drain.lower(), device.source.lower())
+        if net.lower() in ends:
+            found.update(end for end in ends if end != net.lower())
+    return found
+
+
+def cmfb_caps(devices, corner):
+    """Sense and refresh capacitance of one CMFB side (F), from the flat core's MIM devices.
+
+    Sense caps join an output to CMC. Refresh caps have a plate that a CMFB switch joins to CMC.
+    """
+    density, edge = MIM[corner]
+    sides = []
+    for output in ("outp", "outn"):
+        sense = [device for device in devices if device.is_mim
+                 and {node.lower() for node in device.nodes} == {output, "cmc"}]
+        sides.append(sense)
+    plates = switched_nets(devices, "cmc")
+    refresh = [device for device in devices if device.is_mim
+               and "cmc" not in {node.lower() for node in device.nodes}
+               and plates & {node.lower() for node in device.nodes}]
+    if not all(sides) or len(refresh) < 2:
+        raise MeasureError(f"the core's CMFB shows {len(sides[0])} and {len(sides[1])} sense caps and "
+                           f"{len(refresh)} refresh caps")
+    return [mim_total(side, density, edge) for side in sides], mim_total(refresh, density, edge) / 2
