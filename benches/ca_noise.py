@@ -2,6 +2,7 @@ import argparse
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -9,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from sanquil.measure import MeasureError
-from sanquil.noise import device_densities, folded_density, group_terms, read_noise_raw
+from sanquil.netlist import flat_devices, subckt_text
+from sanquil.noise import core_noise_names, device_densities, folded_density, group_terms, read_noise_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 CARRIER_HZ = 1e6
@@ -22,10 +24,11 @@ PLATE_STEP = 0.5
 # Three 7.3 pF parts a side, top plate on the LPF input and bottom plate on VMID, as in a window.
 PART_W = 60.27
 
+# The core's devices are named ca.ROLE.PATH by what they connect to (sanquil.noise.core_role).
 TERMS = [
-    (r"^m\.xota\.xm[12]\.", "pair_thermal", "pair_flicker"),
-    (r"^m\.xota\.xm3\.|^m\.xbias\.|^r\.xbias\.|^m\.xcmfb\.", "common_mode", None),
-    (r"^m\.xota\.|^m\.xnet\.|^m\.xicm\.", "ca_other", None),
+    (r"^ca\.pair_in[pn]\.", "pair_thermal", "pair_flicker"),
+    (r"^ca\.(tail|cmfb)\.|^m\.xbias\.|^r\.xbias\.", "common_mode", None),
+    (r"^ca\.", "ca_other", None),
     (r"^m\.xdemod\.|^m\.xpart", "window_switches", None),
     (r"^m\.xvmid\.|^r\.xvmid\.|^m\.xcarrier\.|^r", "references", None),
 ]
@@ -54,9 +57,7 @@ Xcarrier {car} {carb} vrefh vrefl plate crb vdd 0 carrier
 Vsignal plate plate_cs dc 0 ac 1
 Csensor plate_cs sense 25.7f
 Cparasitic sense 0 10f
-Xota sense inn ca_outp ca_outn cmc vbn vbnc vbpc vbp vdd 0 ca_ota
-Xnet sense inn ca_outp ca_outn crb vmid on off off off off off on vdd 0 {network}
-Xcmfb ca_outp ca_outn cmc vmid vbn off on off 0 ca_cmfb
+Xca sense inn ca_outp ca_outn crb vmid {trim} off on off on vbn vbnc vbpc vbp pd vdd 0 {core}
 
 * DEMODULATOR AND PARTS
 Xdemod ca_outp ca_outn lp_inp lp_inn {w1} {w1b} {w2} {w2b} vdd 0 demod
@@ -70,7 +71,7 @@ Xdemod ca_outp ca_outn lp_inp lp_inn {w1} {w1b} {w2} {w2b} vdd 0 demod
 Rdcp ca_outn sense 1T noisy=0
 Rdcn ca_outp inn 1T noisy=0
 Ecm cmset 0 vol='(v(ca_outp) + v(ca_outn)) / 2 - v(vmid) + v(vbn)'
-Rcm cmset cmc 10Meg noisy=0
+Rcm cmset xca.cmc 10Meg noisy=0
 
 .control
 set num_threads=1
@@ -100,24 +101,37 @@ def parts_text():
     return "\n".join(lines)
 
 
-def balanced_network(core_text, feedback_w, balance_w):
-    """ca_network with the hold capacitor replaced by a capacitor matched to INP's total."""
-    block = re.search(r"\.subckt ca_network\b.*?\.ends ca_network", core_text, re.S).group(0)
-    changed = block.replace(".subckt ca_network", ".subckt ca_network_balanced")
-    changed = changed.replace(".ends ca_network", ".ends ca_network_balanced")
-    changed = re.sub(r"^(XCF[PN] \S+ \S+ \S+) W=\S+ L=\S+", rf"\1 W={feedback_w} L={feedback_w}", changed,
-                     flags=re.M)
-    changed, count = re.subn(r"^XCH INN VSS \S+ W=\S+ L=\S+", f"XCB INN VSS sky130_fd_pr__cap_mim_m3_1 "
-                             f"W={balance_w} L={balance_w}", changed, flags=re.M)
-    if count != 1:
-        raise MeasureError("ca_network has no XCH to replace")
-    return changed
+def balanced_core(core_text, feedback_w, balance_w):
+    """The flat ca_core with the hold capacitor replaced by a capacitor matched to INP's total.
+
+    The feedback caps join INP to OUTN and INN to OUTP, and the hold cap joins INN to VSS.
+    """
+    ports, devices = flat_devices(core_text, "ca_core")
+    sizes = {frozenset(("inp", "outn")): feedback_w, frozenset(("inn", "outp")): feedback_w,
+             frozenset(("inn", "vss")): balance_w}
+    changed = []
+    found = dict.fromkeys(sizes, 0)
+    for device in devices:
+        plates = frozenset(node.lower() for node in device.nodes)
+        if device.is_mim and plates in sizes:
+            size = sizes[plates]
+            found[plates] += 1
+            device = replace(device, values=f"w={size} l={size}")
+        changed.append(device)
+    if any(count != 1 for count in found.values()):
+        raise MeasureError(f"expected one feedback cap a side and one hold cap in ca_core, found "
+                           f"{sorted(found.values())}")
+    return subckt_text("ca_core_balanced", ports, changed)
 
 
-def run_window(folder, header, cells, variant, phase):
+def trim_nodes(code):
+    return " ".join("on" if (code >> bit) & 1 else "off" for bit in (4, 3, 2, 1, 0))
+
+
+def run_window(folder, header, cells, variant, phase, code):
     folder.mkdir(parents=True, exist_ok=True)
-    network = "ca_network" if variant == "held" else "ca_network_balanced"
-    deck = DECK.format(variant=variant, phase=phase, header=header, cells=cells, network=network,
+    core = "ca_core" if variant == "held" else "ca_core_balanced"
+    deck = DECK.format(variant=variant, phase=phase, header=header, cells=cells, core=core, trim=trim_nodes(code),
                        parts=parts_text(), lines=ODD_LINES, top=2 * ODD_LINES - 1, **STATES[phase])
     (folder / "window.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "window.sp"], cwd=folder, capture_output=True, text=True,
@@ -136,14 +150,20 @@ def main():
     parser.add_argument("--variant", choices=("held", "balanced"), default="held")
     parser.add_argument("--feedback-w", type=float, default=2.086)
     parser.add_argument("--balance-w", type=float, default=8.0)
+    parser.add_argument("--code", type=int, choices=range(32), default=16, metavar="0..31")
+    parser.add_argument("--core", default=str(ROOT / "ip" / "ca_core.spice"),
+                        help="the ca_core netlist, schematic or extracted")
     parser.add_argument("--devices", type=int, default=0, help="print the largest devices too")
     parser.add_argument("--out", default=str(ROOT / "build" / "ca_noise"))
     arguments = parser.parse_args()
 
-    core = (ROOT / "ip" / "ca_core.spice").read_text()
+    core = Path(arguments.core).read_text()
+    _, core_devices = flat_devices(core, "ca_core")
     cells = [core] + [(ROOT / "ip" / f"{name}.spice").read_text() for name in ("bias", "vmid", "carrier", "demod")]
     if arguments.variant == "balanced":
-        cells.append(balanced_network(core, arguments.feedback_w, arguments.balance_w))
+        balanced = balanced_core(core, arguments.feedback_w, arguments.balance_w)
+        cells.append(balanced)
+        _, core_devices = flat_devices(balanced, "ca_core_balanced")
     header = Path(arguments.header).resolve()
     base = Path(arguments.out) / f"{header.stem}_{arguments.variant}"
 
@@ -154,9 +174,9 @@ def main():
     first_line = {}
     for phase in ("w1", "w2"):
         transfer, frequency, densities = run_window(base / phase, header, "\n".join(cells),
-                                                    arguments.variant, phase)
+                                                    arguments.variant, phase, arguments.code)
         gains.append(transfer)
-        devices = device_densities(densities)
+        devices = core_noise_names(device_densities(densities), core_devices)
         for name, parts in devices.items():
             psd = np.broadcast_to(parts["total"], frequency.shape)
             by_device[name] = by_device.get(name, 0.0) + folded_density(frequency, psd, HALF_SLOT, CARRIER_HZ) / 2
@@ -165,15 +185,15 @@ def main():
             psd = np.broadcast_to(psd, frequency.shape)
             folded[term] = folded.get(term, 0.0) + folded_density(frequency, psd, HALF_SLOT, CARRIER_HZ) / 2
         if phase == "w1":
-            first_line = {name: parts for name, parts in devices.items() if re.match(r"m\.xota\.xm1\.", name)}
+            first_line = {kind: sum(parts[kind][0] for name, parts in devices.items()
+                                    if name.startswith("ca.pair_inp.")) for kind in ("thermal", "flicker")}
 
     # Q/Cf per farad of Cs - Cr: the window's sample is the plate transfer over Cs times half the step
     gain = PLATE_STEP * np.mean(gains) / CS / 2
     print(f"estimate from .noise in each window, {arguments.variant} input, parts of 7.3 pF a side")
     print(f"gain_mv_ff = {gain * 1e-12:.4f}")
-    for name, parts in first_line.items():
-        print(f"pair_device_thermal_1mhz_nv_rthz = {np.sqrt(parts['thermal'][0]) * 1e9:.3f}")
-        print(f"pair_device_flicker_1mhz_nv_rthz = {np.sqrt(parts['flicker'][0]) * 1e9:.3f}")
+    print(f"pair_inp_thermal_1mhz_nv_rthz = {np.sqrt(first_line['thermal']) * 1e9:.3f}")
+    print(f"pair_inp_flicker_1mhz_nv_rthz = {np.sqrt(first_line['flicker']) * 1e9:.3f}")
     total = 0.0
     for term, psd in folded.items():
         print(f"{term}_zf_rthz = {np.sqrt(psd) / gain * 1e21:.4f}")
