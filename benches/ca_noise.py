@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from sanquil.measure import MeasureError
-from sanquil.netlist import flat_devices, subckt_text
+from sanquil.netlist import flat_devices, require_nets, subckt_text
 from sanquil.noise import core_noise_names, device_densities, folded_density, group_terms, read_noise_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -159,6 +159,7 @@ def main():
 
     core = Path(arguments.core).read_text()
     _, core_devices = flat_devices(core, "ca_core")
+    require_nets(core_devices, "cmc")
     cells = [core] + [(ROOT / "ip" / f"{name}.spice").read_text() for name in ("bias", "vmid", "carrier", "demod")]
     if arguments.variant == "balanced":
         balanced = balanced_core(core, arguments.feedback_w, arguments.balance_w)

@@ -4,7 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sanquil.measure import MeasureError
-from sanquil.netlist import probed_core
+from sanquil.netlist import flat_devices, probed_core, require_nets
 from sanquil.spice import Corner, run_deck
 
 HERE = Path(__file__).resolve().parent
@@ -18,7 +18,9 @@ def main():
     corner = Corner.from_environment()
     folder = corner.folder / "stability_ca"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "ca_core_probed.spice").write_text(probed_core(corner.netlist.read_text()))
+    netlist = corner.netlist.read_text()
+    require_nets(flat_devices(netlist, "ca_core")[1], "cmc")
+    (folder / "ca_core_probed.spice").write_text(probed_core(netlist))
     for deck, wanted in DECKS.items():
         figures = dict(run_deck(corner, HERE / deck))
         for name in wanted:

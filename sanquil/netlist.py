@@ -214,3 +214,15 @@ def mims_between(devices, first, second):
     """MIM devices whose plates are on the two nets, in either order."""
     wanted = {first.lower(), second.lower()}
     return [device for device in devices if device.is_mim and {node.lower() for node in device.nodes} == wanted]
+
+
+def require_nets(devices, *names):
+    """Fails unless every named net is on some device of the flat core.
+
+    A deck that reaches a missing inner net by its hierarchical name gets a new, floating node from
+    ngspice, not an error.
+    """
+    present = {node.lower() for device in devices for node in device.nodes}
+    missing = [name for name in names if name.lower() not in present]
+    if missing:
+        raise MeasureError(f"the flat ca_core has no net {', '.join(missing)}")

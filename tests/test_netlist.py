@@ -132,3 +132,10 @@ def test_cmfb_caps_found_by_connection():
     sense, refresh = noise.cmfb_caps(devices, "nom")
     assert sense == [pytest.approx(2.0e-15 * 28.15 ** 2)] * 2
     assert refresh == pytest.approx(2.0e-15 * 14.15 ** 2)
+
+
+def test_missing_inner_net_fails():
+    _, devices = netlist.flat_devices(HIERARCHY, "core")
+    netlist.require_nets(devices, "CMC", "xota_fold")
+    with pytest.raises(MeasureError, match="no net cmc_sense"):
+        netlist.require_nets(devices, "cmc_sense")
