@@ -579,7 +579,8 @@ def draw():
     inner_y = above(6) + 2.0
     cap_y = above(15) + 2.0
     with layout.side(0, True):
-        edge = layout.mim("INP", "OUTN", FEEDBACK, 3.0, inner_y, top_outside=True)
+        # the INP lines of Cf keep 2 um from the bottom plates, for 0.09 fF less INP to OUTN
+        edge = layout.mim("INP", "OUTN", FEEDBACK, 3.0, inner_y, top_outside=True, line=2.0)
         # the bridge track ends below the coupling plate, so its drop keeps 1.34 um from the capm
         edge = layout.mim("BRIDGE", "INP", COUPLING, edge + CAP_GAP, inner_y, top_outside=True,
                           line=2.6)
@@ -589,7 +590,7 @@ def draw():
         edge = layout.mim("CTOPN", "CBOTN", CMFB_REFRESH, edge, cap_y) + CAP_GAP
         layout.mim("OUTN", "CMC", CMFB_SENSE, edge, cap_y)
     with layout.side(0, False):
-        edge = layout.mim("INN", "OUTP", FEEDBACK, 3.0, inner_y, top_outside=True)
+        edge = layout.mim("INN", "OUTP", FEEDBACK, 3.0, inner_y, top_outside=True, line=2.0)
         right_shunts = edge + 5.3    # clear of the XRINN risers
         edge = layout.columns(RIGHT_COLUMNS, right_shunts, cap_y, top_drop=False)
         shunts_end = edge - CAP_GAP
