@@ -114,7 +114,7 @@ XC7 A B sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
 XC8 A B sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
 .ends ca_units8
 
-.subckt ca_shunt10 A B
+.subckt ca_shunt9 A B
 XC1 A B sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XC2 A B sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XC3 A B sky130_fd_pr__cap_mim_m3_1 W=1 L=1
@@ -124,8 +124,7 @@ XC6 A B sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XC7 A B sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XC8 A B sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XC9 A B sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XC10 A B sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-.ends ca_shunt10
+.ends ca_shunt9
 
 * INPUT NETWORK
 .subckt ca_network INP INN OUTP OUTN CRB VMID TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST RSTB VDD VSS
@@ -136,7 +135,7 @@ XCFN INN OUTP sky130_fd_pr__cap_mim_m3_1 W=2.98 L=2.98
 * hold on INN, 250 Cf
 XCH INN VSS sky130_fd_pr__cap_mim_m3_1 W=49.3 L=49.3
 
-* reference bridge, LSB 0.257 fF and fixed part 22.1 fF at tt
+* reference bridge, LSB 0.252 fF and fixed part 22.1 fF at tt with the drawn core's wiring
 * Cr is the bridge's transfer from CRB to INP. The 1 um shunt plates carry more edge per
 * femtofarad than the 2.5 um units and the coupling plate, so the plate-edge corner of the kit
 * cancels in that transfer and Cr and its LSB follow the MIM density alone.
@@ -157,24 +156,24 @@ XFIXC BRIDGE CRB ca_unit
 XFIXD BRIDGE CRB ca_unit
 XFIXE BRIDGE CRB ca_unit
 XFIXF BRIDGE CRB ca_unit
-XSH1 BRIDGE VMID ca_shunt10
-XSH2 BRIDGE VMID ca_shunt10
-XSH3 BRIDGE VMID ca_shunt10
-XSH4 BRIDGE VMID ca_shunt10
-XSH5 BRIDGE VMID ca_shunt10
-XSH6 BRIDGE VMID ca_shunt10
-XSH7 BRIDGE VMID ca_shunt10
-XSH8 BRIDGE VMID ca_shunt10
-XSH9 BRIDGE VMID ca_shunt10
-XSH10 BRIDGE VMID ca_shunt10
-XSH11 BRIDGE VMID ca_shunt10
-XSH12 BRIDGE VMID ca_shunt10
-XSH13 BRIDGE VMID ca_shunt10
-XSH14 BRIDGE VMID ca_shunt10
-XSH15 BRIDGE VMID ca_shunt10
-XSH16 BRIDGE VMID ca_shunt10
-XSH17 BRIDGE VMID ca_shunt10
-XSH18 BRIDGE VMID ca_shunt10
+XSH1 BRIDGE VMID ca_shunt9
+XSH2 BRIDGE VMID ca_shunt9
+XSH3 BRIDGE VMID ca_shunt9
+XSH4 BRIDGE VMID ca_shunt9
+XSH5 BRIDGE VMID ca_shunt9
+XSH6 BRIDGE VMID ca_shunt9
+XSH7 BRIDGE VMID ca_shunt9
+XSH8 BRIDGE VMID ca_shunt9
+XSH9 BRIDGE VMID ca_shunt9
+XSH10 BRIDGE VMID ca_shunt9
+XSH11 BRIDGE VMID ca_shunt9
+XSH12 BRIDGE VMID ca_shunt9
+XSH13 BRIDGE VMID ca_shunt9
+XSH14 BRIDGE VMID ca_shunt9
+XSH15 BRIDGE VMID ca_shunt9
+XSH16 BRIDGE VMID ca_shunt9
+XSH17 BRIDGE VMID ca_shunt9
+XSH18 BRIDGE VMID ca_shunt9
 
 * trim bank, 2^n units on bit n
 XU0 BRIDGE PLATE0 ca_unit

@@ -64,8 +64,8 @@ LEFT_COLUMNS = [("VMID", SHUNT, 9, 2)] * 2 + [
     ("PLATE4", UNIT, 8, 2), ("PLATE3", UNIT, 8, 1), ("PLATE2", UNIT, 4, 1),
     ("PLATE1", UNIT, 2, 1), ("PLATE0", UNIT, 1, 1),
 ]
-RIGHT_COLUMNS = [("VMID", SHUNT, 9, 2)] * 8
-# 86 fixed units, 31 trim units and 180 shunt plates in all
+RIGHT_COLUMNS = [("VMID", SHUNT, 9, 2)] * 7
+# 86 fixed units, 31 trim units and 162 shunt plates in all
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "CRB", "VMID", "TRIM4", "TRIM3", "TRIM2", "TRIM1",
          "TRIM0", "RST", "RSTB", "CM", "CMB", "VBN", "VBNC", "VBPC", "VBP", "PD", "VDD", "VSS"]

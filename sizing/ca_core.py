@@ -112,13 +112,22 @@ def main():
     # Cr and its LSB are the bridge's transfer from CRB to INP. The shunt plates are 1 um
     # squares, whose edge share is large, so the sizes are searched for the widest margin
     # to Cs at code 0 (cap high) and code 31 (cap low) rather than for the nominal value.
-    wire = 8e-15
+    # The plates are picked with a wire estimate. The drawn core's extraction puts 70 fF of wiring
+    # from the bridge to VMID, VSS and other quiet nets, and 26 fF to CRB, which moves Cr by 2 to 3%,
+    # so the shunt count is then picked again with those figures, in columns of nine plates.
+    estimate = (8e-15, 0.0)
+    extracted = (70e-15, 26e-15)
 
-    def bridge(unit, fixed_units, coupling_w, shunts, corner):
+    def bridge(unit, fixed_units, coupling_w, shunts, corner, wire=estimate):
         cu = mim(unit, corner=corner)
         cc = mim(coupling_w, corner=corner)
-        total = cc + (fixed_units + CODES - 1) * cu + shunts * mim(1.0, corner=corner) + wire
-        return cc * fixed_units * cu / total, cc * cu / total, cc * (total - cc) / total
+        total = cc + (fixed_units + CODES - 1) * cu + shunts * mim(1.0, corner=corner) + sum(wire)
+        return cc * (fixed_units * cu + wire[1]) / total, cc * cu / total, cc * (total - cc) / total
+
+    def margin(unit, fixed_units, coupling_w, shunts, wire):
+        high = CS_REST - bridge(unit, fixed_units, coupling_w, shunts, "high", wire)[0]
+        low_fixed, low_lsb, _ = bridge(unit, fixed_units, coupling_w, shunts, "low", wire)
+        return min(high, low_fixed + (CODES - 1) * low_lsb - CS_REST)
 
     candidates = []
     for unit in (2.0, 2.5, 3.0):
@@ -128,12 +137,11 @@ def main():
                     fixed, lsb, load = bridge(unit, fixed_units, coupling_w, shunts, "tt")
                     if abs(lsb - TRIM_LSB) > 0.008e-15 or load > 40e-15:
                         continue
-                    high = CS_REST - bridge(unit, fixed_units, coupling_w, shunts, "high")[0]
-                    low_fixed, low_lsb, _ = bridge(unit, fixed_units, coupling_w, shunts, "low")
-                    low = low_fixed + (CODES - 1) * low_lsb - CS_REST
-                    candidates.append((min(high, low), unit, round(coupling_w, 2), fixed_units, shunts))
+                    candidates.append((margin(unit, fixed_units, coupling_w, shunts, estimate), unit,
+                                       round(coupling_w, 2), fixed_units, shunts))
     _, unit, coupling_w, fixed_units, shunts = max(candidates)
-    fixed, lsb, bridge_load = bridge(unit, fixed_units, coupling_w, shunts, "tt")
+    shunts = max(range(0, 201, 9), key=lambda count: margin(unit, fixed_units, coupling_w, count, extracted))
+    fixed, lsb, bridge_load = bridge(unit, fixed_units, coupling_w, shunts, "tt", extracted)
 
     print("\nREFERENCE BRIDGE")
     print(f" coupling {coupling_w} um, {fixed_units} fixed and {CODES - 1} switched units of {unit} um, "
@@ -142,7 +150,7 @@ def main():
     print("\nRESIDUAL OFFSET Cs - Cr, Cs = 25.7 fF")
     print(" cap corner   fixed fF   LSB fF   code 0 fF   code 31 fF   best code   best residual fF")
     for corner in ("tt", "high", "low"):
-        fixed_c, lsb_c, _ = bridge(unit, fixed_units, coupling_w, shunts, corner)
+        fixed_c, lsb_c, _ = bridge(unit, fixed_units, coupling_w, shunts, corner, extracted)
         best = min(CODES - 1, max(0, round((CS_REST - fixed_c) / lsb_c)))
         left = CS_REST - fixed_c - best * lsb_c
         print(f" {corner:10s} {fixed_c * 1e15:9.2f} {lsb_c * 1e15:8.4f} {(CS_REST - fixed_c) * 1e15:11.3f} "
