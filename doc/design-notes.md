@@ -940,3 +940,126 @@ extraction gave a window time constant of 66 ns against 280 ns. The same bench p
 main (87.6 and 90.1 deg for the LPF, `signoff sim`, tt). The cause was not found, so that core was not
 merged and the channel benches keep the schematic core. The branch did not survive the working copy
 that held it, so its sources are not in the repository and the cut must be redrawn.
+
+## Charge amplifier redrawn around its input node
+
+The first drawn core was one 750 um row of devices under a routing channel with one met3 track per
+net. Extracted, INP carried 43.3 fF of wiring, each output about 150 fF, and PLATE1 coupled 0.89 fF
+straight onto INP, past the bridge's attenuation. `layout/ca_core.py` now draws the core outwards from
+its input node:
+
+- The pair sits on the axis as D B A | A B D, drawn upside down so that its gates face the INP track,
+  and its two INP gates share one landing on the axis.
+- The input reset gates sit 1 um from the pair's ring. Beyond them come the tail and bottom sources
+  with the NMOS cascodes, the output resets and the CMFB output switches, and the top sources with the
+  PMOS cascodes. The refresh switches, the decaps and the trim gates sit at the ends.
+- Cf+, the coupling plate and Cf- sit just above the pair, with Cf- the mirror image of Cf+. VMID
+  shunt columns separate them from the CRB and trim columns. Each half is drawn once and mirrored.
+- INP is one met3 track about 15 um long on the lowest level above the row, with the level above it
+  left empty. VMID runs between INP and the outputs, and CMC between the outputs and INN.
+- Every net's track is placed by hand. The script stops where two tracks overlap, a drop meets a riser
+  on one track, or a pin or port is left unrouted.
+
+Extracted (`make wiring`, commit 003d180), against the first drawn core (commit 6b132bf):
+
+| net | first core | redrawn core | budget |
+|---|---|---|---|
+| INP, wiring to every net | 43.3 fF | 8.2 fF | 10 fF |
+| INN | 54.2 fF | 39.9 fF | |
+| OUTP | 148.3 fF | 53.3 fF | 60 fF |
+| OUTN | 152.4 fF | 53.0 fF | 60 fF |
+| bridge | 162.9 fF | 100.8 fF | |
+| CRB | 251.4 fF | 142.9 fF | |
+| PLATE1 to INP | 0.888 fF | none | 0.02 fF |
+| PLATE0, PLATE2 to PLATE4 and CRB to INP | up to 0.18 fF | none | 0.02 fF |
+| bounding box | 97,758 um2 | 77,038 um2 | |
+
+"None" means that the extraction holds no C line between the two nets. The extraction holds 231 MOS
+fingers and 287 MIM plates. The 8 fingers more than before are the well switches of XS1 and XS5.
+
+Failures met while drawing it:
+
+- The VSS label landed on a short track that joined only Ch's bottom plate, so the substrate came out
+  as an unlabelled net in LVS. The main VSS track is now routed first, and the track from Ch reaches
+  the right NMOS island.
+- The first extraction gave INP 17.7 fF. Magic counts a p-well hole over deep n-well as 0.12 fF/um2 to
+  the deep n-well's net, so the 27 um2 hole of the INP reset alone added about 3 fF. The input resets
+  now use a 2.9 um2 hole that holds only the NMOS and a p tap tied to its drain in li.
+- With the INN and OUTP tracks side by side, INN to OUTP was 14.7 fF and OUTN to INP 1.7 fF, and
+  `ca_gain` at tt gave 44.97 mV/fF. With CMC and VMID between them as quiet lines they are 0.85 and
+  0.57 fF, and the gain is 48.24 mV/fF.
+- The bridge track crossed the axis under the input caps and shorted to INP and both outputs in LVS.
+  The right shunt columns now join the bridge through a met4 bar over the top of the caps row.
+- A via2 that overlapped a via3 on the VMID track was lost in Magic's extraction, which left the
+  source of the INP reset's PMOS open. The script refuses a drop and a riser closer than 0.45 um on one
+  track.
+- DRC found capm.11 and capm.2b_a where the bridge track ended 0.66 um from the coupling plate, and
+  nwell.5a where the tight holes left 0.9 um of n-well inside the deep n-well. Two holes with no PMOS
+  between them merged into one p-well. Each spacing was opened to its rule.
+
+The p-well holes over deep n-well are junctions that no simulation sees. Their bias was checked by
+reading the nets:
+
+| cell | p-well | deep n-well | reversed |
+|---|---|---|---|
+| XRINP | INP | VMID | while INP <= VMID |
+| XRINN | INN | VMID | while INN <= VMID, and Ch holds INN there |
+| XRBR | bridge | VMID | always, because the bridge is reset while CRB is high and swings only below VMID |
+| XROUTP, XROUTN, XS1, XS5 | the cell's PWELL | the cell's NWELL | always (both follow the output while on, and sit on the gate lines while off) |
+| XS2 to XS4, XS6 to XS8 | TOPP, TOPN, BOTP, BOTN | VDD | always |
+
+The refresh switches sit over a deep n-well on VDD, because over VMID the hole of XS2 would conduct
+whenever OUTP rose more than about 0.4 V above VMID in overload.
+
+## Charge-amplifier benches on the drawn core
+
+Once `ca_core` has its layout key, signoff simulates a flat extraction in which `ca_ota`, `ca_network`,
+`ca_cmfb` and the other inner cells do not exist, and `benches/stability_ca.sp` failed in ngspice on it.
+The charge-amplifier benches now instantiate `ca_core` itself, with its switch, trim and bias pins set
+for the phase they study.
+
+- The Tian probes of the stability deck must sit between the OTA's outputs and everything they drive.
+  `benches/stability.py` flattens the corner's `ca_core` (`sanquil/netlist.py`) and moves the output
+  cascodes' terminals on OUTP and OUTN onto two new ports, where a cascode is a MOS with its gate on
+  VBPC or VBNC. The probes go between those ports and the outputs, so the loop is broken at one point.
+- The window runs of `benches/noise.py` instantiate `ca_core` with RST and CM off and the trim at the
+  corner's code. Noise terms are sorted by what a device connects to: a gate on INP or INN is the pair,
+  a gate on VBN with its channel off the rail is the tail, a gate on CM, CMB or PD is the CMFB, and every
+  other device of the core is a CA source.
+- The CMFB refresh term used a source in series between the sense caps and the OTA's CMC node, which a
+  flat core does not have. Each sense cap now gets the current that a unit series step drives (jwCs at
+  10 kHz), with Cs from the MIM devices between the outputs and CMC. This reads 0.34% less transfer per
+  window than the series source, and the term still cancels between W1 and W2.
+- ngspice does not report an inner node that is reached by name and does not exist. It creates a
+  floating one. The stability and CA noise benches therefore fail if the flat core has no net `cmc`.
+
+On the schematic at tt the margins are unchanged to the last digit (90.202 and 71.105 deg) and the
+noise estimate moves from 3.4809 to 3.4822 zF/rtHz, because the window runs now take the corner's trim
+code where the old deck took 16 (`signoff sim`, tt).
+
+## Trim steps of the drawn core
+
+`benches/ca_trim.sp` measures Cr, the transfer capacitance from CRB to INP, at all 32 codes from one
+AC run of `ca_core`, with INP, INN and the outputs on VMID sources and the OTA off. On the schematic the
+steps are within 0.008 LSB of their mean at all three corners. On the first drawn core none of the
+three corners was monotonic: bit 1 weighed 1.41 fF instead of 0.54 fF through PLATE1's coupling onto
+INP, and the step into code 16 was -0.86 fF at tt (worst step 3.9 LSB). On the redrawn core the steps
+are monotonic, with the worst within 0.06, 0.10 and 0.07 LSB of the mean at tt, slow_cold and fast_hot
+(`signoff run signoff/ca_core.toml`, commit 003d180).
+
+The redrawn core's bridge carries 70 fF of wiring to VMID, VSS and other quiet nets and 26 fF to CRB,
+against the 8 fF estimate of the sizing. With the 180 shunt plates of the schematic, Cr at code 31 was
+25.53 fF at fast_hot, short of the 25.7 fF that the trim must reach, and Cr at code 0 was 24.85 fF at
+slow_cold. `sizing/ca_core.py` now keeps the plates of its search and picks the shunt count again with
+the extraction's wiring, in columns of nine plates: 162. Extracted, Cr at code 0 is 25.50 fF at
+slow_cold and Cr at code 31 is 26.13 fF at fast_hot, so the trim reaches Cs at both cap corners with
+0.20 and 0.43 fF to spare. The schematic's Cr rises by the same 2.2%.
+
+## Overload held for 20 us
+
+The overload run of the `settle` bench released 50 fF after 2 us, from an awake start with the LPF
+preset to the linear output for 50 fF. The states that a held overload moves (the clipped amplifier, the
+CMFB charge, INN's partial reset, VMID and the switched wells) never got there. The run now holds 50 fF
+for 20 us from the same start before it releases to 15.7 fF, and the figure is taken from that release.
+At fast_hot on the schematic (`signoff sim`, the core before the redraw) the release settled in
+43.77 us, against 44.09 us with the 2 us pulse in run F.
