@@ -334,11 +334,12 @@ class Layout:
 
     # CAPACITORS
     def mim(self, top, bottom, side, x0, y0, rows=1, across=1, top_outside=False, top_drop=True,
-            line=1.1):
+            line=1.1, bottom_drop=True):
         """A column of cap_mim_m3_1 plates on one met3 bottom plate. Both nets drop to their
         tracks on met4 from the lower edge, the top net on the inner side unless top_outside.
-        top_drop=False leaves the top plates to be joined across the top. line is the gap from
-        the plate to the met4 line of the top net."""
+        top_drop=False leaves the top plates to be joined across the top, and bottom_drop=False
+        the bottom plate to be reached by the caller. line is the gap from the plate to the met4
+        line of the top net."""
         # Magic adds the met4-met3 overlap inside the capm to the device value, so the top plates
         # are joined by met4 lines beside the bottom plate, each reached by a short stub.
         pitch = side + 0.84
@@ -359,11 +360,13 @@ class Layout:
             self.rect(MET4, line_x - 0.2, y0, line_x + 0.2, plate_top + 0.9)
         if across > 1:
             self.rect(MET4, x0 - 1.3, plate_top + 0.5, x1 + 1.3, plate_top + 0.9)
-        self.rect(MET3, x0 - 0.14, y0 - 1.3, x1 + 0.14, plate_top)
+        self.rect(MET3, x0 - 0.14, y0 - (1.3 if bottom_drop else 0.14), x1 + 0.14, plate_top)
         top_x = x1 + line if top_outside else x0 - line
         bottom_x = x0 + 0.45 if top_outside else x1 - 0.45
         if top_drop:
             self.point(top, top_x, y0, MET4)
+        if not bottom_drop:
+            return x1
         self.square(VIA3, bottom_x, y0 - 0.8, 0.2)
         self.rect(MET4, bottom_x - 0.2, y0 - 1.0, bottom_x + 0.2, y0 - 0.6)
         self.point(bottom, bottom_x, y0 - 0.6, MET4)
@@ -573,24 +576,36 @@ def draw():
                 ("p", RESET_P, f"PLATE{bit}", f"TRIM{bit}", "VMID", True))])
 
     # CAPACITORS
-    # Cf+ and Cf- are mirror images on either side of the axis, with the coupling plate outside
-    # Cf+ and the INP line between the two. These three sit lower than the bridge, over the few
-    # tracks that cross the axis.
+    # Cf+ and Cf- are mirror images on either side of the axis, with the coupling plate between
+    # Cf+ and the axis. These three sit lower than the bridge, over the few tracks that cross the
+    # axis. Magic couples facing edges up to 8 um apart, so every INP shape but the stub of Cf+
+    # is kept farther than that from the OUTN shapes. The INP line of Cf+ runs 6 um inside it,
+    # its OUTN drop is on the outer side, and the coupling plate is 8.5 um away.
     inner_y = above(6) + 2.0
     cap_y = above(15) + 2.0
+    shunt_top = cap_y + RIGHT_COLUMNS[0][2] * (SHUNT + 0.84) - 0.84 + 0.14
+    coupling_x = 4.5    # clear of the end of the INN track, which crosses the axis
+    feedback_x = coupling_x + COUPLING + 8.5
+    feedback_line = 6.0
     with layout.side(0, True):
-        # the INP lines of Cf keep 2 um from the bottom plates, for 0.09 fF less INP to OUTN
-        edge = layout.mim("INP", "OUTN", FEEDBACK, 3.0, inner_y, top_outside=True, line=2.0)
-        # the bridge track ends below the coupling plate, so its drop keeps 1.34 um from the capm
-        edge = layout.mim("BRIDGE", "INP", COUPLING, edge + CAP_GAP, inner_y, top_outside=True,
-                          line=2.6)
+        # the coupling plate joins the bridge over the top and INP through the line of Cf+
+        coupling_end = layout.mim("BRIDGE", "INP", COUPLING, coupling_x, inner_y,
+                                  top_drop=False, bottom_drop=False)
+        bridge_line = coupling_x - 1.1
+        layout.rect(MET4, bridge_line - 0.2, inner_y, bridge_line + 0.2, shunt_top + 0.9)
+        inp_line = feedback_x - feedback_line
+        layout.rect(MET3, coupling_end - 0.6, inner_y - 1.3, coupling_end + 0.14, inner_y)
+        layout.square(VIA3, coupling_end - 0.25, inner_y - 0.8, 0.2)
+        layout.rect(MET4, coupling_end - 0.45, inner_y - 1.0, inp_line + 0.2, inner_y - 0.6)
+
+        edge = layout.mim("INP", "OUTN", FEEDBACK, feedback_x, inner_y, line=feedback_line)
         # the shunt drops keep clear of the VMID risers of the reset islands below them
         left_shunts = edge + 7.5
         edge = layout.columns(LEFT_COLUMNS, left_shunts, cap_y)
         edge = layout.mim("CTOPN", "CBOTN", CMFB_REFRESH, edge, cap_y) + CAP_GAP
         layout.mim("OUTN", "CMC", CMFB_SENSE, edge, cap_y)
     with layout.side(0, False):
-        edge = layout.mim("INN", "OUTP", FEEDBACK, 3.0, inner_y, top_outside=True, line=2.0)
+        edge = layout.mim("INN", "OUTP", FEEDBACK, feedback_x, inner_y, line=feedback_line)
         right_shunts = edge + 5.3    # clear of the XRINN risers
         edge = layout.columns(RIGHT_COLUMNS, right_shunts, cap_y, top_drop=False)
         shunts_end = edge - CAP_GAP
@@ -599,7 +614,6 @@ def draw():
         layout.mim("INN", "VSS", HOLD, edge, cap_y, top_outside=True)
 
     # The right shunt columns join the bridge over the top of the input caps, far from INP.
-    shunt_top = cap_y + RIGHT_COLUMNS[0][2] * (SHUNT + 0.84) - 0.84 + 0.14
     layout.rect(MET4, -(left_shunts - 1.3), shunt_top + 0.5, shunts_end + 1.3, shunt_top + 0.9)
 
     # ROUTES BELOW THE ROW
