@@ -334,12 +334,13 @@ class Layout:
 
     # CAPACITORS
     def mim(self, top, bottom, side, x0, y0, rows=1, across=1, top_outside=False, top_drop=True,
-            line=1.1, bottom_drop=True):
+            line=1.1, bottom_drop=True, bottom_tab=False):
         """A column of cap_mim_m3_1 plates on one met3 bottom plate. Both nets drop to their
         tracks on met4 from the lower edge, the top net on the inner side unless top_outside.
         top_drop=False leaves the top plates to be joined across the top, and bottom_drop=False
-        the bottom plate to be reached by the caller. line is the gap from the plate to the met4
-        line of the top net."""
+        the bottom plate to be reached by the caller. bottom_tab=True takes the bottom plate below
+        the capm only around its via, away from the tracks underneath. line is the gap from the
+        plate to the met4 line of the top net."""
         # Magic adds the met4-met3 overlap inside the capm to the device value, so the top plates
         # are joined by met4 lines beside the bottom plate, each reached by a short stub.
         pitch = side + 0.84
@@ -360,13 +361,17 @@ class Layout:
             self.rect(MET4, line_x - 0.2, y0, line_x + 0.2, plate_top + 0.9)
         if across > 1:
             self.rect(MET4, x0 - 1.3, plate_top + 0.5, x1 + 1.3, plate_top + 0.9)
-        self.rect(MET3, x0 - 0.14, y0 - (1.3 if bottom_drop else 0.14), x1 + 0.14, plate_top)
+        foot = 1.3 if bottom_drop and not bottom_tab else 0.14
+        self.rect(MET3, x0 - 0.14, y0 - foot, x1 + 0.14, plate_top)
         top_x = x1 + line if top_outside else x0 - line
         bottom_x = x0 + 0.45 if top_outside else x1 - 0.45
         if top_drop:
             self.point(top, top_x, y0, MET4)
         if not bottom_drop:
             return x1
+        if bottom_tab:
+            tab = (x0 - 0.14, bottom_x + 0.45) if top_outside else (bottom_x - 0.45, x1 + 0.14)
+            self.rect(MET3, tab[0], y0 - 1.3, tab[1], y0)
         self.square(VIA3, bottom_x, y0 - 0.8, 0.2)
         self.rect(MET4, bottom_x - 0.2, y0 - 1.0, bottom_x + 0.2, y0 - 0.6)
         self.point(bottom, bottom_x, y0 - 0.6, MET4)
@@ -598,14 +603,16 @@ def draw():
         layout.square(VIA3, coupling_end - 0.25, inner_y - 0.8, 0.2)
         layout.rect(MET4, coupling_end - 0.45, inner_y - 1.0, inp_line + 0.2, inner_y - 0.6)
 
-        edge = layout.mim("INP", "OUTN", FEEDBACK, feedback_x, inner_y, line=feedback_line)
+        edge = layout.mim("INP", "OUTN", FEEDBACK, feedback_x, inner_y,
+                          line=feedback_line, bottom_tab=True)
         # the shunt drops keep clear of the VMID risers of the reset islands below them
         left_shunts = edge + 7.5
         edge = layout.columns(LEFT_COLUMNS, left_shunts, cap_y)
         edge = layout.mim("CTOPN", "CBOTN", CMFB_REFRESH, edge, cap_y) + CAP_GAP
         layout.mim("OUTN", "CMC", CMFB_SENSE, edge, cap_y)
     with layout.side(0, False):
-        edge = layout.mim("INN", "OUTP", FEEDBACK, feedback_x, inner_y, line=feedback_line)
+        edge = layout.mim("INN", "OUTP", FEEDBACK, feedback_x, inner_y,
+                          line=feedback_line, bottom_tab=True)
         right_shunts = edge + 5.3    # clear of the XRINN risers
         edge = layout.columns(RIGHT_COLUMNS, right_shunts, cap_y, top_drop=False)
         shunts_end = edge - CAP_GAP
