@@ -960,16 +960,17 @@ its input node:
 - Every net's track is placed by hand. The script stops where two tracks overlap, a drop meets a riser
   on one track, or a pin or port is left unrouted.
 
-Extracted (`make wiring`, commit 003d180), against the first drawn core (commit 6b132bf):
+Extracted (`make wiring`, commit 3b0d1a5), against the first drawn core (commit 6b132bf):
 
 | net | first core | redrawn core | budget |
 |---|---|---|---|
-| INP, wiring to every net | 43.3 fF | 8.2 fF | 10 fF |
-| INN | 54.2 fF | 39.9 fF | |
-| OUTP | 148.3 fF | 53.3 fF | 60 fF |
-| OUTN | 152.4 fF | 53.0 fF | 60 fF |
-| bridge | 162.9 fF | 100.8 fF | |
-| CRB | 251.4 fF | 142.9 fF | |
+| INP, wiring to every net | 43.3 fF | 8.4 fF | 10 fF |
+| INN | 54.2 fF | 42.2 fF | |
+| OUTP | 148.3 fF | 49.8 fF | 60 fF |
+| OUTN | 152.4 fF | 49.4 fF | 60 fF |
+| INP to OUTN | 0.73 fF | 0.13 fF | |
+| bridge | 162.9 fF | 104.0 fF | |
+| CRB | 251.4 fF | 141.5 fF | |
 | PLATE1 to INP | 0.888 fF | none | 0.02 fF |
 | PLATE0, PLATE2 to PLATE4 and CRB to INP | up to 0.18 fF | none | 0.02 fF |
 | bounding box | 97,758 um2 | 77,038 um2 | |
@@ -990,6 +991,17 @@ Failures met while drawing it:
   0.57 fF, and the gain is 48.24 mV/fF.
 - The bridge track crossed the axis under the input caps and shorted to INP and both outputs in LVS.
   The right shunt columns now join the bridge through a met4 bar over the top of the caps row.
+- INP to OUTN was still 0.49 fF, which adds to Cf+ (19.47 fF), and `ca_gain` gave 48.45 mV/fF
+  extracted against 49.71 mV/fF on the schematic at tt. The wiring came through the bottom plate of
+  Cf+ and its drop, which sat on the inner side of Cf+, so the OUTN track ran under both INP drops
+  within Magic's 8 um side halo. Test cells extracted alone placed 0.089 fF in the met4 pad over the
+  via3 inside the capm, which cannot be drawn away. Every INP shape except that stub now keeps more
+  than 8 um from every OUTN shape. The coupling plate sits between the axis and Cf+ and reaches INP
+  through the line of Cf+, the OUTN drop sits on the outer side of Cf+, and the bottom plates of Cf
+  reach below the capm only around their vias. INP to OUTN is 0.13 fF, and `ca_gain` gives 49.31,
+  41.78 and 58.48 mV/fF extracted against 49.71, 42.04 and 59.10 mV/fF on the schematic (tt,
+  slow_cold, fast_hot). INN to OUTP is 0.47 fF, because the OUTP drops of Cf- and of the sense cap
+  cross the INN track, and it matters less because Ch holds INN.
 - A via2 that overlapped a via3 on the VMID track was lost in Magic's extraction, which left the
   source of the INP reset's PMOS open. The script refuses a drop and a riser closer than 0.45 um on one
   track.
