@@ -960,7 +960,7 @@ its input node:
 - Every net's track is placed by hand. The script stops where two tracks overlap, a drop meets a riser
   on one track, or a pin or port is left unrouted.
 
-Extracted (`make wiring`, commit 3b0d1a5), against the first drawn core (commit 6b132bf):
+Extracted (`make wiring`, commit 4e17b65), against the first drawn core (commit 6b132bf):
 
 | net | first core | redrawn core | budget |
 |---|---|---|---|
