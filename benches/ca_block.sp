@@ -101,30 +101,30 @@ Xpp3 tp3 bp3 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
 Xpn1 tn1 bn1 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
 Xpn2 tn2 bn2 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
 Xpn3 tn3 bn3 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
-Xsp1t lpfp tp1 s1t s1tb demod_tg
-Xsp1b vmid_l bp1 s1b s1bb demod_tg
-Xsp2t lpfp tp2 s2t s2tb demod_tg
-Xsp2b vmid_l bp2 s2b s2bb demod_tg
-Xsp3t lpfp tp3 s3t s3tb demod_tg
-Xsp3b vmid_l bp3 s3b s3bb demod_tg
-Xsn1t lpfn tn1 s1t s1tb demod_tg
-Xsn1b vmid_l bn1 s1b s1bb demod_tg
-Xsn2t lpfn tn2 s2t s2tb demod_tg
-Xsn2b vmid_l bn2 s2b s2bb demod_tg
-Xsn3t lpfn tn3 s3t s3tb demod_tg
-Xsn3b vmid_l bn3 s3b s3bb demod_tg
-Xxp1t vmid_l tp1 xf xfb demod_tg
-Xxp1b vmid_l bp1 xf xfb demod_tg
-Xxp2t vmid_l tp2 xf xfb demod_tg
-Xxp2b vmid_l bp2 xf xfb demod_tg
-Xxp3t vmid_l tp3 xf xfb demod_tg
-Xxp3b vmid_l bp3 xf xfb demod_tg
-Xxn1t vmid_l tn1 xf xfb demod_tg
-Xxn1b vmid_l bn1 xf xfb demod_tg
-Xxn2t vmid_l tn2 xf xfb demod_tg
-Xxn2b vmid_l bn2 xf xfb demod_tg
-Xxn3t vmid_l tn3 xf xfb demod_tg
-Xxn3b vmid_l bn3 xf xfb demod_tg
+Xsp1t lpfp tp1 s1t s1tb vddl 0 demod_tg
+Xsp1b vmid_l bp1 s1b s1bb vddl 0 demod_tg
+Xsp2t lpfp tp2 s2t s2tb vddl 0 demod_tg
+Xsp2b vmid_l bp2 s2b s2bb vddl 0 demod_tg
+Xsp3t lpfp tp3 s3t s3tb vddl 0 demod_tg
+Xsp3b vmid_l bp3 s3b s3bb vddl 0 demod_tg
+Xsn1t lpfn tn1 s1t s1tb vddl 0 demod_tg
+Xsn1b vmid_l bn1 s1b s1bb vddl 0 demod_tg
+Xsn2t lpfn tn2 s2t s2tb vddl 0 demod_tg
+Xsn2b vmid_l bn2 s2b s2bb vddl 0 demod_tg
+Xsn3t lpfn tn3 s3t s3tb vddl 0 demod_tg
+Xsn3b vmid_l bn3 s3b s3bb vddl 0 demod_tg
+Xxp1t vmid_l tp1 xf xfb vddl 0 demod_tg
+Xxp1b vmid_l bp1 xf xfb vddl 0 demod_tg
+Xxp2t vmid_l tp2 xf xfb vddl 0 demod_tg
+Xxp2b vmid_l bp2 xf xfb vddl 0 demod_tg
+Xxp3t vmid_l tp3 xf xfb vddl 0 demod_tg
+Xxp3b vmid_l bp3 xf xfb vddl 0 demod_tg
+Xxn1t vmid_l tn1 xf xfb vddl 0 demod_tg
+Xxn1b vmid_l bn1 xf xfb vddl 0 demod_tg
+Xxn2t vmid_l tn2 xf xfb vddl 0 demod_tg
+Xxn2b vmid_l bn2 xf xfb vddl 0 demod_tg
+Xxn3t vmid_l tn3 xf xfb vddl 0 demod_tg
+Xxn3b vmid_l bn3 xf xfb vddl 0 demod_tg
 
 * PRECHARGE STAND-IN
 * Bench sources behind 50 Ohm and a switch set the parts in h1 and h9 to the level that the
@@ -141,10 +141,10 @@ Rlev1p lev1p_src lev1p 50
 Rlev1n lev1n_src lev1n 50
 Rlev2p lev2p_src lev2p 50
 Rlev2n lev2n_src lev2n 50
-Xpre1p lev1p lpfp pre1 pre1b demod_tg
-Xpre1n lev1n lpfn pre1 pre1b demod_tg
-Xpre2p lev2p lpfp pre2 pre2b demod_tg
-Xpre2n lev2n lpfn pre2 pre2b demod_tg
+Xpre1p lev1p lpfp pre1 pre1b vddl 0 demod_tg
+Xpre1n lev1n lpfn pre1 pre1b vddl 0 demod_tg
+Xpre2p lev2p lpfp pre2 pre2b vddl 0 demod_tg
+Xpre2n lev2n lpfn pre2 pre2b vddl 0 demod_tg
 
 * UNLOADED COPY
 Iref_u 0 ibias_u 10u

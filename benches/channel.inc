@@ -4,23 +4,29 @@
 .param supply_start=1 supply_ramp=10n pd_start=0 pd_release=0
 
 * SUPPLY AND REFERENCES
-* Every source that drives a pin follows the supply while it ramps, as a board's would.
+* Every source that drives a pin follows the supply while it ramps, as a board's would. Each pin
+* is fed through a zero-volt source behind its decoupling, which carries that pin's current alone.
 Vsupply vsupply 0 pwl(0 {supply_start * vdd} {supply_ramp} {vdd})
-Rsupply vsupply vdd 0.5
-Csupply vdd 0 100n
+Rsupply vsupply vdd_board 0.5
+Csupply vdd_board 0 100n
+Vvdd_pin vdd_board vdd 0
 Brefh_source refh_source 0 v = 1.15 * v(vsupply) / {vdd}
-Rrefh refh_source vrefh 20
-Crefh vrefh 0 10n
+Rrefh refh_source refh_board 20
+Crefh refh_board 0 10n
+Vrefh_pin refh_board vrefh 0
 Brefl_source refl_source 0 v = 0.65 * v(vsupply) / {vdd}
-Rrefl refl_source vrefl 20
-Crefl vrefl 0 10n
+Rrefl refl_source refl_board 20
+Crefl refl_board 0 10n
+Vrefl_pin refl_board vrefl 0
 
 * BIAS CURRENT INTO THE PIN
 * A PMOS-like source from the supply: 10 uA until its pin comes within about 0.1 V of the
-* supply, and never above it, at power-up either. Its current is part of i(Vsupply).
-Bibias vsupply ibias i = 10u * tanh(max(v(vsupply, ibias), 0) / 0.05)
-Ribias ibias 0 10meg
-Cibias ibias 0 2p
+* supply, and never above it, at power-up either. Vsupply carries it, but only i(Vibias_pin)
+* reaches the chip.
+Bibias vsupply ibias_board i = 10u * tanh(max(v(vsupply, ibias_board), 0) / 0.05)
+Ribias ibias_board 0 10meg
+Cibias ibias_board 0 2p
+Vibias_pin ibias_board ibias 0
 
 * CLOCK AND POWER-DOWN
 * The clock unit is a pulse source, so its 2 ns edges are breakpoints. Without them ngspice stepped

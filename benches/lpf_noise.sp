@@ -37,8 +37,8 @@ Vinn inn vmid 0
 * density in its closed loop.
 XOTA sumn_ota sump bp bn cmc ch chb vbn vbnc vbpc vbp vdd 0 lpf_ota
 Vnoise sumn_ota sumn dc 0 ac 1
-XCMFB bp bn cmc vmid vbn s sb 0 lpf_cmfb
-XNET inp inn sump sumn bp bn vmid s sb s sb s sb s sb s sb s sb xf xfb 0 lpf_network
+XCMFB bp bn cmc vmid vbn s sb vdd 0 lpf_cmfb
+XNET inp inn sump sumn bp bn vmid s sb s sb s sb s sb s sb s sb xf xfb vdd 0 lpf_network
 Cloadp bp 0 1p
 Cloadn bn 0 1p
 

@@ -46,7 +46,7 @@ Vrefl_source refl_source 0 0.65
 Rrefl refl_source vrefl 20
 Ibias 0 ibias 10u
 Vpd pd 0 0
-Xvmid vrefh vrefl vmid 0 vmid
+Xvmid vrefh vrefl vmid lp_vbn pd vdd 0 vmid
 Xbias ibias pd vbn vbnc vbpc vbp lp_vbn lp_vbnc lp_vbpc lp_vbp vdd 0 bias
 
 * STATIC PHASES
@@ -136,8 +136,8 @@ def parts_text(sizes):
         for index, (width, length) in enumerate(sizes, 1):
             top, bottom = f"top{side}{index}", f"bot{side}{index}"
             lines += [f"Xpart{side}{index} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 W={width} L={length}",
-                      f"Xpart{side}{index}t {node} {top} on off demod_tg",
-                      f"Xpart{side}{index}b vmid {bottom} on off demod_tg"]
+                      f"Xpart{side}{index}t {node} {top} on off vdd 0 demod_tg",
+                      f"Xpart{side}{index}b vmid {bottom} on off vdd 0 demod_tg"]
     return "\n".join(lines)
 
 

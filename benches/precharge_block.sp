@@ -13,7 +13,7 @@ Vrefh refh_src 0 1.15
 Vrefl refl_src 0 0.65
 Rrefh refh_src refh 50
 Rrefl refl_src refl 50
-Xvmid refh refl vmid 0 vmid
+Xvmid refh refl vmid vbn pd vddb 0 vmid
 
 * BIAS
 * the LPF's lines of the bias block, from a 10 uA reference
@@ -81,30 +81,30 @@ Cbp3 tp3 0 55f  $ met3 plate estimate
 Cbn1 tn1 0 55f  $ met3 plate estimate
 Cbn2 tn2 0 55f  $ met3 plate estimate
 Cbn3 tn3 0 55f  $ met3 plate estimate
-XSP1 lpinp tp1 s sb lpf_tg_sample
-XSP2 lpinp tp2 s sb lpf_tg_sample
-XSP3 lpinp tp3 s sb lpf_tg_sample
-XSN1 lpinn tn1 s sb lpf_tg_sample
-XSN2 lpinn tn2 s sb lpf_tg_sample
-XSN3 lpinn tn3 s sb lpf_tg_sample
-XBP1 vmid bp1 s sb lpf_tg_sample
-XBP2 vmid bp2 s sb lpf_tg_sample
-XBP3 vmid bp3 s sb lpf_tg_sample
-XBN1 vmid bn1 s sb lpf_tg_sample
-XBN2 vmid bn2 s sb lpf_tg_sample
-XBN3 vmid bn3 s sb lpf_tg_sample
-XTP1 stp tp1 set setb lpf_tg_transfer
-XTP2 stp tp2 set setb lpf_tg_transfer
-XTP3 stp tp3 set setb lpf_tg_transfer
-XTN1 stn tn1 set setb lpf_tg_transfer
-XTN2 stn tn2 set setb lpf_tg_transfer
-XTN3 stn tn3 set setb lpf_tg_transfer
-XQP1 vmid bp1 set setb lpf_tg_transfer
-XQP2 vmid bp2 set setb lpf_tg_transfer
-XQP3 vmid bp3 set setb lpf_tg_transfer
-XQN1 vmid bn1 set setb lpf_tg_transfer
-XQN2 vmid bn2 set setb lpf_tg_transfer
-XQN3 vmid bn3 set setb lpf_tg_transfer
+XSP1 lpinp tp1 s sb vddl 0 lpf_tg_sample
+XSP2 lpinp tp2 s sb vddl 0 lpf_tg_sample
+XSP3 lpinp tp3 s sb vddl 0 lpf_tg_sample
+XSN1 lpinn tn1 s sb vddl 0 lpf_tg_sample
+XSN2 lpinn tn2 s sb vddl 0 lpf_tg_sample
+XSN3 lpinn tn3 s sb vddl 0 lpf_tg_sample
+XBP1 vmid bp1 s sb vddl 0 lpf_tg_sample
+XBP2 vmid bp2 s sb vddl 0 lpf_tg_sample
+XBP3 vmid bp3 s sb vddl 0 lpf_tg_sample
+XBN1 vmid bn1 s sb vddl 0 lpf_tg_sample
+XBN2 vmid bn2 s sb vddl 0 lpf_tg_sample
+XBN3 vmid bn3 s sb vddl 0 lpf_tg_sample
+XTP1 stp tp1 set setb vddl 0 lpf_tg_transfer
+XTP2 stp tp2 set setb vddl 0 lpf_tg_transfer
+XTP3 stp tp3 set setb vddl 0 lpf_tg_transfer
+XTN1 stn tn1 set setb vddl 0 lpf_tg_transfer
+XTN2 stn tn2 set setb vddl 0 lpf_tg_transfer
+XTN3 stn tn3 set setb vddl 0 lpf_tg_transfer
+XQP1 vmid bp1 set setb vddl 0 lpf_tg_transfer
+XQP2 vmid bp2 set setb vddl 0 lpf_tg_transfer
+XQP3 vmid bp3 set setb vddl 0 lpf_tg_transfer
+XQN1 vmid bn1 set setb vddl 0 lpf_tg_transfer
+XQN2 vmid bn2 set setb vddl 0 lpf_tg_transfer
+XQN3 vmid bn3 set setb vddl 0 lpf_tg_transfer
 Cwp lpinp 0 20f  $ wire estimate
 Cwn lpinn 0 20f  $ wire estimate
 

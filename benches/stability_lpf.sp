@@ -33,8 +33,8 @@ Vinn inn vmid 0
 
 * BEGIN CIRCUIT
 XOTA sumn sump ap an cmcb ch chb vbn vbnc vbpc vbp vdd 0 lpf_ota
-XCMFB bp bn cmca vmid vbn s sb 0 lpf_cmfb
-XNET inp inn sump sumn bp bn vmid s sb s sb s sb s sb s sb s sb xf xfb 0 lpf_network
+XCMFB bp bn cmca vmid vbn s sb vdd 0 lpf_cmfb
+XNET inp inn sump sumn bp bn vmid s sb s sb s sb s sb s sb s sb xf xfb vdd 0 lpf_network
 Cloadp bp 0 1p
 Cloadn bn 0 1p
 

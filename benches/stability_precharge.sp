@@ -11,7 +11,7 @@ Vrefh refh_src 0 1.15
 Vrefl refl_src 0 0.65
 Rrefh refh_src refh 50
 Rrefl refl_src refl 50
-Xvmid refh refl vmid 0 vmid
+Xvmid refh refl vmid vbn pd vddb 0 vmid
 
 * BIAS
 Ibias 0 ibias 10u
@@ -43,18 +43,18 @@ Iprbp 0 bp dc 0 ac 0
 Iprbn 0 bn dc 0 ac 0
 
 * three 7.3 pF parts a side on the LPF's sampling switches
-XP1 bp tp1 s sb lpf_tg_sample
-XP2 bp tp2 s sb lpf_tg_sample
-XP3 bp tp3 s sb lpf_tg_sample
-XN1 bn tn1 s sb lpf_tg_sample
-XN2 bn tn2 s sb lpf_tg_sample
-XN3 bn tn3 s sb lpf_tg_sample
-XQP1 vmid qp1 s sb lpf_tg_sample
-XQP2 vmid qp2 s sb lpf_tg_sample
-XQP3 vmid qp3 s sb lpf_tg_sample
-XQN1 vmid qn1 s sb lpf_tg_sample
-XQN2 vmid qn2 s sb lpf_tg_sample
-XQN3 vmid qn3 s sb lpf_tg_sample
+XP1 bp tp1 s sb vddb 0 lpf_tg_sample
+XP2 bp tp2 s sb vddb 0 lpf_tg_sample
+XP3 bp tp3 s sb vddb 0 lpf_tg_sample
+XN1 bn tn1 s sb vddb 0 lpf_tg_sample
+XN2 bn tn2 s sb vddb 0 lpf_tg_sample
+XN3 bn tn3 s sb vddb 0 lpf_tg_sample
+XQP1 vmid qp1 s sb vddb 0 lpf_tg_sample
+XQP2 vmid qp2 s sb vddb 0 lpf_tg_sample
+XQP3 vmid qp3 s sb vddb 0 lpf_tg_sample
+XQN1 vmid qn1 s sb vddb 0 lpf_tg_sample
+XQN2 vmid qn2 s sb vddb 0 lpf_tg_sample
+XQN3 vmid qn3 s sb vddb 0 lpf_tg_sample
 XCP1 tp1 qp1 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
 XCP2 tp2 qp2 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
 XCP3 tp3 qp3 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27

@@ -8,16 +8,24 @@ from sanquil.spice import Corner, Run, cpu_seconds, simulate
 
 AVERAGE_FROM = 3e-6
 STOP = 7e-6
+PINS = {"vdd": "Vvdd_pin", "ibias": "Vibias_pin", "vrefh": "Vrefh_pin", "vrefl": "Vrefl_pin"}
 
 
 def main():
     corner = Corner.from_environment()
 
-    # i(Vsupply) carries the core, the clock drivers and the 10 uA taken by the IBIAS pin
-    time, (current,) = simulate(corner, Run(name="supply", stop=STOP, traces=("-i(Vsupply)",),
-                                            saves=("i(Vsupply)",)))
+    # each pin's zero-volt source in channel.inc carries the current into that pin alone
+    traces = tuple(f"i({source})" for source in PINS.values())
+    time, currents = simulate(corner, Run(name="supply", stop=STOP, traces=traces, saves=traces))
+    average = {pin: window_mean(time, current, AVERAGE_FROM, STOP) * 1e6 for pin, current in zip(PINS, currents)}
+
+    # A reference pin that sinks on average returns current that the other pins supplied, so
+    # only what a reference sources into the chip is added.
+    total = average["vdd"] + average["ibias"] + max(average["vrefh"], 0) + max(average["vrefl"], 0)
     print(f"code = {corner.design.code}")
-    print(f"idd_ua = {window_mean(time, current, AVERAGE_FROM, STOP) * 1e6:.3f}")
+    for pin in PINS:
+        print(f"{pin}_ua = {average[pin]:.3f}")
+    print(f"idd_ua = {total:.3f}")
     print(f"ngspice_cpu_s = {cpu_seconds():.1f}")
 
 

@@ -10,11 +10,11 @@ Vgb gb 0 0
 Vin a 0 0.9
 
 * Each switch carries 10 mV from A to B, so R = 10 mV / I.
-Xdemod a b2 vdd gb demod_tg
+Xdemod a b2 vdd gb vdd 0 demod_tg
 V2 a b2 10m
 Xreset a b3 vdd gb ca_reset_tg
 V3 a b3 10m
-Xlpf a b4 vdd gb lpf_tg
+Xlpf a b4 vdd gb vdd 0 lpf_tg
 V4 a b4 10m
 
 * CARRIER

@@ -1,32 +1,60 @@
 * SWITCHES
 
-* Both devices are LVT with their bodies tied to A, which removes the body
-* effect that holds a plain gate off at mid-rail in slow_cold. A is placed on
-* the side that stays near VMID, and the NMOS needs a deep n-well.
-.subckt lpf_tg A B G GB
+* While a switch is on, both its wells follow A, which removes the body effect that holds a
+* rail-tied gate off at mid-rail in slow_cold. The NMOS needs a deep n-well. While it is off, the
+* p-well sits on VSS and the n-well on VDD, so neither junction conducts for any level on A or B.
+* The off devices sit outside the wells they pull, with their bodies on the rails, because inside
+* such a well their own junction would conduct on the gate edge. A is placed on the stiffer side,
+* so that the far side's junctions see the step across the switch only until the channel
+* equalizes it.
+.subckt lpf_wells PWELL NWELL A G GB VDD VSS
+XNON PWELL G A PWELL sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNOFF PWELL GB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPON NWELL GB A NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPOFF NWELL G VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+.ends lpf_wells
+
+* Slow wells for the transfer switches. At the start of XF a part's plate steps by the output
+* against the input, and with fast wells the B side was forward-biased by up to 0.26 V at
+* fast_hot. Long on devices bring a well to A only after the channel has brought B there. The
+* PMOS is shorter, because at L = 4 the gate edge pulled its n-well below A at slow_cold. Small
+* switches keep the fast wells, because the gate charge of a long on device lifted their p-wells
+* by 0.5 V.
+.subckt lpf_wells_slow PWELL NWELL A G GB VDD VSS
+XNON PWELL G A PWELL sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNOFF PWELL GB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPON NWELL GB A NWELL sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPOFF NWELL G VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+.ends lpf_wells_slow
+
+.subckt lpf_tg A B G GB VDD VSS
 * 6 um for the output chopper, which sits in the OTA's loop
-XN A G B A sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XP A GB B A sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XN A G B PWELL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XP A GB B NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XW PWELL NWELL A G GB VDD VSS lpf_wells
 .ends lpf_tg
 
 * Input and VMID switches of the 7.3 pF parts, 6 ns of R C for both in series at slow_cold.
 * Bottom-plate sampling keeps their channel charge out of the transferred sample.
-.subckt lpf_tg_sample A B G GB
-XN A G B A sky130_fd_pr__nfet_01v8_lvt L=0.15 W=25 as=7.25 ad=7.25 ps=50.58 pd=50.58
-XP A GB B A sky130_fd_pr__pfet_01v8_lvt L=0.35 W=25 as=7.25 ad=7.25 ps=50.58 pd=50.58
+.subckt lpf_tg_sample A B G GB VDD VSS
+XN A G B PWELL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=25 as=7.25 ad=7.25 ps=50.58 pd=50.58
+XP A GB B NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=25 as=7.25 ad=7.25 ps=50.58 pd=50.58
+XW PWELL NWELL A G GB VDD VSS lpf_wells
 .ends lpf_tg_sample
 
 * Transfer switches, 4 time constants of the flip within XF at slow_cold. A flip that is not
 * complete leaves charge that the next sample overwrites, which moves the pole but not the DC gain.
-.subckt lpf_tg_transfer A B G GB
-XN A G B A sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XP A GB B A sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+.subckt lpf_tg_transfer A B G GB VDD VSS
+XN A G B PWELL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XP A GB B NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XW PWELL NWELL A G GB VDD VSS lpf_wells_slow
 .ends lpf_tg_transfer
 
 * choppers at the OTA gates and the CMFB, small charges only
-.subckt lpf_tg_small A B G GB
-XN A G B A sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XP A GB B A sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+.subckt lpf_tg_small A B G GB VDD VSS
+XN A G B PWELL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XP A GB B NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XW PWELL NWELL A G GB VDD VSS lpf_wells
 .ends lpf_tg_small
 
 * OTA
@@ -34,10 +62,10 @@ XP A GB B A sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.
 .subckt lpf_ota INP INN OUTP OUTN CMC CH CHB VBN VBNC VBPC VBP VDD VSS
 
 * input chopper
-XI1 INP GP CH CHB lpf_tg_small
-XI2 INN GN CH CHB lpf_tg_small
-XI3 INP GN CHB CH lpf_tg_small
-XI4 INN GP CHB CH lpf_tg_small
+XI1 INP GP CH CHB VDD VSS lpf_tg_small
+XI2 INN GN CH CHB VDD VSS lpf_tg_small
+XI3 INP GN CHB CH VDD VSS lpf_tg_small
+XI4 INN GP CHB CH VDD VSS lpf_tg_small
 CwGP GP VSS 5f  $ wire estimate
 CwGN GN VSS 5f  $ wire estimate
 
@@ -66,10 +94,10 @@ XM10 SB CMC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=
 * of every core device to 500 kHz. Swapping the high-impedance outputs leaves
 * the charge on C2 untouched, because the summing nodes float while the OTA
 * holds.
-XO1 OUTN OA CH CHB lpf_tg
-XO2 OUTP OB CH CHB lpf_tg
-XO3 OUTP OA CHB CH lpf_tg
-XO4 OUTN OB CHB CH lpf_tg
+XO1 OUTN OA CH CHB VDD VSS lpf_tg
+XO2 OUTP OB CH CHB VDD VSS lpf_tg
+XO3 OUTP OA CHB CH VDD VSS lpf_tg
+XO4 OUTN OB CHB CH VDD VSS lpf_tg
 CwOA OA VSS 5f  $ wire estimate
 CwOB OB VSS 5f  $ wire estimate
 CwOP OUTP VSS 10f  $ wire estimate
@@ -80,19 +108,19 @@ CwON OUTN VSS 10f  $ wire estimate
 
 * Each share cap is charged to VMID - VBN outside S3 and shared with the sense
 * caps during S3, while the OTA only holds.
-.subckt lpf_cmfb OUTP OUTN CMC VMID VBN S3 S3B VSS
+.subckt lpf_cmfb OUTP OUTN CMC VMID VBN S3 S3B VDD VSS
 XCP OUTP CMC sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCN OUTN CMC sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCSP SPT SPB sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 XCSN SNT SNB sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
-XC1 VMID SPT S3B S3 lpf_tg_small
-XC2 VBN SPB S3B S3 lpf_tg_small
-XC3 VMID SNT S3B S3 lpf_tg_small
-XC4 VBN SNB S3B S3 lpf_tg_small
-XC5 SPT OUTP S3 S3B lpf_tg_small
-XC6 SPB CMC S3 S3B lpf_tg_small
-XC7 SNT OUTN S3 S3B lpf_tg_small
-XC8 SNB CMC S3 S3B lpf_tg_small
+XC1 VMID SPT S3B S3 VDD VSS lpf_tg_small
+XC2 VBN SPB S3B S3 VDD VSS lpf_tg_small
+XC3 VMID SNT S3B S3 VDD VSS lpf_tg_small
+XC4 VBN SNB S3B S3 VDD VSS lpf_tg_small
+XC5 OUTP SPT S3 S3B VDD VSS lpf_tg_small
+XC6 CMC SPB S3 S3B VDD VSS lpf_tg_small
+XC7 OUTN SNT S3 S3B VDD VSS lpf_tg_small
+XC8 CMC SNB S3 S3B VDD VSS lpf_tg_small
 CwCMC CMC VSS 5f  $ wire estimate
 .ends lpf_cmfb
 
@@ -108,7 +136,7 @@ CwCMC CMC VSS 5f  $ wire estimate
 * line (SkE) a few ns before the input switch, which leaves the VMID plate and
 * its switch junctions an island whose charge no longer changes until XF. The
 * input switch's channel charge then stays on the input plate and OUT.
-.subckt lpf_side IN SUM OUT VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB XF XFB VSS
+.subckt lpf_side IN SUM OUT VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB XF XFB VDD VSS
 
 * input parts, 7.3 pF each; top plate (c0) on the island, met3 bottom plate on the input
 XP1 B1 A1 sky130_fd_pr__cap_mim_m3_1 W=60.27 L=60.27
@@ -122,20 +150,20 @@ CwB2 B2 VSS 5f  $ wire estimate
 CwB3 B3 VSS 5f  $ wire estimate
 
 * sampling
-XS1T IN A1 S1 S1B lpf_tg_sample
-XS1B VMID B1 S1E S1EB lpf_tg_sample
-XS2T IN A2 S2 S2B lpf_tg_sample
-XS2B VMID B2 S2E S2EB lpf_tg_sample
-XS3T IN A3 S3 S3B lpf_tg_sample
-XS3B VMID B3 S3E S3EB lpf_tg_sample
+XS1T IN A1 S1 S1B VDD VSS lpf_tg_sample
+XS1B VMID B1 S1E S1EB VDD VSS lpf_tg_sample
+XS2T IN A2 S2 S2B VDD VSS lpf_tg_sample
+XS2B VMID B2 S2E S2EB VDD VSS lpf_tg_sample
+XS3T IN A3 S3 S3B VDD VSS lpf_tg_sample
+XS3B VMID B3 S3E S3EB VDD VSS lpf_tg_sample
 
 * flip
-XX1T OUT A1 XF XFB lpf_tg_transfer
-XX1B B1 SUM XF XFB lpf_tg_transfer
-XX2T OUT A2 XF XFB lpf_tg_transfer
-XX2B B2 SUM XF XFB lpf_tg_transfer
-XX3T OUT A3 XF XFB lpf_tg_transfer
-XX3B B3 SUM XF XFB lpf_tg_transfer
+XX1T OUT A1 XF XFB VDD VSS lpf_tg_transfer
+XX1B B1 SUM XF XFB VDD VSS lpf_tg_transfer
+XX2T OUT A2 XF XFB VDD VSS lpf_tg_transfer
+XX2B B2 SUM XF XFB VDD VSS lpf_tg_transfer
+XX3T OUT A3 XF XFB VDD VSS lpf_tg_transfer
+XX3B B3 SUM XF XFB VDD VSS lpf_tg_transfer
 
 * C2 of 338 pF, stacked: met3 and met5 on OUT, the shared met4 plate on SUM
 XI1 SUM OUT sky130_fd_pr__cap_mim_m3_1 W=290.42 L=290.42
@@ -147,17 +175,17 @@ CwSUM SUM VSS 10f  $ wire estimate
 * The positive input charges the summing node of OUTP, which the OTA sees at
 * its inverting input.
 .subckt lpf_network INP INN SUMP SUMN OUTP OUTN VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB
-+ XF XFB VSS
-XP INP SUMP OUTP VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB XF XFB VSS lpf_side
-XN INN SUMN OUTN VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB XF XFB VSS lpf_side
++ XF XFB VDD VSS
+XP INP SUMP OUTP VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB XF XFB VDD VSS lpf_side
+XN INN SUMN OUTN VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB XF XFB VDD VSS lpf_side
 .ends lpf_network
 
 * LOW-PASS
 
 .subckt lpf INP INN OUTP OUTN VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB XF XFB CH CHB
 + VBN VBNC VBPC VBP VDD VSS
-XNET INP INN SUMP SUMN OUTP OUTN VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB XF XFB VSS
+XNET INP INN SUMP SUMN OUTP OUTN VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB XF XFB VDD VSS
 + lpf_network
 XOTA SUMN SUMP OUTP OUTN CMC CH CHB VBN VBNC VBPC VBP VDD VSS lpf_ota
-XCMFB OUTP OUTN CMC VMID VBN S3 S3B VSS lpf_cmfb
+XCMFB OUTP OUTN CMC VMID VBN S3 S3B VDD VSS lpf_cmfb
 .ends lpf

@@ -116,6 +116,7 @@ class Run:
     traces: tuple = ("v(outp)-v(outn)",)
     saves: tuple = ("v(outp)", "v(outn)")
     extra: list = field(default_factory=list)
+    control: tuple = ()            # control lines after the run, before wrdata
     raw: bool = False              # also write every saved vector to NAME.raw
     trtol: int = TRTOL
 
@@ -205,6 +206,7 @@ def channel_deck(corner: Corner, run: Run) -> str:
               "set num_threads=1",
               f"set xtrtol={trtol(run)}",
               "run",
+              *run.control,
               f"wrdata {run.name}.dat " + " ".join(run.traces),
               *(["set filetype=ascii", f"write {run.name}.raw"] if run.raw else []),
               ".endc",
