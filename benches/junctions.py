@@ -8,10 +8,15 @@ from sanquil.measure import MeasureError
 from sanquil.spice import ROOT, Corner, Run, cpu_seconds, simulate, top_level_text
 
 FULL_SCALE_FF, OVERLOAD_FF, RELEASE_FF = 35.7, 50.0, 15.7
+SETTLED = 1e-6
 OVERLOAD_AT = 4e-6
 RELEASE_AT = 26e-6
 STOP = 30e-6
-WINDOWS = (("full_scale", 0.0, OVERLOAD_AT), ("overload", OVERLOAD_AT, RELEASE_AT), ("release", RELEASE_AT, STOP))
+
+# The awake start presets the outputs, the summing nodes and CMC, and the other nodes take the
+# first microsecond to meet them. That window is printed but left out of the figure.
+START = ("start", 0.0, SETTLED)
+WINDOWS = (("full_scale", SETTLED, OVERLOAD_AT), ("overload", OVERLOAD_AT, RELEASE_AT), ("release", RELEASE_AT, STOP))
 
 
 def main():
@@ -27,12 +32,13 @@ def main():
     run = Run(name="junctions", stop=STOP,
               cs=((0, FULL_SCALE_FF), (OVERLOAD_AT, OVERLOAD_FF), (RELEASE_AT, RELEASE_FF)),
               saves=tuple(f"v({node})" for node in saved_nodes(found)) + ("v(outp)", "v(outn)"),
-              control=tuple(control_lines(found, WINDOWS)))
+              control=tuple(control_lines(found, (*WINDOWS, START))))
     simulate(corner, run)
     log = corner.folder / run.name / "ngspice.log"
     if not log.exists():
         raise MeasureError(f"{log} is missing")
-    forward = read_forward(log.read_text(), found, WINDOWS)
+    forward = read_forward(log.read_text(), found, (*WINDOWS, START))
+    start = [values.pop() for values in forward]
 
     # by case
     print(f"code = {corner.design.code}")
@@ -41,6 +47,10 @@ def main():
         value, junction = worst(found, forward, window)
         print(f"{name}_mv = {value * 1e3:.1f}")
         print(f"{name} worst at {junction.describe()}")
+
+    value, junction = worst(found, [[first] for first in start])
+    print(f"start_mv = {value * 1e3:.1f}")
+    print(f"start worst at {junction.describe()}")
 
     # by block
     blocks = {}

@@ -42,11 +42,13 @@ XNET inp inn sump sumn bp bn vmid s sb s sb s sb s sb s sb s sb xf xfb vdd 0 lpf
 Cloadp bp 0 1p
 Cloadn bn 0 1p
 
-* Charge-only nodes get their clocked operating point through noiseless 1 TOhm paths.
-Rdcp sump bp 1T noisy=0
-Rdcn sumn bn 1T noisy=0
+* Charge-only nodes get their clocked operating point through inductors, which are noiseless and
+* open above 1 Hz. Teraohm paths lost the operating point to the tens of pA that the off well
+* switches leak at fast_hot.
+Ldcp sump bp 1e9
+Ldcn sumn bn 1e9
 Bcm cmtarget 0 V = (v(bp) + v(bn)) / 2 + v(vbn) - v(vmid)
-Rcm cmc cmtarget 1T noisy=0
+Lcm cmc cmtarget 1e9
 
 .control
 op

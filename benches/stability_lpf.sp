@@ -46,13 +46,14 @@ Iprbn 0 bn dc 0 ac 0
 Vprbc cmcb cmca dc 0 ac 0
 Iprbc 0 cmcb dc 0 ac 0
 
-* The summing nodes and the CMFB node hold charge only. These 1 TOhm paths give
-* them the operating point that the clocked circuit settles to, with corners
-* below 1 Hz.
-Rdcp sump bp 1T
-Rdcn sumn bn 1T
+* The summing nodes and the CMFB node hold charge only. These inductors give
+* them the operating point that the clocked circuit settles to and are open
+* above 1 Hz. Teraohm paths lost the operating point to the tens of pA that the
+* off well switches leak at fast_hot.
+Ldcp sump bp 1e9
+Ldcn sumn bn 1e9
 Bcm cmtarget 0 V = (v(bp) + v(bn)) / 2 + v(vbn) - v(vmid)
-Rcm cmca cmtarget 1T
+Lcm cmca cmtarget 1e9
 * END CIRCUIT
 
 .control

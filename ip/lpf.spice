@@ -6,25 +6,28 @@
 * The off devices sit outside the wells they pull, with their bodies on the rails, because inside
 * such a well their own junction would conduct on the gate edge. A is placed on the stiffer side,
 * so that the far side's junctions see the step across the switch only until the channel
-* equalizes it.
+* equalizes it. The n-well's on device has the standard threshold, because an LVT one leaked
+* 0.34 uA from VDD into A at fast_hot while off.
 .subckt lpf_wells PWELL NWELL A G GB VDD VSS
 XNON PWELL G A PWELL sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XNOFF PWELL GB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPON NWELL GB A NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XPOFF NWELL G VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XPON NWELL GB A NWELL sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPOFF NWELL G VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .ends lpf_wells
 
 * Slow wells for the transfer switches. At the start of XF a part's plate steps by the output
 * against the input, and with fast wells the B side was forward-biased by up to 0.26 V at
 * fast_hot. Long on devices bring a well to A only after the channel has brought B there. The
-* PMOS is shorter, because at L = 4 the gate edge pulled its n-well below A at slow_cold. Small
-* switches keep the fast wells, because the gate charge of a long on device lifted their p-wells
-* by 0.5 V.
+* PMOS is shorter, because at L = 4 the gate edge pulled its n-well below A at slow_cold. XNOFF
+* pulls the p-well to G rather than VSS, so that while the switch is on its gate sits 0.9 V below
+* both ends. From VSS it leaked 37 pA into the summing node at fast_hot, which the LPF integrates
+* as noise. Small switches keep the fast wells, because the gate charge of a long on device
+* lifted their p-wells by 0.5 V.
 .subckt lpf_wells_slow PWELL NWELL A G GB VDD VSS
 XNON PWELL G A PWELL sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XNOFF PWELL GB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPON NWELL GB A NWELL sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XPOFF NWELL G VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XNOFF PWELL GB G VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPON NWELL GB A NWELL sky130_fd_pr__pfet_01v8 L=1 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPOFF NWELL G VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .ends lpf_wells_slow
 
 .subckt lpf_tg A B G GB VDD VSS
@@ -50,11 +53,21 @@ XP A GB B NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 as=1.45 ad=1.45 ps=10.58 
 XW PWELL NWELL A G GB VDD VSS lpf_wells_slow
 .ends lpf_tg_transfer
 
-* choppers at the OTA gates and the CMFB, small charges only
-.subckt lpf_tg_small A B G GB VDD VSS
-XN A G B PWELL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XP A GB B NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* CMFB switches. Each connects a 0.24 pF share cap that sits up to 0.3 V from its new side in
+* overload, and at 1 um the fast wells forward-biased the share cap's junctions by 0.24 V before
+* the channel had equalized it.
+.subckt lpf_tg_cmfb A B G GB VDD VSS
+XN A G B PWELL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XP A GB B NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XW PWELL NWELL A G GB VDD VSS lpf_wells
+.ends lpf_tg_cmfb
+
+* Choppers at the OTA gates, small charges only. Their wells stay on A, because B sits within
+* millivolts of A while the switch is off, and the off devices of switched wells leaked tens of pA
+* into the summing nodes, whose noise the LPF integrates.
+.subckt lpf_tg_small A B G GB VDD VSS
+XN A G B A sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XP A GB B A sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends lpf_tg_small
 
 * OTA
@@ -113,14 +126,14 @@ XCP OUTP CMC sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCN OUTN CMC sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCSP SPT SPB sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 XCSN SNT SNB sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
-XC1 VMID SPT S3B S3 VDD VSS lpf_tg_small
-XC2 VBN SPB S3B S3 VDD VSS lpf_tg_small
-XC3 VMID SNT S3B S3 VDD VSS lpf_tg_small
-XC4 VBN SNB S3B S3 VDD VSS lpf_tg_small
-XC5 OUTP SPT S3 S3B VDD VSS lpf_tg_small
-XC6 CMC SPB S3 S3B VDD VSS lpf_tg_small
-XC7 OUTN SNT S3 S3B VDD VSS lpf_tg_small
-XC8 CMC SNB S3 S3B VDD VSS lpf_tg_small
+XC1 VMID SPT S3B S3 VDD VSS lpf_tg_cmfb
+XC2 VBN SPB S3B S3 VDD VSS lpf_tg_cmfb
+XC3 VMID SNT S3B S3 VDD VSS lpf_tg_cmfb
+XC4 VBN SNB S3B S3 VDD VSS lpf_tg_cmfb
+XC5 OUTP SPT S3 S3B VDD VSS lpf_tg_cmfb
+XC6 CMC SPB S3 S3B VDD VSS lpf_tg_cmfb
+XC7 OUTN SNT S3 S3B VDD VSS lpf_tg_cmfb
+XC8 CMC SNB S3 S3B VDD VSS lpf_tg_cmfb
 CwCMC CMC VSS 5f  $ wire estimate
 .ends lpf_cmfb
 
