@@ -37,16 +37,18 @@ Vinn inn vmid 0
 * density in its closed loop.
 XOTA sumn_ota sump bp bn cmc ch chb vbn vbnc vbpc vbp vdd 0 lpf_ota
 Vnoise sumn_ota sumn dc 0 ac 1
-XCMFB bp bn cmc vmid vbn s sb 0 lpf_cmfb
-XNET inp inn sump sumn bp bn vmid s sb s sb s sb s sb s sb s sb xf xfb 0 lpf_network
+XCMFB bp bn cmc vmid vbn s sb vdd 0 lpf_cmfb
+XNET inp inn sump sumn bp bn vmid s sb s sb s sb s sb s sb s sb xf xfb vdd 0 lpf_network
 Cloadp bp 0 1p
 Cloadn bn 0 1p
 
-* Charge-only nodes get their clocked operating point through noiseless 1 TOhm paths.
-Rdcp sump bp 1T noisy=0
-Rdcn sumn bn 1T noisy=0
+* Charge-only nodes get their clocked operating point through inductors, which are noiseless and
+* open above 1 Hz. Teraohm paths lost the operating point to the tens of pA that the off well
+* switches leak at fast_hot.
+Ldcp sump bp 1e9
+Ldcn sumn bn 1e9
 Bcm cmtarget 0 V = (v(bp) + v(bn)) / 2 + v(vbn) - v(vmid)
-Rcm cmc cmtarget 1T noisy=0
+Lcm cmc cmtarget 1e9
 
 .control
 op
