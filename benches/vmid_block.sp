@@ -1,24 +1,19 @@
-vmid block bench: VMID level and its recovery from a reset dump
+vmid block bench: VMID level, reference current and recovery from a reset dump
 .include $ROOT/ip/vmid.spice
 
-* SUPPLY, REFERENCES AND BIAS
-Vdd vdd 0 {vdd}
+* REFERENCES
 Vrefh refh_src 0 1.15
 Vrefl refl_src 0 0.65
 Rrefh refh_src refh 20
 Rrefl refl_src refl 20
-Vpd pd 0 0
-* 10 uA into a 5 um replica, as the bias block's VBN_LP line
-Ibn vdd vbn 10u
-XBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-Xvmid refh refl vmid vbn pd vdd 0 vmid
+Xvmid refh refl vmid 0 vmid
 
 * RESET DUMP
-* 158 fC into VMID over 20 ns at 1 us, the common-mode charge that the decoupling is sized for
-Idump 0 vmid pulse(0 7.9u 1u 1n 1n 19n 10u)
+* 158 fC into VMID over 20 ns at 1 us, the common-mode charge the divider's capacitor is sized for
+Idump 0 vmid pulse(0 7.9u 1u 1n 1n 19n 100u)
 
-.tran 1n 6u 0 5n
-.save v(vmid) v(refh) v(refl) i(Vrefh) i(Vdd)
+.tran 5n 40u 0 50n
+.save v(vmid) v(refh) v(refl) i(Vrefh)
 
 .control
 set num_threads=1
@@ -28,7 +23,6 @@ meas tran target find v(refh) at=0.99u
 meas tran lower find v(refl) at=0.99u
 meas tran peak max v(vmid) from=1u to=1.2u
 meas tran iref avg i(Vrefh) from=0.5u to=0.99u
-meas tran ibuffer avg i(Vdd) from=0.5u to=0.99u
 let band = level + 0.1m
 meas tran back when v(vmid)=band fall=1 td=1.02u
 let vmid_v = level
@@ -36,12 +30,10 @@ let vmid_error_mv = 1e3 * (level - (target + lower) / 2)
 let dump_mv = 1e3 * (peak - level)
 let recover_us = (back - 1u) * 1e6
 let refh_ua = -iref * 1e6
-let buffer_ua = -ibuffer * 1e6 - 10
 echo "vmid_v = $&vmid_v"
 echo "vmid_error_mv = $&vmid_error_mv"
 echo "dump_mv = $&dump_mv"
 echo "recover_us = $&recover_us"
 echo "refh_ua = $&refh_ua"
-echo "buffer_ua = $&buffer_ua"
 .endc
 .end

@@ -4,7 +4,7 @@
 .subckt sanquil VDD VSS VREFH VREFL IBIAS CLK8 PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PLATE SENSE OUTP OUTN
 
 * REFERENCES AND BIAS
-Xvmid VREFH VREFL VMID VBN_LP PDI VDD VSS vmid
+Xvmid VREFH VREFL VMID VSS vmid
 Xbias IBIAS PDI VBN_CA VBNC_CA VBPC_CA VBP_CA VBN_LP VBNC_LP VBPC_LP VBP_LP VDD VSS bias
 
 * CLOCK GENERATOR AND DRIVERS
