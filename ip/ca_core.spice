@@ -8,18 +8,19 @@ XP A GB B B sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 as=0.2436 ad=0.2436 ps=2.2
 
 * SWITCHED-WELL GATE
 * For the outputs, which clip near the rails in overload, and the CMFB switches onto them. The
-* wells follow A only while the gate is on and sit on the gate lines while it is off (p-well on
-* G at VSS, n-well on GB at VDD), so no junction conducts for any voltage on A or B. The NMOS
-* sits in a deep n-well.
-.subckt ca_switched_tg A B G GB
+* wells follow A only while the gate is on and sit on the rails while it is off, so no junction
+* conducts for any voltage on A or B. The NMOS sits in a deep n-well. The off devices sit outside
+* the wells they pull, with their bodies on the rails, because inside such a well their own source
+* on a gate line conducted by up to 0.63 V on the gate edge.
+.subckt ca_switched_tg A B G GB VDD VSS
 XN A G B PWELL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XP A GB B NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * well switches
 XNON PWELL G A PWELL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XNOFF PWELL GB G PWELL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNOFF PWELL GB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XPON NWELL GB A NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XPOFF NWELL G GB NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPOFF NWELL G VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
 .ends ca_switched_tg
 
 * FOLDED-CASCODE OTA
@@ -58,17 +59,17 @@ XDP VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 L=10 W=120 nf=12 as=20.3 ad=17.4 ps=
 * SWITCHED-CAPACITOR CMFB
 * Sense caps hold OUT - CMC. During CM the refresh caps, charged to VMID - VBN during CMB,
 * are shared onto them.
-.subckt ca_cmfb OUTP OUTN CMC VMID VBN CM CMB PD VSS
+.subckt ca_cmfb OUTP OUTN CMC VMID VBN CM CMB PD VDD VSS
 XCSP OUTP CMC sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 XCSN OUTN CMC sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 XCRP TOPP BOTP sky130_fd_pr__cap_mim_m3_1 W=14 L=14    ; a fifth of the sense cap per refresh, about 5 periods to settle
 XCRN TOPN BOTN sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
-XS1 TOPP OUTP CM CMB ca_switched_tg
+XS1 TOPP OUTP CM CMB VDD VSS ca_switched_tg
 XS2 TOPP VMID CMB CM ca_reset_tg
 XS3 BOTP CMC CM CMB ca_reset_tg
 XS4 BOTP VBN CMB CM ca_reset_tg
-XS5 TOPN OUTN CM CMB ca_switched_tg
+XS5 TOPN OUTN CM CMB VDD VSS ca_switched_tg
 XS6 TOPN VMID CMB CM ca_reset_tg
 XS7 BOTN CMC CM CMB ca_reset_tg
 XS8 BOTN VBN CMB CM ca_reset_tg
@@ -196,14 +197,14 @@ XB4 TRIM4 PLATE4 CRB VMID VDD VSS ca_trim_bit
 * The bridge is reset while CRB is high, so it only swings below VMID.
 XRINP INP VMID RST RSTB ca_reset_tg
 XRINN INN VMID RST RSTB ca_reset_tg
-XROUTP OUTP VMID RST RSTB ca_switched_tg
-XROUTN OUTN VMID RST RSTB ca_switched_tg
+XROUTP OUTP VMID RST RSTB VDD VSS ca_switched_tg
+XROUTN OUTN VMID RST RSTB VDD VSS ca_switched_tg
 XRBR BRIDGE VMID RST RSTB ca_reset_tg
 .ends ca_network
 
 * CHARGE AMPLIFIER
 .subckt ca_core INP INN OUTP OUTN CRB VMID TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST RSTB CM CMB VBN VBNC VBPC VBP PD VDD VSS
 XOTA INP INN OUTP OUTN CMC VBN VBNC VBPC VBP VDD VSS ca_ota
-XCMFB OUTP OUTN CMC VMID VBN CM CMB PD VSS ca_cmfb
+XCMFB OUTP OUTN CMC VMID VBN CM CMB PD VDD VSS ca_cmfb
 XNET INP INN OUTP OUTN CRB VMID TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST RSTB VDD VSS ca_network
 .ends ca_core

@@ -44,6 +44,7 @@ RESET_N = (0.84, 0.15, 1)
 RESET_P = (0.84, 0.35, 1)
 WELL_SWITCH_N = (0.42, 0.15, 1)
 WELL_SWITCH_P = (0.42, 0.35, 1)
+WELL_OFF = (0.42, 0.15, 1)     # standard devices on the rails that pull a switched well off
 TRIM_INV_N = (0.42, 0.15, 1)
 TRIM_INV_P = (0.84, 0.15, 1)
 
@@ -449,13 +450,11 @@ def reset_switch(a, b, g, gb):
 
 
 def switched(a, b, g, gb, pwell, nwell):
-    """ca_switched_tg: p-well and n-well on their own nets"""
+    """ca_switched_tg: p-well and n-well on their own nets; the off devices sit in the rows"""
     return pwell, [("n", RESET_N, a, g, b, True),
-                   ("n", WELL_SWITCH_N, pwell, g, a, True),
-                   ("n", WELL_SWITCH_N, pwell, gb, g, True)], \
+                   ("n", WELL_SWITCH_N, pwell, g, a, True)], \
         [("p", RESET_P, a, gb, b, True),
-         ("p", WELL_SWITCH_P, nwell, gb, a, True),
-         ("p", WELL_SWITCH_P, nwell, g, gb, True)]
+         ("p", WELL_SWITCH_P, nwell, gb, a, True)]
 
 
 def halves(layout, x, draw):
@@ -502,12 +501,15 @@ def draw():
     def nmos(flip):
         out, sink, bottom = name(flip, "OUTP", "OUTN"), name(flip, "SINKP", "SINKN"), \
             name(flip, "BOTP", "BOTN")
+        top = name(flip, "CTOPP", "CTOPN")
         return layout.island("n", "VSS", [
             ("n", TAIL_HALF, "TAIL", "VBN", "TAILS", False, 2),
             ("n", TAIL_HALF, "TAILS", "VBN", "VSS", False, 2),
             ("n", OTA_BOTTOM, bottom, "CMC", "VSS"),
             ("n", OTA_BOTTOM, sink, "CMC", bottom),
             ("n", OTA_NCASCODE, out, "VBNC", sink),
+            ("n", WELL_OFF, out + "_PW", "RSTB", "VSS"),
+            ("n", WELL_OFF, top + "_PW", "CMB", "VSS"),
         ])
 
     x = halves(layout, reset_end + DNW_GAP, nmos)
@@ -531,6 +533,8 @@ def draw():
         out, fold, top = name(flip, "OUTP", "OUTN"), name(flip, "FOLDP", "FOLDN"), \
             name(flip, "TOPP", "TOPN")
         return layout.island("p", "VDD", [
+            ("p", WELL_OFF, out + "_NW", "RST", "VDD"),
+            ("p", WELL_OFF, name(flip, "CTOPP", "CTOPN") + "_NW", "CM", "VDD"),
             ("p", OTA_PCASCODE, out, "VBPC", fold),
             ("p", OTA_TOP, fold, "VBP", top, False, 2),
             ("p", OTA_TOP, top, "VBP", "VDD", False, 2),
@@ -634,8 +638,8 @@ def draw():
     for net in ("BOTN", "BOTP"):
         layout.route(net, below(17))
     for out in ("OUTP", "OUTN", "CTOPP", "CTOPN"):
-        layout.route(out + "_PW", below(18))
-        layout.route(out + "_NW", below(19))
+        layout.route(out + "_PW", below(18 if out.startswith("OUT") else 21))
+        layout.route(out + "_NW", below(19 if out.startswith("OUT") else 22))
     layout.route("PD", below(20))
     for bit in range(5):
         layout.route(f"TRIM{bit}", below(11 + bit))

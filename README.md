@@ -131,14 +131,15 @@ chopping ripple of the two windows, which the fit and the settling benches avera
 
 ![ca_core layout](doc/img/ca_core_layout.png)
 
-The charge amplifier core is drawn by `layout/ca_core.py`: the PMOS and NMOS rows of the OTA with the
-input pair in four halves between dummies, the reset and trim switches over deep n-well, the routing
-channel, and above it Cf, the bridge columns and the CMFB caps mirrored about the axis of the pair,
-with Ch at the right. `make layout-signoff` runs Magic DRC, netgen LVS and a capacitance-only extraction of
-it through `layout/ca_core.toml`. The channel benches still simulate the schematic, because the schematic
-keeps its estimated wire loads, which LVS does not accept, and because the extracted core gave 18.45 mV/fF
-in the 10 kHz sine at tt against 23.06 mV/fF on the schematic, on the channel before the precharge buffer
-(`signoff/pending` gives the details).
+The charge amplifier core is drawn by `layout/ca_core.py` outwards from its input node. The input pair
+sits on the axis between dummies with the input reset gates beside it, Cf+, the coupling plate and Cf-
+sit just above it, mirrored about the axis, and VMID shunt columns separate them from the CRB and trim
+columns. The current sources, the CMFB capacitors and Ch sit further out. Every net's track is placed
+by hand in the script. The extraction puts 8.4 fF of wiring on INP, 49.8 and 49.4 fF on OUTP and OUTN,
+and none from a trim plate or CRB onto INP (`make wiring`, commit 4e17b65). `signoff/ca_core.toml`
+judges the core alone: Magic DRC, netgen LVS, a capacitance-only extraction, and Cr at all 32 trim
+codes, monotonic and each step within half an LSB of the mean step, at three corners. Every channel
+bench simulates that extraction.
 
 ## Using it
 
@@ -150,8 +151,9 @@ from `requirements.txt` into a venv under `build/venv`.
 | command | what it does |
 |---|---|
 | `make run` | builds the logic, runs the whole channel at typical with the 10 kHz sine, prints the gain and writes `build/run/sine_tt.png` |
-| `make check` | everything CI runs: the logic build, the core layout, the measurement tests and `signoff run signoff/sanquil.toml` |
-| `make layout-signoff` | DRC, LVS and extraction of the drawn core through `layout/ca_core.toml` (not in CI yet) |
+| `make check` | everything CI runs: the logic build, the core layout, the measurement tests, the wiring figures and `signoff run` on each configuration in `signoff/` |
+| `make layout-signoff` | the drawn core alone through `signoff/ca_core.toml`, then its wiring figures |
+| `make wiring` | extracts the drawn core and prints each net's wiring and the couplings onto INP against their budgets |
 | `make layout` | draws the charge amplifier core into `build/layout/ca_core.gds` (gdstk) |
 | `make layout-image` | redraws `doc/img/ca_core_layout.png` from that layout with KLayout |
 | `make tables` | remakes the gm/ID, switch and delay tables |
