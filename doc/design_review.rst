@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. The
 table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run
 that covers it. Findings R1 to R9 come from the first review. S1 to S4 come from a second reading of the
-plan, and each was checked against the built circuit. R10 to R19 come from the review of the first cut, and
-V1 to V5 from the review of the revised plan. Figures name their run (bench, corner, schematic).
+plan, and each was checked against the built circuit. R10 to R19 come from the review of the first cut,
+V1 to V5 from the review of the revised plan, and R20 to R26 from the review of the first drawn core. Figures name their run (bench, corner, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -195,3 +195,49 @@ V1 to V5 from the review of the revised plan. Figures name their run (bench, cor
      - The benches were cut to their figures and share one pool of slots. The larger channel doubles the CPU
        time per microsecond of the first cut, and the whole run fits only on an unloaded machine.
      - ``.ci/run`` on a clean clone. Run F: 20.6 minutes and 137.6 CPU-minutes on 8 cores. Commit 5c6d599 under ``taskset -c 0,1``: 70.9 minutes and 140.4 CPU-minutes. Met on this machine unloaded (design notes, CPU of the whole run).
+   * - R20
+     - The first drawn core is one 750 um row under a routing channel. INP carries 43.3 fF of wiring and each
+       output about 150 fF, and the static gain at tt falls from 24.46 to 23.09 mV/fF extracted.
+     - serious
+     - The core is redrawn around INP: the pair on the axis, the input resets beside it, Cf+, the coupling plate
+       and Cf- just above it and mirrored, every route placed by hand. INP carries 8.4 fF, OUTP 49.8 fF and
+       OUTN 49.3 fF, and INP to OUTN fell from 0.49 to 0.13 fF once no INP shape came within 8 um of OUTN's.
+     - ``make wiring`` in ``make check``; ``ca_gain`` in ``signoff/ca_core.toml``: 49.31 mV/fF extracted against
+       49.71 on the schematic at tt; the channel's static gain extracted against the schematic (design notes)
+   * - R21
+     - PLATE1 couples 0.89 fF straight onto INP, so bit 1 weighs 1.4 fF and the trim is not monotonic. At
+       slow_cold the samples need codes 0 and 1 and the trimmed offset reaches 1.50 fF.
+     - serious
+     - The plate nets and CRB stay beyond VMID shunt columns that act as a quiet line. The extraction holds no
+       coupling from any plate net or CRB onto INP. The shunt count is picked again with the extraction's
+       bridge wiring (162 plates), so the trim reaches 25.7 fF at both cap corners.
+     - ``ca_trim_monotonic`` and ``ca_trim_step`` in ``signoff/ca_core.toml`` at tt, slow_cold and fast_hot
+       (worst step within 0.06, 0.10 and 0.07 LSB of the mean); ``offset_trimmed`` on the extraction
+   * - R22
+     - ``vmid`` divides VREFH to VREFL through 10 kOhm, so VREFH sources 50 uA that the supply figure leaves out.
+     - serious
+     - A divider of 200 kOhm in all, 2.5 uA from VREFH. The bench feeds each pin through its own ammeter, and
+       ``supply`` adds what VREFH and VREFL source to VDD and IBIAS.
+     - ``supply`` at tt: 256.5 uA extracted, of which VREFH 4.07 uA (``signoff sim``, commit 0031721)
+   * - R23
+     - The overload lasts 2 us from a preset state, so the states a held overload moves never get there.
+     - serious
+     - The overload run holds 50 fF for 20 us from the same awake start and measures from its release.
+     - ``settle_overload`` at three corners
+   * - R24
+     - Well ties forward-bias junctions: every LPF switch ties both wells to A, and the CMFB switches XS1 and XS5
+       carry the output against a well on another net.
+     - serious at 105 C
+     - Switched wells with the off devices outside the wells they pull on the LPF, demodulator, output-reset and
+       CMFB output switches; trim gates with their bodies on the rails.
+     - ``junction_forward`` row (``junctions`` bench at fast_hot)
+   * - R25
+     - The gain rests on incomplete settling.
+     - serious, for the gain-drift row
+     - Not taken up here. The row keeps its three recorded attempts and stays pending with its best figure.
+     - ``gainvt`` extracted at three corners
+   * - R26
+     - The drawn core's own row cannot fail.
+     - minor
+     - ``signoff/ca_core.toml`` judges Cr at all 32 codes (monotonic, each step within half an LSB) and joins CI.
+     - ``signoff run signoff/ca_core.toml`` in ``make check``
