@@ -15,20 +15,18 @@ XPON NWELL GB A NWELL sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 as=0.122 ad=0.122 ps
 XPOFF NWELL G VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .ends lpf_wells
 
-* Slow wells for the transfer switches. At the start of XF a part's plate steps by the output
+* Slow n-well for the transfer switches. At the start of XF a part's plate steps by the output
 * against the input, and with fast wells the B side was forward-biased by up to 0.26 V at
-* fast_hot. Long on devices bring a well to A only after the channel has brought B there. The
-* PMOS is shorter, because at L = 4 the gate edge pulled its n-well below A at slow_cold. XNOFF
-* pulls the p-well to G rather than VSS, so that while the switch is on its gate sits 0.9 V below
-* both ends. From VSS it leaked 37 pA into the summing node at fast_hot, which the LPF integrates
-* as noise. Small switches keep the fast wells, because the gate charge of a long on device
-* lifted their p-wells by 0.5 V.
-.subckt lpf_wells_slow PWELL NWELL A G GB VDD VSS
-XNON PWELL G A PWELL sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XNOFF PWELL GB G VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* fast_hot. A long on device brings the n-well to A only after the channel has brought B there.
+* It is not longer, because the gate edge then pulls the n-well below the plate: at L = 4 at
+* slow_cold, and at L = 3 by 0.26 V in overload at fast_hot. The NMOS has no switched well: a
+* switched p-well, even through an on device of L = 4, rose 0.22 V above the plate in overload at
+* fast_hot, so its body sits on VSS. Its channel then carries the lower half of the swing with
+* the body effect, and the PMOS the upper half.
+.subckt lpf_nwell_slow NWELL A G GB VDD
 XPON NWELL GB A NWELL sky130_fd_pr__pfet_01v8 L=1 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XPOFF NWELL G VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-.ends lpf_wells_slow
+.ends lpf_nwell_slow
 
 .subckt lpf_tg A B G GB VDD VSS
 * 6 um for the output chopper, which sits in the OTA's loop
@@ -48,9 +46,9 @@ XW PWELL NWELL A G GB VDD VSS lpf_wells
 * Transfer switches, 4 time constants of the flip within XF at slow_cold. A flip that is not
 * complete leaves charge that the next sample overwrites, which moves the pole but not the DC gain.
 .subckt lpf_tg_transfer A B G GB VDD VSS
-XN A G B PWELL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XN A G B VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XP A GB B NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XW PWELL NWELL A G GB VDD VSS lpf_wells_slow
+XW NWELL A G GB VDD lpf_nwell_slow
 .ends lpf_tg_transfer
 
 * CMFB switches. Each connects a 0.24 pF share cap that sits up to 0.3 V from its new side in

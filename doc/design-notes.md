@@ -1075,3 +1075,85 @@ CMFB charge, INN's partial reset, VMID and the switched wells) never got there. 
 for 20 us from the same start before it releases to 15.7 fF, and the figure is taken from that release.
 At fast_hot on the schematic (`signoff sim`, the core before the redraw) the release settled in
 43.77 us, against 44.09 us with the 2 us pulse in run F.
+
+## Reference pair's current left out of the supply figure
+
+The supply figure was the current of the supply source alone. VMID came from a divider of 10 kOhm
+between VREFH and VREFL, which took 50 uA from VREFH that no figure counted. `benches/channel.inc`
+now feeds each pin (VDD, IBIAS, VREFH, VREFL) through its own zero-volt source behind the board's
+decoupling, and `supply` prints each pin's mean current. `supply.idd_ua` adds VDD, IBIAS and what a
+reference sources. A reference that sinks on average returns current that the other pins supplied,
+so it adds nothing.
+
+A first fix made VMID a follower from VDD that sank 4.5 uA. In the channel its output moved by 10 to
+20 mV with the common-mode charge of each reset and settled only over several periods. VMID is now a
+passive divider again, of 200 kOhm in all from four poly resistors, with 158 pF of MIM to hold the
+common-mode charge of a reset. It takes 2.5 uA from the references. VMID only sets common-mode levels,
+and both inputs, both outputs and every LPF part reset to it, so its shift cancels differentially. The
+`vmid` block bench at tt (schematic) gives 2.505 uA from VREFH, a 1.0 mV dip for a 158 fC common-mode
+dump and 18.1 us to recover.
+
+The `supply` bench at tt on the extracted core (`signoff sim`, commit 0031721) prints VDD 242.54 uA,
+IBIAS 9.93 uA, VREFH 4.07 uA and VREFL -2.80 uA (it sinks), so `idd_ua` is 256.54 uA against the limit
+of 280 uA.
+
+## Core current lower on the extraction
+
+The extracted charge amplifier draws about 16% less than its schematic (the `ca_block` bench at tt:
+144 against 172 uA). The layout draws the L = 1 um current sources as nf / 2 fingers of twice the
+schematic's finger width, to keep the row short (`fold` in `layout/ca_core.py`), and the kit's model
+bins by finger width. LVS compares total widths, so it passes. Every channel figure comes from the
+extraction, so the design is judged as drawn. The schematic's finger counts were not changed to match,
+and the schematic column of the results differs from the extraction by this current as well.
+
+## Planted faults after the drawn core
+
+The supply fault doubled the widths of the core's top current sources. With the core extracted, a
+patch on `ip/ca_core.spice` no longer reaches the channel's netlist, and LVS of the drawn core catches
+it. That patch now belongs to `signoff/ca_core.toml` and fails LVS. The supply row's fault is a new
+patch that widens the LPF OTA's top sources from 20 to 200 um (`tests/faults/lpf_sources_tenfold.patch`).
+With it the `supply` bench at tt gave 365.7 uA (`signoff sim`, extraction of commit 4c5cb54), and the row
+fails.
+
+## Junctions forward-biased by the well ties
+
+Every LPF switch cell tied both wells to A, so an off switch forward-biased one of its junctions by
+the voltage across it, up to the whole differential output on the output chopper. The CMFB output
+switches of the core had the same fault. `benches/junctions.py` finds every MOS drain and source
+junction of the channel's netlist, with the well or body each one sits in, and prints the largest
+forward bias and where, over one run at fast_hot: full scale from the awake start, 50 fF held for
+22 us, and the release to 15.7 fF. The first microsecond, while the nodes meet the preset, is printed
+apart and left out of the figure. The row `junction_forward` holds it to 200 mV.
+
+The fixes, in order:
+
+- LPF, demodulator, output-reset and CMFB output switches got switched wells: while on, both wells
+  follow A; while off, the p-well sits on VSS and the n-well on VDD. A sits on the stiffer side.
+- The off devices of the switched wells first sat inside the wells they pull, so their own junction
+  conducted on each gate edge. In the core that gave 630.6 mV at fast_hot, at the n-well of XS5's well
+  switch against RSTB (`signoff sim`, extraction of commit 0031721). They now sit outside, with their
+  bodies on the rails, in the core's NMOS and PMOS rows (commit a2bf3cd), and the core's worst is
+  192.5 mV in the release.
+- The n-well's on device of the LPF and demodulator switches is of standard threshold, because an LVT
+  one leaked 0.34 uA from VDD into A at fast_hot while off.
+- The LPF CMFB switches are 4 um wide, because at 1 um their share capacitors stayed 0.24 V from the new
+  side after the wells had moved.
+- The choppers at the LPF OTA's gates keep their wells on A: B sits within millivolts of A while they
+  are off, and the off devices of switched wells leaked tens of picoamperes into the summing nodes.
+
+The LPF's transfer switches stayed above the limit. At the start of XF a part's plate steps by the
+output against the input, and fast wells left the plate side forward-biased by up to 0.26 V. The
+attempts, each a `junctions` run at fast_hot on the extracted core (`signoff sim`):
+
+| attempt | transfer switch wells | LPF worst | channel worst |
+|---|---|---|---|
+| 1 | slow wells: p-well on device L = 4, n-well on device L = 1 | 224.1 mV, p-well over the plate | 224.1 mV |
+| 2 | n-well on device L = 2 | 223.4 mV, p-well over the plate | 223.4 mV |
+| 2 | n-well on device L = 3 | 264.3 mV, plate over the n-well | 264.3 mV |
+| 3 | p-well on device L = 1 | 277.6 mV, p-well over the summing node | 277.6 mV |
+| 4 | NMOS body on VSS, n-well on device L = 1 | 187.1 mV | 204.4 mV, in the core |
+
+The p-well of the NMOS rose above the plate however slowly its on device pulled it, so the NMOS now
+has its body on VSS. At slow_cold the same change gives 166.9 mV in the LPF against 253.5 to 332.4 mV in
+attempts 2 and 3, and the `sine` bench at slow_cold gives 19.29 mV/fF against 19.12 mV/fF before.
+
