@@ -11,16 +11,19 @@ XP A GB B B sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 as=0.2436 ad=0.2436 ps=2.2
 * wells follow A only while the gate is on and sit on the rails while it is off, so no junction
 * conducts for any voltage on A or B. The NMOS sits in a deep n-well. The off devices sit outside
 * the wells they pull, with their bodies on the rails, because inside such a well their own source
-* on a gate line conducted by up to 0.63 V on the gate edge.
+* on a gate line conducted by up to 0.63 V on the gate edge. The deep n-well under the p-well is the
+* n-well's net, 7.5 fF apart in the extraction, so when the gate turns off the rising n-well lifts the
+* p-well. With both off devices of minimum size the p-well rose 0.2 V above OUTN at fast_hot, so XPOFF
+* is long, which slows the n-well, and XNOFF wider, which holds the p-well.
 .subckt ca_switched_tg A B G GB VDD VSS
 XN A G B PWELL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XP A GB B NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * well switches
 XNON PWELL G A PWELL sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XNOFF PWELL GB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XNOFF PWELL GB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPON NWELL GB A NWELL sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XPOFF NWELL G VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPOFF NWELL G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
 .ends ca_switched_tg
 
 * FOLDED-CASCODE OTA

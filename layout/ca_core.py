@@ -44,7 +44,10 @@ RESET_N = (0.84, 0.15, 1)
 RESET_P = (0.84, 0.35, 1)
 WELL_SWITCH_N = (0.42, 0.15, 1)
 WELL_SWITCH_P = (0.42, 0.35, 1)
-WELL_OFF = (0.42, 0.15, 1)     # standard devices on the rails that pull a switched well off
+# standard devices on the rails that pull a switched well off; the p device is long, so that the
+# n-well, which carries the deep n-well under the p-well, rises only after the p-well is held
+WELL_OFF_N = (1, 0.15, 1)
+WELL_OFF_P = (0.42, 1, 1)
 TRIM_INV_N = (0.42, 0.15, 1)
 TRIM_INV_P = (0.84, 0.15, 1)
 
@@ -508,8 +511,8 @@ def draw():
             ("n", OTA_BOTTOM, bottom, "CMC", "VSS"),
             ("n", OTA_BOTTOM, sink, "CMC", bottom),
             ("n", OTA_NCASCODE, out, "VBNC", sink),
-            ("n", WELL_OFF, out + "_PW", "RSTB", "VSS"),
-            ("n", WELL_OFF, top + "_PW", "CMB", "VSS"),
+            ("n", WELL_OFF_N, out + "_PW", "RSTB", "VSS"),
+            ("n", WELL_OFF_N, top + "_PW", "CMB", "VSS"),
         ])
 
     x = halves(layout, reset_end + DNW_GAP, nmos)
@@ -533,8 +536,8 @@ def draw():
         out, fold, top = name(flip, "OUTP", "OUTN"), name(flip, "FOLDP", "FOLDN"), \
             name(flip, "TOPP", "TOPN")
         return layout.island("p", "VDD", [
-            ("p", WELL_OFF, out + "_NW", "RST", "VDD"),
-            ("p", WELL_OFF, name(flip, "CTOPP", "CTOPN") + "_NW", "CM", "VDD"),
+            ("p", WELL_OFF_P, out + "_NW", "RST", "VDD"),
+            ("p", WELL_OFF_P, name(flip, "CTOPP", "CTOPN") + "_NW", "CM", "VDD"),
             ("p", OTA_PCASCODE, out, "VBPC", fold),
             ("p", OTA_TOP, fold, "VBP", top, False, 2),
             ("p", OTA_TOP, top, "VBP", "VDD", False, 2),
