@@ -1154,6 +1154,25 @@ attempts, each a `junctions` run at fast_hot on the extracted core (`signoff sim
 | 4 | NMOS body on VSS, n-well on device L = 1 | 187.1 mV | 204.4 mV, in the core |
 
 The p-well of the NMOS rose above the plate however slowly its on device pulled it, so the NMOS now
-has its body on VSS. At slow_cold the same change gives 166.9 mV in the LPF against 253.5 to 332.4 mV in
-attempts 2 and 3, and the `sine` bench at slow_cold gives 19.29 mV/fF against 19.12 mV/fF before.
+has its body on VSS. At slow_cold the same change gives 166.9 mV in the LPF against 253.5 and 276.5 mV
+in attempts 2 and 3, and the `sine` bench at slow_cold gives 19.29 mV/fF against 19.12 mV/fF before.
+
+With the LPF below the limit, the worst was the core's CMFB output switch XS5: 204.4 mV from its p-well
+onto OUTN in the release. A run that wrote the p-well, the n-well, OUTN and RST showed the cause. The
+p-well sits in a deep n-well on the switch's n-well net, 7.5 fF apart in the extraction. When CM falls,
+the n-well rises from the output to VDD within 0.6 ns, and it lifted the p-well from 0.63 to 0.90 V
+before XNOFF held it, while OUTN sat at 0.69 V. In `ca_switched_tg`, XPOFF is now 1 um long, so the
+n-well rises more slowly, and XNOFF 1 um wide. The same change reaches the output resets. Magic DRC and
+netgen LVS pass, and the wiring figures hardly move (INP 8.4 fF, OUTP 50.1 fF, OUTN 49.6 fF; the core is
+846.0 by 92.9 um, 78,629 um2, because the long devices widen the rows; `make wiring`, commit 0ba5d0c).
+
+| run | LPF | core | clock drivers | channel worst |
+|---|---|---|---|---|
+| fast_hot | 181.9 mV | 86.3 mV | 167.1 mV | 181.9 mV, plate of XX3T over its n-well in the overload |
+| slow_cold | 168.7 mV | 177.0 mV | 320.0 mV | 320.0 mV, RSTB below VSS at the driver's NMOS drain |
+
+(`signoff sim`, `junctions`, extraction of commit 0ba5d0c.) The row is judged at fast_hot, where a
+forward-biased junction conducts most. At slow_cold RSTB sits 0.32 V below VSS at some instant of every
+case, the full scale included. A junction at -40 C passes a small fraction of its current at 105 C,
+and the cause in the driver was not looked for.
 
