@@ -229,8 +229,10 @@ V1 to V5 from the review of the revised plan, and R20 to R26 from the review of 
        carry the output against a well on another net.
      - serious at 105 C
      - Switched wells with the off devices outside the wells they pull on the LPF, demodulator, output-reset and
-       CMFB output switches; trim gates with their bodies on the rails.
-     - ``junction_forward`` row (``junctions`` bench at fast_hot)
+       CMFB output switches; trim gates with their bodies on the rails; the LPF transfer switches' NMOS on VSS
+       with a slow n-well; a slow n-well pull-up in the core's switched-well gates.
+     - ``junction_forward`` row (``junctions`` bench at fast_hot): 181.9 mV extracted, the LPF's transfer
+       switch XX3T in the overload (``signoff sim``, commit 4fffcbb)
    * - R25
      - The gain rests on incomplete settling.
      - serious, for the gain-drift row

@@ -1164,14 +1164,14 @@ the n-well rises from the output to VDD within 0.6 ns, and it lifted the p-well 
 before XNOFF held it, while OUTN sat at 0.69 V. In `ca_switched_tg`, XPOFF is now 1 um long, so the
 n-well rises more slowly, and XNOFF 1 um wide. The same change reaches the output resets. Magic DRC and
 netgen LVS pass, and the wiring figures hardly move (INP 8.4 fF, OUTP 50.1 fF, OUTN 49.6 fF; the core is
-846.0 by 92.9 um, 78,629 um2, because the long devices widen the rows; `make wiring`, commit 0ba5d0c).
+846.0 by 92.9 um, 78,629 um2, because the long devices widen the rows; `make wiring`, commit 4fffcbb).
 
 | run | LPF | core | clock drivers | channel worst |
 |---|---|---|---|---|
 | fast_hot | 181.9 mV | 86.3 mV | 167.1 mV | 181.9 mV, plate of XX3T over its n-well in the overload |
 | slow_cold | 168.7 mV | 177.0 mV | 320.0 mV | 320.0 mV, RSTB below VSS at the driver's NMOS drain |
 
-(`signoff sim`, `junctions`, extraction of commit 0ba5d0c.) The row is judged at fast_hot, where a
+(`signoff sim`, `junctions`, extraction of commit 4fffcbb.) The row is judged at fast_hot, where a
 forward-biased junction conducts most. At slow_cold RSTB sits 0.32 V below VSS at some instant of every
 case, the full scale included. A junction at -40 C passes a small fraction of its current at 105 C,
 and the cause in the driver was not looked for.
