@@ -135,16 +135,18 @@ The charge amplifier core is drawn by `layout/ca_core.py` outwards from its inpu
 sits on the axis between dummies with the input reset gates beside it, Cf+, the coupling plate and Cf-
 sit just above it, mirrored about the axis, and VMID shunt columns separate them from the CRB and trim
 columns. The current sources, the CMFB capacitors and Ch sit further out. Every net's track is placed
-by hand in the script. The extraction puts 8.4 fF of wiring on INP, 49.8 and 49.4 fF on OUTP and OUTN,
-and none from a trim plate or CRB onto INP (`make wiring`, commit 4e17b65). `signoff/ca_core.toml`
+by hand in the script. The extraction puts 8.4 fF of wiring on INP, 50.1 and 49.6 fF on OUTP and OUTN,
+and none from a trim plate or CRB onto INP, and the core is 846.0 by 92.9 um (`make wiring`, commit
+4fffcbb). The picture is drawn by `make layout-image` from the same GDS. `signoff/ca_core.toml`
 judges the core alone: Magic DRC, netgen LVS, a capacitance-only extraction, and Cr at all 32 trim
 codes, monotonic and each step within half an LSB of the mean step, at three corners. Every channel
 bench simulates that extraction.
 
 ## Using it
 
-The project needs ngspice 45 with Verilator for d_cosim, the SKY130 kit under `$PDK_ROOT`, Python 3, and
-`signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is
+The project needs ngspice 45 with Verilator for d_cosim, the SKY130 kit under `$PDK_ROOT`, Python 3, Magic
+and netgen for the drawn core (KLayout only for its picture), and `signoff`, the sign-off command installed
+on the machine. Only a run whose last line is SIGNOFF PASS is
 signed off. `make setup`, which every target below calls first, installs numpy, scipy, matplotlib, pytest and gdstk
 from `requirements.txt` into a venv under `build/venv`.
 
