@@ -74,10 +74,11 @@ it by at least 5 ns.
 
 ## Results
 
-Every figure below is from run F, the clean-clone `.ci/run` of commit 6d4092d on 8 cores (exit 0, SIGNOFF
-OPEN), on the schematic of every block, including `ca_core`, whose drawn layout is not yet simulated in the
-channel. Each channel bench runs at the corner's own trim code, at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V,
--40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low). The static runs are 7 us long
+The table is the schematic of commit 6d4092d, before the drawn core and the VMID divider, and is not the
+shipped design. Every figure in it is from run F, the clean-clone `.ci/run` of that commit on 8 cores (exit 0,
+SIGNOFF OPEN), on the schematic of every block, including `ca_core`. Each channel bench runs at the
+corner's own trim code, at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot
+(ff, 1.98 V, 105 C, res and cap low). The static runs are 7 us long
 and take the LPF's decay from its 20 kHz pole, the offset runs are 8 us long, and the settling and start-up
 runs observe the 50 us and 100 us that their rows allow (design notes).
 
@@ -115,11 +116,18 @@ from the run's `values.csv`. A blank cell is a corner at which the row is not ju
 | phase_gap | phases | >= 5 | ns | 10 | 13.77 | 7.525 | schematic |
 | phase_pattern | phases | <= 0 |  | 0 | 0 | 0 | schematic |
 
-Open, and listed with their reasons in `signoff/pending`: gain drift at fast_hot (2.10% after three
-attempts), the drawn core in the channel runs, and every row of the model, the logic bench and the flow,
-which are not built yet. Run F took 20.6 minutes on the 8-core machine and 137.6 CPU-minutes of user and
-system time, within the budget of 200 CPU-minutes. The design notes give the CPU time of each bench and the
-run under `taskset -c 0,1`.
+Open, and listed with their reasons in `signoff/pending`:
+
+- On the extracted core, start-up fails at tt and fast_hot, the trimmed offset fails at slow_cold, and
+  gain drift gives no value at slow_cold (clean-clone `.ci/run` of commit 4ad55b7).
+- Gain drift at fast_hot was 2.10% on the schematic after three attempts (run F).
+- The clean-clone `.ci/run` of commit 4ad55b7 took 79.2 minutes on 8 cores and 548 CPU-minutes, against
+  the budget of 200 CPU-minutes. Run F took 137.6 CPU-minutes on the schematic.
+- The model and its agreement row, the second circuit fault, which must move a figure of the model, the
+  logic bench, the logic reset test, the logic fault, the flow's three rows and the routed phase skew are
+  not built yet.
+
+The design notes give the CPU time of each bench of run F and the run under `taskset -c 0,1`.
 
 ![10 kHz sine at tt](doc/img/sine_tt.png)
 
