@@ -45,7 +45,7 @@ Vrefl_source refl_source 0 0.65
 Rrefl refl_source vrefl 20
 Ibias 0 ibias 10u
 Vpd pd 0 0
-Xvmid vrefh vrefl vmid 0 vmid
+Xvmid vrefh vrefl vmid lp_vbp pd vdd 0 vmid
 Xbias ibias pd vbn vbnc vbpc vbp lp_vbn lp_vbnc lp_vbpc lp_vbp vdd 0 bias
 
 * STATIC PHASES

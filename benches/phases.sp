@@ -26,7 +26,7 @@ abridge_out [car_d rst_d pre_d w1_d w2_d s1_d s2_d s3_d xf_d ch_d]
 * DRIVERS
 Xdrv clk8 pd clki pdi l_car l_rst l_pre l_w1 l_w2 l_s1 l_s2 l_s3 l_xf l_ch
 + car carb rst rstb pre preb w1 w1b w2 w2b s1 s1b s1e s1eb s2 s2b s2e s2eb s3 s3b s3e s3eb
-+ xf xfb ch chb vdd_drv 0 clkdrv
++ xf xfb ch chb cm cmb lcm lcmb vdd_drv 0 clkdrv
 
 * SWITCH GATE LOADS
 * carrier (with the precharge input crossing) and demod lines from their sizes plus 20 fF of
@@ -58,11 +58,15 @@ Cl23 xf 0 {cother}
 Cl24 xfb 0 {cother}
 Cl25 ch 0 {cother}
 Cl26 chb 0 {cother}
+Cl27 cm 0 {cother}
+Cl28 cmb 0 {cother}
+Cl29 lcm 0 {cother}
+Cl30 lcmb 0 {cother}
 
 .tran 0.5n 6u
 .save v(vdd) v(car) v(carb) v(rst) v(rstb) v(pre) v(preb) v(w1) v(w1b) v(w2) v(w2b)
 + v(s1) v(s1b) v(s1e) v(s1eb) v(s2) v(s2b) v(s2e) v(s2eb) v(s3) v(s3b) v(s3e) v(s3eb)
-+ v(xf) v(xfb) v(ch) v(chb) i(Vdrv)
++ v(xf) v(xfb) v(ch) v(chb) v(cm) v(cmb) v(lcm) v(lcmb) i(Vdrv)
 
 .control
 run
@@ -75,11 +79,11 @@ let half = vdd/2
 * period that starts at 4.25 us leaves two periods after the release of PD.
 let start = 4.25u
 let slot = 62.5n
-set lines = ( car carb rst rstb pre preb w1 w1b w2 w2b s1 s1b s1e s1eb s2 s2b s2e s2eb s3 s3b s3e s3eb xf xfb ch chb )
-set masks = ( 255 65280 32768 32767 514 65021 124 65411 31744 33791 7710 57825 7710 57825 15934 49601 15934 49601 32382 33153 32382 33153 33153 32382 510 65025 )
+set lines = ( car carb rst rstb pre preb w1 w1b w2 w2b s1 s1b s1e s1eb s2 s2b s2e s2eb s3 s3b s3e s3eb xf xfb ch chb cm cmb lcm lcmb )
+set masks = ( 255 65280 32768 32767 514 65021 124 65411 31744 33791 7710 57825 7710 57825 15934 49601 15934 49601 32382 33153 32382 33153 33153 32382 510 65025 32768 32767 32382 33153 )
 let errors = 0
 let line = 1
-while line <= 26
+while line <= 30
   let mask = $masks[$&line]
   let k = 0
   while k < 16
@@ -100,9 +104,9 @@ echo "pattern_errors = $&errors"
 * At every CLK8 edge of the sampled period, the earliest turn-on is compared with the latest
 * turn-off. Turn-off is P falling or PB rising through VDD/2, whichever is later, and turn-on
 * the earlier of P rising and PB falling. CAR and CARB are separate phases with no PB line.
-set phases = ( car carb rst pre w1 w2 s1 s1e s2 s2e s3 s3e xf ch )
-set inverse = ( none none rstb preb w1b w2b s1b s1eb s2b s2eb s3b s3eb xfb chb )
-set levels = ( 255 65280 32768 514 124 31744 7710 7710 15934 15934 32382 32382 33153 510 )
+set phases = ( car carb rst pre w1 w2 s1 s1e s2 s2e s3 s3e xf ch cm lcm )
+set inverse = ( none none rstb preb w1b w2b s1b s1eb s2b s2eb s3b s3eb xfb chb cmb lcmb )
+set levels = ( 255 65280 32768 514 124 31744 7710 7710 15934 15934 32382 32382 33153 510 32768 32382 )
 let gap = 1
 let k = 0
 while k < 16
@@ -111,7 +115,7 @@ while k < 16
   let latest_off = 0
   let earliest_on = 1
   let phase = 1
-  while phase <= 14
+  while phase <= 16
     let mask = $levels[$&phase]
     let now = floor(mask/2^k) - 2*floor(mask/2^(k+1))
     let was = floor(mask/2^before) - 2*floor(mask/2^(before+1))
@@ -152,6 +156,34 @@ while k < 16
 end
 let min_gap_ns = gap*1e9
 echo "min_gap_ns = $&min_gap_ns"
+
+* CMFB PAIRS
+* Each CMFB line and its inverse must cross VDD/2 together, at both edges.
+set pairs = ( cm lcm )
+set pairs_b = ( cmb lcmb )
+let skew_max = 0
+let pair = 1
+while pair <= 2
+  let up = 1
+  meas tran up when v($pairs[$&pair])=half rise=1 td=$&start
+  let down_b = -1
+  meas tran down_b when v($pairs_b[$&pair])=half fall=1 td=$&start
+  let down = 1
+  meas tran down when v($pairs[$&pair])=half fall=1 td=$&start
+  let up_b = -1
+  meas tran up_b when v($pairs_b[$&pair])=half rise=1 td=$&start
+  let skew_here = abs(up - down_b)
+  if abs(down - up_b) > skew_here
+    let skew_here = abs(down - up_b)
+  end
+  echo "pair $pairs[$&pair]: $&skew_here"
+  if skew_here > skew_max
+    let skew_max = skew_here
+  end
+  let pair = pair + 1
+end
+let pair_skew_ns = skew_max*1e9
+echo "pair_skew_ns = $&pair_skew_ns"
 
 * BOTTOM-PLATE LEAD
 * From the VMID-side switch open (the later of E falling and EB rising) to the input switch
@@ -208,7 +240,7 @@ let edge_low = 0.1*vdd
 let edge_high = 0.9*vdd
 let slowest = 0
 let line = 1
-while line <= 26
+while line <= 30
   let rise_time = 1
   meas tran rise_time trig v($lines[$&line]) val=$&edge_low rise=1 td=$&start targ v($lines[$&line]) val=$&edge_high rise=1 td=$&start
   let fall_time = 1

@@ -11,7 +11,7 @@ Vrefh refh_src 0 1.15
 Vrefl refl_src 0 0.65
 Rrefh refh_src refh 50
 Rrefl refl_src refl 50
-Xvmid refh refl vmid 0 vmid
+Xvmid refh refl vmid vbp pd vddb 0 vmid
 
 * BIAS
 Ibias 0 ibias 10u

@@ -243,3 +243,9 @@ V1 to V5 from the review of the revised plan, and R20 to R26 from the review of 
      - minor
      - ``signoff/ca_core.toml`` judges Cr at all 32 codes (monotonic, each step within half an LSB) and joins CI.
      - ``signoff run signoff/ca_core.toml`` in ``make check``
+   * - R27
+     - Held 100 us at fast_hot, VMID falls to 0.79 V and the amplifier's output common mode to 0.64 V:
+       1.30% FS.
+     - serious
+     - Drawn finger counts and a matched reference, complementary CMFB phases, a push-pull VMID follower.
+     - ``linearity_held`` at fast_hot

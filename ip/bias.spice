@@ -38,10 +38,13 @@ XP2T PTRI PCASC VDD VDD sky130_fd_pr__pfet_01v8 L=4.4 W=1.5 nf=3 as=0.29 ad=0.29
 * pair's gm, and with it the settling before PRE ends, moves less from -40 to 105 C. The resistor
 * across the diode takes VGS/R, which falls when hot, from a fixed current. R is set for the old
 * currents at tt and 27 C. The diodes are stacks of the L = 1 units of the amplifier's sources,
-* because a single long diode did not track them over temperature.
-XCAS CAQ PREF VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=7 as=2.03 ad=2.03 ps=14.58 pd=14.58    $ 6.3 uA at tt
+* because a single long diode did not track them over temperature. The resistor takes most of XCAS's
+* current, so the diode's 2.2 uA at tt falls to 1.3 uA at fast process and -40 C, where the amplifier
+* otherwise settles better than when hot. The diode keeps 2.2 uA rather than 2.3, because the tail's
+* 9.6 um fingers carry about 4% more per um than the 5 um diodes.
+XCAS CAQ PREF VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=9.3 as=2.697 ad=2.697 ps=19.18 pd=19.18    $ 8.1 uA at tt
 XCASC NREF_CA PCASC CAQ VDD sky130_fd_pr__pfet_01v8 L=0.5 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XRSH NREF_CA VSS VSS sky130_fd_pr__res_high_po W=0.35 L=179    $ 3.9 uA at tt, 2.3 uA left in the diode
+XRSH NREF_CA VSS VSS sky130_fd_pr__res_high_po W=0.35 L=118    $ 5.9 uA at tt
 XCANC NREF_CA NCASC CAN1 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XCAN1 CAN1 NREF_CA CAN2 VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XCAN2 CAN2 NREF_CA CAN3 VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
@@ -55,8 +58,12 @@ XCAM2 CAM2 NREF_CA CAM3 VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=1
 XCAM3 CAM3 NREF_CA CAM4 VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XCAM4 CAM4 NREF_CA VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XCAPC PREF_CA PCASC CAP1 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XCAP1 CAP1 PREF_CA CAP2 VDD sky130_fd_pr__pfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XCAP2 CAP2 PREF_CA VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* The PMOS diode has the 9.7 um finger of the amplifier's top sources. Four in series give the
+* ratio of 38 that also carries the tail's 4% above its 5 um references.
+XCAP1 CAP1 PREF_CA CAP2 VDD sky130_fd_pr__pfet_01v8 L=1 W=9.735 as=2.823 ad=2.823 ps=20.05 pd=20.05
+XCAP2 CAP2 PREF_CA CAP3 VDD sky130_fd_pr__pfet_01v8 L=1 W=9.735 as=2.823 ad=2.823 ps=20.05 pd=20.05
+XCAP3 CAP3 PREF_CA CAP4 VDD sky130_fd_pr__pfet_01v8 L=1 W=9.735 as=2.823 ad=2.823 ps=20.05 pd=20.05
+XCAP4 CAP4 PREF_CA VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=9.735 as=2.823 ad=2.823 ps=20.05 pd=20.05
 
 * DISTRIBUTION
 * Each OTA gets its own RC-filtered copy, so switching kicks on one bias line stay away from the other OTA.

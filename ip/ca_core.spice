@@ -33,14 +33,17 @@ XM1 FOLDN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9.84 nf=2 as=2.854 a
 XM2 FOLDP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9.84 nf=2 as=2.854 ad=1.427 ps=20.84 pd=10.42
 
 * tail, 135 uA, two L = 1 devices in series for four times the area against flicker at 1 MHz
-XM3 TAIL VBN TAILS VSS sky130_fd_pr__nfet_01v8 L=1 W=135 nf=28 as=20.97 ad=19.57 ps=153.3 pd=143.1
-XM3S TAILS VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=135 nf=28 as=20.97 ad=19.57 ps=153.3 pd=143.1
+* Its 9.6 um fingers carry about 4% more per um than the 5 um references on VBN, which the top
+* sources' reference ratio takes up.
+XM3 TAIL VBN TAILS VSS sky130_fd_pr__nfet_01v8 L=1 W=135 nf=14 as=22.37 ad=19.57 ps=158.9 pd=139.1
+XM3S TAILS VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=135 nf=14 as=22.37 ad=19.57 ps=158.9 pd=139.1
 
 * top sources, 67.5 + 25 uA, stacked like the tail
-XM4 FOLDN VBP TOPN VDD sky130_fd_pr__pfet_01v8 L=1 W=185 nf=38 as=28.24 ad=26.82 ps=206.3 pd=196
-XM4S TOPN VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=185 nf=38 as=28.24 ad=26.82 ps=206.3 pd=196
-XM5 FOLDP VBP TOPP VDD sky130_fd_pr__pfet_01v8 L=1 W=185 nf=38 as=28.24 ad=26.82 ps=206.3 pd=196
-XM5S TOPP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=185 nf=38 as=28.24 ad=26.82 ps=206.3 pd=196
+* 9.7 um fingers, the finger of the PMOS reference diode in bias
+XM4 FOLDN VBP TOPN VDD sky130_fd_pr__pfet_01v8 L=1 W=185 nf=19 as=28.24 ad=28.24 ps=200.5 pd=200.5
+XM4S TOPN VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=185 nf=19 as=28.24 ad=28.24 ps=200.5 pd=200.5
+XM5 FOLDP VBP TOPP VDD sky130_fd_pr__pfet_01v8 L=1 W=185 nf=19 as=28.24 ad=28.24 ps=200.5 pd=200.5
+XM5S TOPP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=185 nf=19 as=28.24 ad=28.24 ps=200.5 pd=200.5
 
 * cascodes
 XM6 OUTN VBPC FOLDN VDD sky130_fd_pr__pfet_01v8 L=0.5 W=25 nf=4 as=5.438 ad=3.625 ps=39.24 pd=26.16
@@ -55,8 +58,8 @@ XM11 SINKP CMC BOTP VSS sky130_fd_pr__nfet_01v8 L=1 W=25 nf=6 as=4.833 ad=3.625 
 XM11S BOTP CMC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=25 nf=6 as=4.833 ad=3.625 ps=35.65 pd=26.74
 
 * bias line decoupling, with the 10 pF in bias a 40 kHz pole against resistor noise at 1 MHz
-XDN VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=120 nf=12 as=20.3 ad=17.4 ps=144.1 pd=123.5
-XDP VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 L=10 W=120 nf=12 as=20.3 ad=17.4 ps=144.1 pd=123.5
+XDN VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=120 nf=6 as=23.2 ad=17.4 ps=162.3 pd=121.7
+XDP VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 L=10 W=120 nf=6 as=23.2 ad=17.4 ps=162.3 pd=121.7
 .ends ca_ota
 
 * SWITCHED-CAPACITOR CMFB

@@ -43,6 +43,24 @@ Cw1 P VSS 20f $ wire estimate
 Cw2 PB VSS 20f $ wire estimate
 .ends
 
+* Q and QB cross together, for the CMFB switches, which are transmission gates in pairs on one phase
+* and its inverse. A lag between the two lines leaves both gates of a pair half on at each edge,
+* which ties the CMFB node to its reference while the outputs are away from VMID. The pass gate
+* stands in for the inverter's delay, and the weak cross-coupled pair holds the crossings together.
+.subckt clkdrv_complement IN Q QB VDD VSS
+XINV IN A VDD VSS clkdrv_inv
+XPASSN IN VDD B VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XPASSP IN VSS B VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XQ A Q VDD VSS clkdrv_driver
+XQB B QB VDD VSS clkdrv_driver
+XKN1 QB Q VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XKP1 QB Q VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XKN2 Q QB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XKP2 Q QB VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 as=0.122 ad=0.122 ps=1.42 pd=1.42
+Cw1 Q VSS 20f $ wire estimate
+Cw2 QB VSS 20f $ wire estimate
+.ends
+
 * Bottom-plate pair of one part phase. Both lines turn on together from the shared LATE.
 * E opens the VMID-side switch at once, and P opens the input switch only when HOLD, a
 * short RC copy of the logic phase, has fallen to the threshold of a low-skewed inverter.
@@ -74,7 +92,7 @@ XOUT PADB OUT VDD VSS clkdrv_inv
 
 .subckt clkdrv CLK8 PD CLKI PDI L_CAR L_RST L_PRE L_W1 L_W2 L_S1 L_S2 L_S3 L_XF L_CH
 + CAR CARB RST RSTB PRE PREB W1 W1B W2 W2B S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB
-+ XF XFB CH CHB VDD VSS
++ XF XFB CH CHB CM CMB LCM LCMB VDD VSS
 
 * PADS
 XCLK CLK8 CLKI VDD VSS clkdrv_pad
@@ -108,4 +126,9 @@ XS3 L_S3 S3 S3B S3E S3EB VDD VSS clkdrv_sample
 * XF and RST turn on at the edge that releases S3, after its late input switch.
 XRST L_RST RST RSTB VDD VSS clkdrv_pair length=330
 XXF L_XF XF XFB VDD VSS clkdrv_pair length=330
+
+* CMFB PHASES
+* The charge amplifier's CMFB refreshes with the reset, and the LPF's shares its caps with S3.
+XCM RST CM CMB VDD VSS clkdrv_complement
+XLCM S3 LCM LCMB VDD VSS clkdrv_complement
 .ends

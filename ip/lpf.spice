@@ -117,21 +117,21 @@ CwON OUTN VSS 10f  $ wire estimate
 
 * CMFB
 
-* Each share cap is charged to VMID - VBN outside S3 and shared with the sense
-* caps during S3, while the OTA only holds.
-.subckt lpf_cmfb OUTP OUTN CMC VMID VBN S3 S3B VDD VSS
+* Each share cap is charged to VMID - VBN outside SH and shared with the sense
+* caps during SH, which follows S3, while the OTA only holds.
+.subckt lpf_cmfb OUTP OUTN CMC VMID VBN SH SHB VDD VSS
 XCP OUTP CMC sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCN OUTN CMC sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCSP SPT SPB sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 XCSN SNT SNB sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
-XC1 VMID SPT S3B S3 VDD VSS lpf_tg_cmfb
-XC2 VBN SPB S3B S3 VDD VSS lpf_tg_cmfb
-XC3 VMID SNT S3B S3 VDD VSS lpf_tg_cmfb
-XC4 VBN SNB S3B S3 VDD VSS lpf_tg_cmfb
-XC5 OUTP SPT S3 S3B VDD VSS lpf_tg_cmfb
-XC6 CMC SPB S3 S3B VDD VSS lpf_tg_cmfb
-XC7 OUTN SNT S3 S3B VDD VSS lpf_tg_cmfb
-XC8 CMC SNB S3 S3B VDD VSS lpf_tg_cmfb
+XC1 VMID SPT SHB SH VDD VSS lpf_tg_cmfb
+XC2 VBN SPB SHB SH VDD VSS lpf_tg_cmfb
+XC3 VMID SNT SHB SH VDD VSS lpf_tg_cmfb
+XC4 VBN SNB SHB SH VDD VSS lpf_tg_cmfb
+XC5 OUTP SPT SH SHB VDD VSS lpf_tg_cmfb
+XC6 CMC SPB SH SHB VDD VSS lpf_tg_cmfb
+XC7 OUTN SNT SH SHB VDD VSS lpf_tg_cmfb
+XC8 CMC SNB SH SHB VDD VSS lpf_tg_cmfb
 CwCMC CMC VSS 5f  $ wire estimate
 .ends lpf_cmfb
 
@@ -194,9 +194,9 @@ XN INN SUMN OUTN VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB XF XFB VDD
 * LOW-PASS
 
 .subckt lpf INP INN OUTP OUTN VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB XF XFB CH CHB
-+ VBN VBNC VBPC VBP VDD VSS
++ LCM LCMB VBN VBNC VBPC VBP VDD VSS
 XNET INP INN SUMP SUMN OUTP OUTN VMID S1 S1B S1E S1EB S2 S2B S2E S2EB S3 S3B S3E S3EB XF XFB VDD VSS
 + lpf_network
 XOTA SUMN SUMP OUTP OUTN CMC CH CHB VBN VBNC VBPC VBP VDD VSS lpf_ota
-XCMFB OUTP OUTN CMC VMID VBN S3 S3B VDD VSS lpf_cmfb
+XCMFB OUTP OUTN CMC VMID VBN LCM LCMB VDD VSS lpf_cmfb
 .ends lpf

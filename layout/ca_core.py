@@ -29,16 +29,15 @@ MET4 = (71, 20)
 CAPM = (89, 44)
 
 # DEVICE SIZES (ip/ca_core.spice)
-# Each entry is (total W, L, nf) as in the schematic. The layout draws nf fingers of W/nf, or
-# nf/fold fingers of fold times that width where a device is folded to shorten the row.
+# Each entry is (total W, L, nf) as in the schematic. The layout draws nf fingers of W/nf.
 # Devices shared by the two halves are drawn as two parallel halves, one on each side.
 PAIR_HALF = (4.92, 0.15, 1)
-TAIL_HALF = (67.5, 1, 14)
-OTA_TOP = (185, 1, 38)
+TAIL_HALF = (67.5, 1, 7)
+OTA_TOP = (185, 1, 19)
 OTA_PCASCODE = (25, 0.5, 4)
 OTA_NCASCODE = (12.5, 0.5, 2)
 OTA_BOTTOM = (25, 1, 6)
-DECAP_HALF = (60, 10, 6)
+DECAP_HALF = (60, 10, 3)
 PD_CLAMP = (4, 0.15, 1)
 RESET_N = (0.84, 0.15, 1)
 RESET_P = (0.84, 0.35, 1)
@@ -108,8 +107,8 @@ def snap(value):
 
 
 def finger_width(device):
-    (total, _, fingers), fold = device[1], (device[6] if len(device) > 6 else 1)
-    return snap(total / (fingers // fold))
+    total, _, fingers = device[1]
+    return snap(total / fingers)
 
 
 class Layout:
@@ -187,11 +186,9 @@ class Layout:
         self.point(net, x, y)
 
     # MOSFET
-    def mos(self, kind, size, drain, gate, source, lvt=False, fold=1, drain_pin=True):
-        """fold > 1 draws nf / fold fingers of fold times the schematic finger width.
-        drain_pin=False leaves the drain strap to be joined in met1."""
+    def mos(self, kind, size, drain, gate, source, lvt=False, drain_pin=True):
+        """drain_pin=False leaves the drain strap to be joined in met1."""
         total, length, fingers = size
-        fingers //= fold
         width = snap(total / fingers)
         x0 = self.x + 0.6
         pitch = length + SD
@@ -506,8 +503,8 @@ def draw():
             name(flip, "BOTP", "BOTN")
         top = name(flip, "CTOPP", "CTOPN")
         return layout.island("n", "VSS", [
-            ("n", TAIL_HALF, "TAIL", "VBN", "TAILS", False, 2),
-            ("n", TAIL_HALF, "TAILS", "VBN", "VSS", False, 2),
+            ("n", TAIL_HALF, "TAIL", "VBN", "TAILS"),
+            ("n", TAIL_HALF, "TAILS", "VBN", "VSS"),
             ("n", OTA_BOTTOM, bottom, "CMC", "VSS"),
             ("n", OTA_BOTTOM, sink, "CMC", bottom),
             ("n", OTA_NCASCODE, out, "VBNC", sink),
@@ -539,9 +536,9 @@ def draw():
             ("p", WELL_OFF_P, out + "_NW", "RST", "VDD"),
             ("p", WELL_OFF_P, name(flip, "CTOPP", "CTOPN") + "_NW", "CM", "VDD"),
             ("p", OTA_PCASCODE, out, "VBPC", fold),
-            ("p", OTA_TOP, fold, "VBP", top, False, 2),
-            ("p", OTA_TOP, top, "VBP", "VDD", False, 2),
-            ("p", DECAP_HALF, "VDD", "VBP", "VDD", False, 2),
+            ("p", OTA_TOP, fold, "VBP", top),
+            ("p", OTA_TOP, top, "VBP", "VDD"),
+            ("p", DECAP_HALF, "VDD", "VBP", "VDD"),
         ])
 
     x = halves(layout, x + DNW_GAP, pmos)
@@ -567,10 +564,10 @@ def draw():
     # BIAS DECOUPLING, with the power-down clamp on the right
     decap_x = x + DNW_GAP
     with layout.side(decap_x, False):
-        layout.island("n", "VSS", [("n", DECAP_HALF, "VSS", "VBN", "VSS", False, 2),
+        layout.island("n", "VSS", [("n", DECAP_HALF, "VSS", "VBN", "VSS"),
                                    ("n", PD_CLAMP, "CMC", "PD", "VSS")])
     with layout.side(decap_x, True):
-        x = layout.island("n", "VSS", [("n", DECAP_HALF, "VSS", "VBN", "VSS", False, 2)])
+        x = layout.island("n", "VSS", [("n", DECAP_HALF, "VSS", "VBN", "VSS")])
 
     # TRIM GATES, at the left end of the row
     # Each bit drives its plate to CRB when set and to VMID when clear, with bodies on the rails.

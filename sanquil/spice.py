@@ -162,10 +162,13 @@ def start_lines(corner, run, code):
             *CMC_START]
 
 
-# The switched-capacitor CMFB holds CMC at VBN_CA when the outputs sit at VMID, but in the operating
-# point CMC has only the off power-down clamp to ground. Started elsewhere, the refresh caps pull the
-# filtered VBN_CA line for several microseconds. The awake start ties CMC to VBN_CA until 1 ns.
+# The switched-capacitor CMFBs hold each CMC at its VBN line when the outputs sit at VMID, but in the
+# operating point a CMC node has no DC path but off switches. Started elsewhere, the charge amplifier's
+# refresh caps pull the filtered VBN_CA line for several microseconds, and the LPF's outputs start
+# hundreds of millivolts off VMID, which its summing nodes take tens of microseconds to follow. The
+# awake start ties both CMC nodes to their lines until 1 ns.
 CMC_START = ["Scmc_start xdut.xca.cmc xdut.vbn_ca cmc_start 0 start_switch",
+             "Slpf_cmc_start xdut.xlpf.cmc xdut.vbn_lp cmc_start 0 start_switch",
              ".model start_switch sw vt=0.5 vh=0.1 ron=10 roff=1e13",
              "Vcmc_start cmc_start 0 pwl(0 1 1n 1 2n 0)"]
 

@@ -100,7 +100,9 @@ def main():
         print(f" {name:20s} W = {width:6.2f} um")
 
     print("\nJUNCTIONS")
-    # L = 1 fingers of 4 to 5 um, the width bin of the bias references
+    # L = 1 fingers of 4 to 5 um, the width bin of the bias references. The schematic stacks two
+    # devices of twice these widths, and draws the tail and top stacks in the same finger counts, so
+    # their fingers are about 9.7 um, which the PMOS reference diode in bias matches.
     fingers = {"input pair": (9.84, 2), "tail": (sources["tail nfet L=1"], 14),
                "top pfet": (sources["top pfet L=1"], 19), "pfet cascode": (sources["pfet cascode L=0.5"], 4),
                "nfet cascode": (sources["nfet cascode L=0.5"], 2), "bottom nfet": (sources["bottom nfet L=1"], 3),

@@ -31,8 +31,8 @@ VREFH VREFL ──► vmid ──► VMID 0.9 V for resets, CMFB references and 
 | `precharge` | `ip/precharge.spice` | buffer with class-AB common-source outputs in a loop, which charges the LPF input parts to the demodulated charge-amplifier output during PRE; it takes the LPF's bias lines through its own filters |
 | `lpf` | `ip/lpf.spice` | first-order SC low-pass at 20 kHz: three released input parts of 7.3 pF a side, bottom-plate sampled and flipped across C2 of 338 pF, chopped folded-cascode OTA with SC CMFB |
 | `bias` | `ip/bias.spice` | wide-swing cascode mirror from IBIAS, one filtered bias set per OTA (the charge amplifier's from a reference whose current rises with temperature), power-down |
-| `clkdrv` | `ip/clkdrv.spice` | CLK8 and PD pad buffers, break-before-make drivers for every switch phase |
-| `vmid` | `ip/vmid.spice` | VMID from matched poly resistors and a MIM decoupling capacitor |
+| `clkdrv` | `ip/clkdrv.spice` | CLK8 and PD pad buffers, break-before-make drivers for every switch phase, complementary pairs that cross together for the CMFB switches |
+| `vmid` | `ip/vmid.spice` | VMID from a push-pull follower whose gates sit one replica diode above and below the midpoint of matched poly resistors, with a MIM decoupling capacitor |
 | `sanquil` | `ip/sanquil.spice` | the channel; the logic runs in ngspice's d_cosim |
 | `clkgen` | `rtl/clkgen.sv` | phase generator from both edges of CLK8, reset by PD |
 
@@ -66,7 +66,9 @@ One carrier period is 16 half-slots of 62.5 ns from both edges of CLK8.
 | S1, S2, S3 | h1 to h4, h5, h6 and h9 to h12, h13, h14 | LPF input parts sampling |
 | S1E, S2E, S3E | as S1, S2, S3, opening 2 to 4 ns earlier | VMID side of each part, for bottom-plate sampling |
 | XF | h7, h8, h15, h0 | parts flipped across C2 |
-| RST | h15 | reset to VMID and CA CMFB refresh, ending at least 5 ns before the rising carrier edge |
+| RST | h15 | reset to VMID, ending at least 5 ns before the rising carrier edge |
+| CM | as RST, up to 1 ns later | CA CMFB refresh, with CMB crossing at the same instant |
+| LCM | as S3, up to 1 ns later | LPF CMFB share, with LCMB crossing at the same instant |
 | CH | h1 to h8 | LPF OTA chopper state |
 
 `clkdrv` delays every turn-on, so a phase that turns on at the same CLK8 edge as another turns off follows
@@ -118,11 +120,9 @@ from the run's `values.csv`. A blank cell is a corner at which the row is not ju
 
 Open, and listed with their reasons in `signoff/pending`:
 
-- On the extracted core, start-up fails at tt and fast_hot, the trimmed offset fails at slow_cold, and
-  gain drift gives no value at slow_cold (clean-clone `.ci/run` of commit 4ad55b7).
-- Gain drift at fast_hot was 2.10% on the schematic after three attempts (run F).
 - The clean-clone `.ci/run` of commit 4ad55b7 took 79.2 minutes on 8 cores and 548 CPU-minutes, against
-  the budget of 200 CPU-minutes. Run F took 137.6 CPU-minutes on the schematic.
+  the budget of 200 CPU-minutes, and the held linearity row adds about 126 CPU-minutes at fast_hot. Run F
+  took 137.6 CPU-minutes on the schematic.
 - The model and its agreement row, the second circuit fault, which must move a figure of the model, the
   logic bench, the logic reset test, the logic fault, the flow's three rows and the routed phase skew are
   not built yet.

@@ -1086,10 +1086,10 @@ reference sources. A reference that sinks on average returns current that the ot
 so it adds nothing.
 
 A first fix made VMID a follower from VDD that sank 4.5 uA. In the channel its output moved by 10 to
-20 mV with the common-mode charge of each reset and settled only over several periods. VMID is now a
-passive divider again, of 200 kOhm in all from four poly resistors, with 158 pF of MIM to hold the
-common-mode charge of a reset. It takes 2.5 uA from the references. VMID only sets common-mode levels,
-and both inputs, both outputs and every LPF part reset to it, so its shift cancels differentially. The
+20 mV with the common-mode charge of each reset and settled only over several periods. VMID then became
+a passive divider again, of 200 kOhm in all from four poly resistors, with 158 pF of MIM to hold the
+common-mode charge of a reset, taking 2.5 uA from the references, on the view that its shift cancels
+differentially. That view failed over a long hold (the note on the common mode after a long hold). The
 `vmid` block bench at tt (schematic) gives 2.505 uA from VREFH, a 1.0 mV dip for a 158 fC common-mode
 dump and 18.1 us to recover.
 
@@ -1102,9 +1102,9 @@ of 280 uA.
 The extracted charge amplifier draws about 16% less than its schematic (the `ca_block` bench at tt:
 144 against 172 uA). The layout draws the L = 1 um current sources as nf / 2 fingers of twice the
 schematic's finger width, to keep the row short (`fold` in `layout/ca_core.py`), and the kit's model
-bins by finger width. LVS compares total widths, so it passes. Every channel figure comes from the
-extraction, so the design is judged as drawn. The schematic's finger counts were not changed to match,
-and the schematic column of the results differs from the extraction by this current as well.
+bins by finger width. LVS compares total widths, so it passes. The current moved the amplifier's
+common-mode balance off VBN_CA, and the schematic now has the drawn finger counts (the note on the common
+mode after a long hold).
 
 ## Planted faults after the drawn core
 
@@ -1176,3 +1176,85 @@ forward-biased junction conducts most. At slow_cold RSTB sits 0.32 V below VSS a
 case, the full scale included. A junction at -40 C passes a small fraction of its current at 105 C,
 and the cause in the driver was not looked for.
 
+
+## Common mode far from VMID after a long hold
+
+Held for 100 us and read over its last 5 us, the static linearity at fast_hot on the extracted core was
+1.30% FS (`linearity_held`, `signoff sim`, commit 60cf341). After 100 us VMID sat at 0.79 V and the charge
+amplifier's output common mode at 0.64 V, so CA_OUTP reached 0.22 V at 15.7 fF, where its NMOS cascode and
+sources leave saturation. The 7 us static benches read the levels before VMID and the common mode had
+moved. Three faults added up.
+
+**Drawn sources off the bias ratio.** The drawn core folds the tail and top current sources into fingers
+of 9.6 and 9.7 um, twice the schematic's, while the bias references use 5 um fingers, and the kit's model
+bins by finger width. A DC sweep of CMC with the outputs held at 0.9 V (bias block and core, three corners)
+put the balance of the extracted core 55 mV below VBN_CA, 23 to 28 uA of common-mode current at CMC = VBN_CA,
+against 2 to 7 mV on the schematic. The schematic now has the drawn finger counts (14 and 19), the PMOS
+reference diode in `bias` is four 9.735 um units in series, a ratio of 38 that carries the tail's 4% above
+its 5 um references, and the balance is within 5 mV on both views at all three corners. The restored currents
+took the supply to 284.5 uA at tt (`supply`, `signoff sim`), so the amplifier's reference copy XCAS was cut
+from 7 to 6.8 um, which brought the core from 179.6 back to 170.8 uA. The reference was changed again for
+the gain drift (below), and the core now draws 169.8 uA at tt.
+
+**CMFB switch pairs half on at each edge.** Each CMFB switch pair is two transmission gates on one phase and
+its inverse. RSTB followed RST through one more driver, and S3B followed S3 the same way, so at every edge
+both gates of a pair conducted for a moment and tied CMC to its VBN line while the outputs were away from
+VMID. With VMID held at 0.9 V by an ideal source, a channel run at fast_hot (extracted core, 10 us) still
+settled the amplifier's common mode at 0.80 V and the LPF's at 1.04 V. The same run with an ideal
+complement of RST on CMB kept the amplifier's at 0.902 V, and with the LPF's pair also ideal the LPF's came
+to 0.907 V. `clkdrv` now drives CM, CMB, LCM and LCMB from `clkdrv_complement`, whose two outputs cross
+within 0.19 ns at slow_cold (`phases`, `pair_skew_ns`).
+
+**VMID from 50 kOhm.** With the common mode right, the LPF's summing nodes still find their common mode
+over tens of microseconds after a start, and the parts draw several microamperes from VMID meanwhile
+(6 to 8 uA in the first 10 us of a fast_hot run with VMID ideal). VMID now comes from a push-pull follower.
+
+| attempt | VMID | what it showed |
+|---|---|---|
+| 1 | the 200 kOhm divider, with the bias and CMFB fixes | at fast_hot the CA's common mode fell to 0.69 V and VMID to 0.76 V within 25 us (channel run, before the CMFB pair fix) |
+| 2 | error amplifier of 150 nA into 14 pF and an NMOS follower | `startup` at tt gave no value: X slews at 10 mV/us, so VMID stays low for tens of microseconds after PD or a supply ramp |
+| 3 | NMOS follower on a replica diode | after PD release at tt VMID started at 1.74 V, where it floats in power-down, and the follower cannot sink: 1.25 V after 40 us |
+| 4 | push-pull follower on two replica diodes, all three nodes parked on REF in power-down | with XCAS at 6.8 um (below), `startup` at tt 73.2 us (67.4 us from PD), `linearity_held` at fast_hot 0.1889% FS |
+
+The replica diodes carry 0.17 uA between X_N and X_P with REF between them, and the followers are ten of
+each at L = 1 um. At L = 0.5 um the drain-induced shift between diodes and followers left VMID 21 mV low
+at fast_hot. The `vmid_block` bench gives VMID within 6 mV of the references' midpoint, 2.2 to 2.7 uA from
+VDD, 1.2 uA from VREFH, and a droop of 60 to 88 mV under a steady 8 uA draw (tt, slow_cold, fast_hot).
+
+**Gain drift at fast_hot.** With the three fixes and XCAS at 6.8 um, `gainvt` at fast_hot gave 2.20%
+(28.49 to 29.12 mV/fF) against 1.43% (28.45 to 28.86 mV/fF) for commit 6c8a76f, both on the extracted core
+(`signoff sim`). The hot gains hardly moved and the cold ones rose by 0.7 to 0.9%: the low common mode of
+6c8a76f had held the cold gain down. A steeper reference brings the row back. The resistor across the
+amplifier's reference diode is now 118 um long rather than 179, and XCAS 9.3 um wide, so the resistor
+takes 5.9 of XCAS's 8.1 uA at tt and the diode current falls from 2.2 uA at tt to 1.3 uA at fast process
+and -40 C. DC runs of the bias block and the core (fast process, 1.62 V) put the core at 102.8 uA at -40 C
+and 168.8 uA at 105 C, against 124.8 and 169.1 uA before.
+
+| XCAS, resistor | gain_drift tt | slow_cold | fast_hot | supply at tt |
+|---|---|---|---|---|
+| 6.8 um, 179 um | not run | 1.52% | 2.20% | 275.3 uA |
+| 8.2 um, 140 um | not run | not run | 1.91% | not run |
+| 9.3 um, 118 um | 1.38% | 1.64% | 1.32% | 275.7 uA |
+
+(`gainvt` and `supply`, `signoff sim`, extracted core.) The last line is the design.
+
+The awake start of the channel benches now also ties the LPF's CMC to VBN_LP until 1 ns. In the operating
+point that node had no DC path, and the LPF's outputs started 0.35 V above VMID.
+
+The held runs with all three fixes and XCAS at 6.8 um, before the reference change for the gain drift,
+extracted core, each level read over 95 to 100 us:
+
+| corner | code | INL % FS | VMID V | CA output CM V | CA outputs V | ngspice CPU |
+|---|---|---|---|---|---|---|
+| tt | 13 | 0.1468 | 0.895 to 0.896 | 0.889 to 0.891 | 0.608 to 1.187 | 151 min |
+| slow_cold | 1 | 0.1976 | 0.890 to 0.891 | 0.885 to 0.886 | 0.633 to 1.139 | 129 min |
+| fast_hot | 29 | 0.1889 | 0.897 to 0.903 | 0.887 to 0.896 | 0.576 to 1.254 | 126 min |
+
+The row is judged at fast_hot only. Each run was made once with `signoff sim`, and the tt and slow_cold
+output ranges were read from the runs' data, because the bench printed only the lowest output then. The
+held bench was not run with `signoff sim` after the reference change: a try at all three corners at once
+(15 ngspice runs on 8 cores) passed the bench's time-out of 90 minutes, now 180.
+
+With XCAS at 6.8 um the supply at tt was 275.3 uA (VDD 263.3, IBIAS 9.9, VREFH 2.1) and the noise estimate
+at fast_hot 3.53 zF/rtHz, 0.41 zF/rtHz of it from VMID and the references (`supply`, `noise`, `signoff sim`,
+extracted core). The noise bench was not rerun after the reference change.
