@@ -35,7 +35,7 @@ tables: setup
 	$(PYTHON) sizing/tables.py
 
 # ONE SINE AT TYPICAL
-run: setup clkgen
+run: setup clkgen layout
 	mkdir -p build/run
 	SANQUIL_PLOT=$(CURDIR)/build/run/sine_tt.png $(SIGNOFF) sim $(CONFIG) sine --corner tt
 	@echo "plot: build/run/sine_tt.png"
