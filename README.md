@@ -120,6 +120,8 @@ from the run's `values.csv`. A blank cell is a corner at which the row is not ju
 
 Open, and listed with their reasons in `signoff/pending`:
 
+- Start-up gave no value at slow_cold and fast_hot in the clean-clone `.ci/run` of commit 55dfd94, where the
+  bench ran past its time-out, and 99.84 us against 100 us at tt, from the supply ramp.
 - The clean-clone `.ci/run` of commit 4ad55b7 took 79.2 minutes on 8 cores and 548 CPU-minutes, against
   the budget of 200 CPU-minutes, and the held linearity row adds about 126 CPU-minutes at fast_hot. Run F
   took 137.6 CPU-minutes on the schematic.

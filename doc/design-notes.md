@@ -1258,3 +1258,11 @@ held bench was not run with `signoff sim` after the reference change: a try at a
 With XCAS at 6.8 um the supply at tt was 275.3 uA (VDD 263.3, IBIAS 9.9, VREFH 2.1) and the noise estimate
 at fast_hot 3.53 zF/rtHz, 0.41 zF/rtHz of it from VMID and the references (`supply`, `noise`, `signoff sim`,
 extracted core). The noise bench was not rerun after the reference change.
+
+In the clean-clone `.ci/run` of commit 55dfd94 (8 cores, extracted core) the `startup` bench gave no value
+at slow_cold and fast_hot: it passed its 60-minute time-out, because its 100 us runs waited for ngspice
+slots behind the other benches, and the time-out is now 180 minutes. At tt it gave 99.84 us, from the supply
+ramp (release 67.49 us). The period-averaged output of that run moves by up to 0.9 mV between 80 and 100 us,
+and the bench's first-order fit of the last 20 us puts the final value 1.6 mV below the tail's mean, so the
+output counts as outside the 0.5% band until the end. The run with XCAS at 6.8 um gave 73.2 us. The slow
+tail was not followed, and the row is pending.
