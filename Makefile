@@ -41,7 +41,14 @@ run: setup clkgen layout
 	@echo "plot: build/run/sine_tt.png"
 
 # WHAT CI RUNS
-check: setup clkgen layout test wiring signoff
+# The whole channel sign-off on the extracted core needs about 20 CPU-hours, far past CI's two hours.
+# CI runs the drawn core's sign-off, which also compares the lock, and the channel benches with short
+# runs against their rows; `make signoff` runs every row.
+check: setup clkgen layout test wiring
+	@echo "== signoff/pending"; cat signoff/pending
+	$(SIGNOFF) run signoff/ca_core.toml
+	$(SIGNOFF) sim $(CONFIG) phases stability linearity
+	$(SIGNOFF) sim $(CONFIG) supply sine --corner tt
 
 test: setup
 	$(PYTHON) -m pytest

@@ -163,7 +163,8 @@ from `requirements.txt` into a venv under `build/venv`.
 | command | what it does |
 |---|---|
 | `make run` | builds the logic, runs the whole channel at typical with the 10 kHz sine, prints the gain and writes `build/run/sine_tt.png` |
-| `make check` | everything CI runs: the logic build, the core layout, the measurement tests, the wiring figures and `signoff run` on each configuration in `signoff/` |
+| `make check` | everything CI runs: the logic build, the core layout, the measurement tests, the wiring figures, `signoff run` of the drawn core, which also compares the lock, and `signoff sim` of the `phases`, `stability` and `linearity` benches at their rows' corners and of `supply` and `sine` at tt, each against its rows |
+| `make signoff` | `signoff run` on each configuration in `signoff/`, every row of the specification; on the extracted core it needs about 20 CPU-hours, and CI does not run it |
 | `make layout-signoff` | the drawn core alone through `signoff/ca_core.toml`, then its wiring figures |
 | `make wiring` | extracts the drawn core and prints each net's wiring and the couplings onto INP against their budgets |
 | `make layout` | draws the charge amplifier core into `build/layout/ca_core.gds` (gdstk) |
@@ -171,5 +172,6 @@ from `requirements.txt` into a venv under `build/venv`.
 | `make tables` | remakes the gm/ID, switch and delay tables |
 | `make review` | runs the design-review benches of `review/sanquil-review.toml`, which no sign-off row judges and CI does not run, and writes `doc/review-runs.md` |
 
-`.ci/run` installs the system packages and calls `make check`. What is not met yet is listed in `signoff/pending`,
-which CI prints.
+`.ci/run` installs the system packages and calls `make check`, which ends within two hours on two cores. The
+channel's gain drift, offset, noise, settling, start-up, junction and held-linearity rows and its planted
+fault run only in `make signoff`. What is not met yet is listed in `signoff/pending`, which CI prints.

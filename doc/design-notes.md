@@ -1266,3 +1266,20 @@ ramp (release 67.49 us). The period-averaged output of that run moves by up to 0
 and the bench's first-order fit of the last 20 us puts the final value 1.6 mV below the tail's mean, so the
 output counts as outside the 0.5% band until the end. The run with XCAS at 6.8 um gave 73.2 us. The slow
 tail was not followed, and the row is pending.
+
+## CI past its two hours
+
+The clean-clone `.ci/run` of commit 55dfd94 ran the whole channel sign-off and had not ended after two
+hours on 8 cores, and CI stops at two hours. That run printed ngspice CPU-minutes of 248.4 for `offset`,
+241.1 for `settle`, 121.5 for `gainvt`, 92.8 for `startup` at tt alone, 72.6 for `linearity`, 71.2 for
+`sine`, 20.3 for `junctions` and 4.8 for `supply`, and `linearity_held` had spent over 190 without
+finishing, so the whole sign-off needs about 20 CPU-hours. A 7 us `supply` run at tt took 233 s of CPU on
+the extracted core and 128 s with the schematic core, alone on this machine (`signoff sim`). A 0.5 us copy
+on the extraction took 4.4 ms a Newton iteration; its core transistors are split into their 231 fingers. In 3 us
+copies of that deck, truncation factor 7 took two thirds of the iterations of factor 3 and moved the
+output by up to 0.06 mV, while factor 15, `reltol` 2e-3, `chgtol` 1e-13 and device bypass moved the
+amplifier's output common mode by 16, 41, 3 and 1.5 mV. `make check`, which CI runs, now holds the drawn core's sign-off, which also
+compares the lock, and the channel benches with short runs, each against its rows; `make signoff` runs
+every row. `signoff run --only faults` was tried for the channel's planted fault and started the whole
+clean sign-off first, and `--only lock` judges nothing in a clone without the shared lock and fails, so
+neither is in `make check`.
