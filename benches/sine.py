@@ -48,7 +48,7 @@ def plot(time, cs_ff, output, corner, path):
     bottom.plot(time * 1e6, output * 1e3, color="tab:red", linewidth=0.8)
     bottom.set_ylabel("OUTP - OUTN (mV)")
     bottom.set_xlabel("time (us)")
-    top.set_title(f"10 kHz sine at {corner}, schematic (sine bench)")
+    top.set_title(f"10 kHz sine at {corner} (sine bench)")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     print(f"plot written to {path}")

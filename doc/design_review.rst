@@ -236,7 +236,7 @@ V1 to V5 from the review of the revised plan, and R20 to R26 from the review of 
    * - R25
      - The gain rests on incomplete settling.
      - serious, for the gain-drift row
-     - Not taken up here. The row keeps its three recorded attempts and stays pending with its best figure.
+     - Not taken up here. The row is met on the extracted core, 1.31 to 1.45% (``.ci/run`` of 55dfd94).
      - ``gainvt`` extracted at three corners
    * - R26
      - The drawn core's own row cannot fail.
@@ -248,4 +248,4 @@ V1 to V5 from the review of the revised plan, and R20 to R26 from the review of 
        1.30% FS.
      - serious
      - Drawn finger counts and a matched reference, complementary CMFB phases, a push-pull VMID follower.
-     - ``linearity_held`` at fast_hot
+     - ``linearity_held`` at fast_hot: 0.2155% FS

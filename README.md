@@ -76,7 +76,35 @@ it by at least 5 ns.
 
 ## Results
 
-The table is the schematic of commit 6d4092d, before the drawn core and the VMID divider, and is not the
+The first table is the shipped design with the drawn core extracted, each channel bench at the corner's own
+trim code. Every figure is from the clean-clone `.ci/run` of commit 55dfd94 on 8 cores, whose circuit is the
+one shipped, as its benches printed them (that run was stopped after two hours, before signoff wrote its
+report), except those marked sim, which are `signoff sim` runs of commit eebe31c. The offset figures are the mean minus and plus 3 sigma
+of the ten printed samples, computed here with the sample standard deviation. A blank cell is a corner at
+which the row is not judged.
+
+| row | limit | unit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| gain_drift | <= 2 | % | 1.307 | 1.366 | 1.447 |
+| linearity (7 us runs) | <= 0.5 | % FS | 0.1392 | 0.1751 | 0.2301 |
+| linearity_held (100 us runs), judged at fast_hot | <= 0.5 | % FS | 0.1442 sim, not judged | 0.2057 sim, not judged | 0.2155 sim |
+| offset_trimmed | -0.5 to 0.5 | fF | -0.382, 0.337 | -0.279, 0.289 | -0.158, 0.212 |
+| offset_untrimmed | reported | fF | -0.894, -0.358 | -5.089, -3.640 | 2.482, 3.462 |
+| noise | <= 4 | zF/rtHz | 3.532 | 3.486 | 3.531 |
+| settle_step | <= 50 | us | 42.73 | 45.22 | 43.66 |
+| settle_overload | <= 50 | us | 42.24 | 44.62 | 43.04 |
+| supply | <= 280 | uA | 275.65 |  |  |
+| function_typical, function_corners | 22.5 to 27.5 at tt, 18.75 to 31.25 | mV/fF | 24.22 | 20.26 | 28.47 |
+| stability_ca_dm | >= 60 | deg | 90.25 | 92.71 | 90.17 |
+| stability_ca_cm | >= 45 | deg | 79.09 | 80.19 | 78.76 |
+| stability_lpf_dm | >= 60 | deg | 87.60 | 83.11 | 88.03 |
+| stability_lpf_cm | >= 45 | deg | 90.13 | 90.12 | 90.12 |
+| startup | <= 100 | us | 99.84 | 85.81 sim | 69.13 sim |
+| phase_gap | >= 5 | ns | 9.907 | 13.64 | 7.526 |
+| phase_pattern | 0 |  | 0 | 0 | 0 |
+| junction_forward | <= 200 | mV |  |  | 164.8 |
+
+The table below is the schematic of commit 6d4092d, before the drawn core and the VMID divider, and is not the
 shipped design. Every figure in it is from run F, the clean-clone `.ci/run` of that commit on 8 cores (exit 0,
 SIGNOFF OPEN), on the schematic of every block, including `ca_core`. Each channel bench runs at the
 corner's own trim code, at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot
@@ -120,11 +148,11 @@ from the run's `values.csv`. A blank cell is a corner at which the row is not ju
 
 Open, and listed with their reasons in `signoff/pending`:
 
-- Start-up gave no value at slow_cold and fast_hot in the clean-clone `.ci/run` of commit 55dfd94, where the
-  bench ran past its time-out, and 99.84 us against 100 us at tt, from the supply ramp.
-- The clean-clone `.ci/run` of commit 4ad55b7 took 79.2 minutes on 8 cores and 548 CPU-minutes, against
-  the budget of 200 CPU-minutes, and the held linearity row adds about 126 CPU-minutes at fast_hot. Run F
-  took 137.6 CPU-minutes on the schematic.
+- CI (`make check`) runs the drawn core's sign-off, the channel's `phases`, `stability` and `linearity`
+  benches at their rows' corners and its `supply` and `sine` benches at tt. The gain drift, offset, noise,
+  settling, start-up, junction and held-linearity rows and the planted fault run only in `make signoff`:
+  the whole channel sign-off on the extracted core needs about 20 CPU-hours (the benches' printed CPU in the
+  clean-clone `.ci/run` of commit 55dfd94 on 8 cores), and CI stops at two hours.
 - The model and its agreement row, the second circuit fault, which must move a figure of the model, the
   logic bench, the logic reset test, the logic fault, the flow's three rows and the routed phase skew are
   not built yet.
@@ -172,6 +200,8 @@ from `requirements.txt` into a venv under `build/venv`.
 | `make tables` | remakes the gm/ID, switch and delay tables |
 | `make review` | runs the design-review benches of `review/sanquil-review.toml`, which no sign-off row judges and CI does not run, and writes `doc/review-runs.md` |
 
-`.ci/run` installs the system packages and calls `make check`, which ends within two hours on two cores. The
-channel's gain drift, offset, noise, settling, start-up, junction and held-linearity rows and its planted
-fault run only in `make signoff`. What is not met yet is listed in `signoff/pending`, which CI prints.
+`.ci/run` installs the system packages and calls `make check`. In a clean clone with an empty HOME, the
+`.ci/run` of commit db50204 took 123 CPU-minutes, pinned to two cores that other simulations shared
+(1 h 57 min). The channel's gain drift, offset, noise, settling, start-up, junction and held-linearity
+rows and its planted fault run only in `make signoff`. What is not met yet is listed in `signoff/pending`,
+which CI prints.

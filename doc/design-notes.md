@@ -1251,21 +1251,33 @@ extracted core, each level read over 95 to 100 us:
 | fast_hot | 29 | 0.1889 | 0.897 to 0.903 | 0.887 to 0.896 | 0.576 to 1.254 | 126 min |
 
 The row is judged at fast_hot only. Each run was made once with `signoff sim`, and the tt and slow_cold
-output ranges were read from the runs' data, because the bench printed only the lowest output then. The
-held bench was not run with `signoff sim` after the reference change: a try at all three corners at once
-(15 ngspice runs on 8 cores) passed the bench's time-out of 90 minutes, now 180.
+output ranges were read from the runs' data, because the bench printed only the lowest output then.
+
+The held runs of the design as shipped (XCAS 9.3 um, resistor 118 um; `signoff sim`, commit eebe31c,
+extracted core), read the same way:
+
+| corner | code | INL % FS | VMID V | CA output CM V | CA outputs V | ngspice CPU |
+|---|---|---|---|---|---|---|
+| tt | 13 | 0.1442 | 0.894 to 0.897 | 0.888 to 0.891 | 0.606 to 1.186 | 401 min |
+| slow_cold | 1 | 0.2057 | 0.890 | 0.885 to 0.886 | 0.633 to 1.139 | 371 min |
+| fast_hot | 29 | 0.2155 | 0.899 to 0.906 | 0.889 to 0.900 | 0.584 to 1.256 | 351 min |
+
+The CPU of each corner is that of its five runs, made side by side with other ngspice runs, up to
+seventeen at once on 8 cores.
 
 With XCAS at 6.8 um the supply at tt was 275.3 uA (VDD 263.3, IBIAS 9.9, VREFH 2.1) and the noise estimate
 at fast_hot 3.53 zF/rtHz, 0.41 zF/rtHz of it from VMID and the references (`supply`, `noise`, `signoff sim`,
-extracted core). The noise bench was not rerun after the reference change.
+extracted core). With the reference as shipped the clean-clone `.ci/run` of commit 55dfd94 printed 3.532,
+3.486 and 3.531 zF/rtHz at tt, slow_cold and fast_hot.
 
 In the clean-clone `.ci/run` of commit 55dfd94 (8 cores, extracted core) the `startup` bench gave no value
 at slow_cold and fast_hot: it passed its 60-minute time-out, because its 100 us runs waited for ngspice
 slots behind the other benches, and the time-out is now 180 minutes. At tt it gave 99.84 us, from the supply
 ramp (release 67.49 us). The period-averaged output of that run moves by up to 0.9 mV between 80 and 100 us,
 and the bench's first-order fit of the last 20 us puts the final value 1.6 mV below the tail's mean, so the
-output counts as outside the 0.5% band until the end. The run with XCAS at 6.8 um gave 73.2 us. The slow
-tail was not followed, and the row is pending.
+output counts as outside the 0.5% band until nearly the end. The run with XCAS at 6.8 um gave 73.2 us. The
+same design in `signoff sim` (commit eebe31c, extracted core) gave 85.81 us at slow_cold (ramp; release
+80.78 us) and 69.13 us at fast_hot (release; ramp 68.03 us). The slow tail at tt was not followed.
 
 ## CI past its two hours
 
@@ -1283,3 +1295,5 @@ compares the lock, and the channel benches with short runs, each against its row
 every row. `signoff run --only faults` was tried for the channel's planted fault and started the whole
 clean sign-off first, and `--only lock` judges nothing in a clone without the shared lock and fails, so
 neither is in `make check`.
+The clean-clone `.ci/run` of commit db50204 with an empty HOME, pinned to two cores that other
+simulations shared, passed in 1 h 57 min with 123 CPU-minutes.
