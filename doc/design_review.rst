@@ -5,7 +5,10 @@ The plan was reviewed before design work by reviewers who had only the requireme
 table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run
 that covers it. Findings R1 to R9 come from the first review. S1 to S4 come from a second reading of the
 plan, and each was checked against the built circuit. R10 to R19 come from the review of the first cut,
-V1 to V5 from the review of the revised plan, and R20 to R26 from the review of the first drawn core. Figures name their run (bench, corner, schematic).
+V1 to V5 from the review of the revised plan, and R20 to R27 from the review of the drawn core. Figures name
+their run. The shipped design's figures come from the clean-clone ``.ci/run`` of commit 55dfd94 on 8 cores,
+whose circuit is the one shipped, as its benches printed them, with the drawn core extracted and each corner
+at its own trim code.
 
 .. list-table::
    :header-rows: 1
@@ -21,18 +24,16 @@ V1 to V5 from the review of the revised plan, and R20 to R26 from the review of 
        move by +17.5% and -16% and need 8.8 fF of span.
      - serious
      - None inside the 5-bit trim. The LSB is 8/31 fF so that 32 codes span +/-4 fF, and the fixed part
-       (22.24 fF) is centred for equal residuals. ``sizing/ca_core.py`` still leaves -0.536 fF at code 0
-       (cap high) and +0.541 fF at code 31 (cap low) before mismatch. The row stays pending at those
-       corners.
-     - ``trim_ends`` (``make review``): -0.534 fF at code 0 at slow_cold, +0.560 fF at code 31 at fast_hot.
-       ``offset`` row, mean and 3 sigma of 10 samples: -0.78 to -0.45 fF at slow_cold, 0.33 to 0.89 fF at
-       fast_hot, -0.38 to 0.34 fF at tt. Pending.
+       (22.24 fF) is centred for equal residuals. That left -0.536 fF at code 0 (cap high) and +0.541 fF at
+       code 31 (cap low) before mismatch; the shared bridge of R16 and R21 closes it.
+     - ``offset_trimmed`` row, mean and 3 sigma of 10 samples: -0.382 to 0.337 fF at tt, -0.279 to 0.289 fF
+       at slow_cold, -0.158 to 0.212 fF at fast_hot. Met.
    * - R2
      - The charge amplifier's sampled noise folds by about 3, so the total is 4.5 to 6 zF/rtHz at fast_hot.
      - serious
      - Three staggered releases per window, the largest input-pair gm the current allows, a chopped LPF
-       OTA. C1 had to shrink to 3.15 pF per side (see S1), which raises the LPF's kT/C share.
-     - ``noise`` row: 12.2 zF/rtHz at fast_hot, 12.1 at tt, 13.3 at slow_cold (estimates). Pending.
+       OTA, and LPF parts of 7.3 pF a side behind the precharge buffer (R10).
+     - ``noise`` row (estimate): 3.532, 3.486 and 3.531 zF/rtHz at tt, slow_cold and fast_hot. Met.
    * - R3
      - The LPF OTA's flicker noise sits outside the chopper, about 34 zF/rtHz at 10 Hz.
      - serious
@@ -45,8 +46,8 @@ V1 to V5 from the review of the revised plan, and R20 to R26 from the review of 
        0.30% FS of nonlinearity.
      - serious
      - Ch is 4.9 pF (250 Cf) and Cf (19.5 fF) is sized for the real transfer.
-     - ``sine``: 24.61 mV/fF at tt, 20.92 at slow_cold. ``linearity``: 0.44, 0.31 and 0.20% FS at tt,
-       slow_cold and fast_hot.
+     - ``sine``: 24.22 mV/fF at tt, 20.26 at slow_cold, 28.47 at fast_hot. ``linearity``: 0.1392, 0.1751
+       and 0.2301% FS at tt, slow_cold and fast_hot.
    * - R5
      - Plain gates passing 0.9 V are off at slow_cold.
      - serious
@@ -58,30 +59,32 @@ V1 to V5 from the review of the revised plan, and R20 to R26 from the review of 
      - Windows of 120 to 180 ns cannot charge the LPF input capacitor.
      - serious
      - W1 spans h1 to h6 and W2 h9 to h14, releases at 312.5, 375 and 437.5 ns, reset in h15.
-     - ``gainvt``: 1.75% at tt, 1.49% at slow_cold, 5.38% at fast_hot. Pending at fast_hot.
+     - ``gain_drift`` row: 1.307% at tt, 1.366% at slow_cold, 1.447% at fast_hot. Met.
    * - R7
      - A settling band of 0.5% of the final value never closes for a release toward a small value.
      - serious
      - Both settle rows use 0.5% of the output step. The overload case is released to 15.7 fF.
-     - ``settle_overload``: 41.3, 41.1 and 43.2 us. ``settle_high`` (``make review``, released to 35.7 fF):
-       39.6, 42.5 and 40.5 us, at tt, slow_cold and fast_hot.
+     - ``settle_step``: 42.73, 45.22 and 43.66 us; ``settle_overload``: 42.24, 44.62 and 43.04 us, at tt,
+       slow_cold and fast_hot. ``settle_high`` (``make review``, released to 35.7 fF) was last run on an
+       earlier schematic and not on the shipped design.
    * - R8
      - The supply budget is tight.
      - minor
      - Budgeted per block, measured at tt.
-     - ``supply``: 246.1 uA at tt.
+     - ``supply``: 275.65 uA at tt, against 280.
    * - R9
      - CI time.
      - minor
-     - Command benches run their transients side by side, and long sweeps are make targets.
-     - The first clean-clone ``signoff run`` spent 4505 s in its benches while the machine also ran other
-       simulations, far over the 30-minute aim. The offset search (30 runs) is most of it.
+     - Command benches run their transients side by side, and long sweeps are make targets. On the
+       extracted core the whole sign-off needs about 20 CPU-hours, so CI runs the drawn core's sign-off and
+       the short channel benches, and ``make signoff`` runs every row (``ci_scope`` in ``signoff/pending``).
+     - The clean-clone ``.ci/run`` of commit e96e175 on 8 cores: 35 minutes, 108 CPU-minutes.
    * - S1
      - The charge amplifier cannot settle a 12.6 pF LPF input part set within the window.
      - serious
      - Held. ``benches/ca_block.sp`` (schematic) showed 21, 14 and 10% error at the releases at tt and up to
-       31% at fast_hot. C1 is now 3.15 pF per side with C2 48.6 pF, which keeps the pole and costs LPF
-       noise. A class-AB buffer that precharges the parts in h1 is the next step for the noise row.
+       31% at fast_hot. The class-AB ``precharge`` buffer now charges the parts in PRE, so the amplifier
+       settles only the remainder (V1, V2).
      - ``gainvt``, ``sine`` and ``noise`` benches
    * - S2
      - Body-tied demodulator gates are forward biased while off, by up to the full differential output.
@@ -89,22 +92,22 @@ V1 to V5 from the review of the revised plan, and R20 to R26 from the review of 
      - Held for the plan's body ties. The demodulator wells now follow the signal only while the gate is on
        and are pulled to the gate lines while off. A transient of the demodulator with 0.6 V across the off
        gates shows at most 0.8 mV of forward bias when settled and 0.32 to 0.36 V for a few ns at the gate
-       edges (0.55 V in the 1.2 V overload at slow_cold). The output-reset gates of the charge amplifier
-       still tie their wells to a signal side, so an output clipped above 1.5 V forward-biases them.
-     - ``benches/switch_ron.sp``; the output-reset gates are listed in ``signoff/pending``
+       edges (0.55 V in the 1.2 V overload at slow_cold). The output-reset gates now have switched wells
+       too (R24).
+     - ``benches/switch_ron.sp``; ``junction_forward`` row
    * - S3
      - No block makes the 5 ns non-overlap, and no bench sees the routed logic's skew.
      - serious
      - Held. ``clkdrv`` delays every turn-on through a poly resistor and a MIM capacitor, so a phase that
        turns on follows any phase that turns off at the same CLK8 edge. The routed logic does not exist yet,
        so its skew is not applied.
-     - ``phase_gap`` row: 9.95, 13.70 and 7.51 ns at tt, slow_cold and fast_hot. The routed skew is listed in
+     - ``phase_gap`` row: 9.907, 13.64 and 7.526 ns at tt, slow_cold and fast_hot. The routed skew is listed in
        ``signoff/pending``.
    * - S4
      - The trim range leaves no room for mismatch at the MIM corners.
      - serious
-     - Held. The LSB is now 8/31 fF as suggested and the fixed part is centred, but the small plates' edge
-       term leaves 0.54 fF at the corners before mismatch (R1).
+     - Held. The LSB is now 8/31 fF as suggested and the fixed part is centred, and the shared bridge
+       (R16, R21) leaves margin at both cap corners.
      - ``offset`` bench at slow_cold and fast_hot
    * - R10
      - The charge amplifier's noise is sampled wideband noise: with 3.15 pF of parts a side, the input pair
@@ -113,7 +116,7 @@ V1 to V5 from the review of the revised plan, and R20 to R26 from the review of 
      - LPF parts of about 7.3 pF (three a side) behind the precharge buffer, and a short LVT input pair whose
        flicker stays below thermal at 1 MHz.
      - ``noise`` row at every corner, term by term; ``benches/ca_block.sp`` remainder at the releases.
-       Run F (clean clone of 6d4092d, schematic): 3.48, 3.44 and 3.49 zF/rtHz at tt, slow_cold and fast_hot. Met.
+       3.532, 3.486 and 3.531 zF/rtHz at tt, slow_cold and fast_hot. Met.
    * - R11
      - The held INN turns output common-mode noise into differential noise.
      - serious
@@ -130,31 +133,35 @@ V1 to V5 from the review of the revised plan, and R20 to R26 from the review of 
      - The bench's IBIAS source has no compliance: 60 V on the bias lines at t = 0.
      - serious
      - A bias source that cannot pull its pin above the supply, and sources that follow the supply ramp.
-     - ``startup`` bench, largest excursion in the first microsecond. Before the power-down clamp of CMC, CMC reached -0.62 V (tt) and -0.71 V (fast_hot) when PD is high at t = 0. Run F (schematic): 0.187, 0.216 and 0.173 V at tt, slow_cold and fast_hot, every node in every start. Met.
+     - ``startup`` bench, largest excursion in the first microsecond. Before the power-down clamp of CMC, CMC reached -0.62 V (tt) and -0.71 V (fast_hot) when PD is high at t = 0. Run F (schematic of 6d4092d): 0.187, 0.216 and 0.173 V at tt, slow_cold and fast_hot. The shipped design
+       (``signoff sim``, commit eebe31c): 0.215 V at slow_cold and 0.585 V at fast_hot, which no row judges.
    * - R14
      - The LPF parts are not bottom-plate sampled.
      - serious
      - The VMID-side switch of each part opens before its input switch (S1E, S2E, S3E).
-     - ``gain_drift`` row at every corner. Run F: 1.34%, 1.28% and 2.10% at tt, slow_cold and fast_hot. Pending at fast_hot after three attempts (design notes).
+     - ``gain_drift`` row at every corner: 1.307%, 1.366% and 1.447% at tt, slow_cold and fast_hot. Met.
    * - R15
      - The benches run at code 16 at every corner.
      - serious
      - Every channel bench runs at the corner's trim code, computed in the bench from an AC run of the
        corner's nominal capacitors.
-     - Every channel bench prints ``code``. Codes 14, 2 and 29 at tt, slow_cold and fast_hot.
+     - Every channel bench prints ``code``. Codes 13, 1 and 29 at tt, slow_cold and fast_hot.
    * - R16
      - The trim cannot reach Cs at the cap corners.
      - serious
      - The fixed part of Cr and the bank share one bridge whose coupling plate and shunt plates are large,
        so only the density spread remains. The AC run gives 0.52 fF of margin at code 0 (cap high) and
        0.38 fF at code 31 (cap low).
-     - ``offset_trimmed`` row, ten samples at every corner. Run F (mean and 3 sigma): -0.16 to 0.20 fF at tt, -0.28 to 0.26 fF at slow_cold and -0.16 to 0.24 fF at fast_hot. Met.
+     - ``offset_trimmed`` row, ten samples at every corner (mean and 3 sigma): -0.382 to 0.337 fF at tt,
+       -0.279 to 0.289 fF at slow_cold and -0.158 to 0.212 fF at fast_hot. Met.
    * - R17
      - CI is too slow for a two-core machine.
      - serious
      - Benches start awake, static runs are short, and one pool of slots keeps ngspice runs at the cores.
        The larger channel costs about twice the CPU time per microsecond of the first cut.
-     - ``.ci/run`` on a clean clone. Run F: 20.6 minutes and 137.6 CPU-minutes on 8 cores. Commit 5c6d599 under ``taskset -c 0,1``: 70.9 minutes and 140.4 CPU-minutes. Met on this machine unloaded (design notes, CPU of the whole run).
+     - ``.ci/run`` on a clean clone of e96e175: 35 minutes and 108 CPU-minutes on 8 cores. Commit db50204
+       under ``taskset -c 0,1``, sharing those cores with other runs: 1 h 57 min and 123 CPU-minutes. CI
+       holds only part of the channel's rows (``ci_scope`` in ``signoff/pending``).
    * - R18
      - ``make run`` fails on a fresh machine (no matplotlib).
      - serious
@@ -194,7 +201,9 @@ V1 to V5 from the review of the revised plan, and R20 to R26 from the review of 
      - serious
      - The benches were cut to their figures and share one pool of slots. The larger channel doubles the CPU
        time per microsecond of the first cut, and the whole run fits only on an unloaded machine.
-     - ``.ci/run`` on a clean clone. Run F: 20.6 minutes and 137.6 CPU-minutes on 8 cores. Commit 5c6d599 under ``taskset -c 0,1``: 70.9 minutes and 140.4 CPU-minutes. Met on this machine unloaded (design notes, CPU of the whole run).
+     - ``.ci/run`` on a clean clone of e96e175: 35 minutes and 108 CPU-minutes on 8 cores. Commit db50204
+       under ``taskset -c 0,1``, sharing those cores with other runs: 1 h 57 min and 123 CPU-minutes. CI
+       holds only part of the channel's rows (``ci_scope`` in ``signoff/pending``).
    * - R20
      - The first drawn core is one 750 um row under a routing channel. INP carries 43.3 fF of wiring and each
        output about 150 fF, and the static gain at tt falls from 24.46 to 23.09 mV/fF extracted.
@@ -218,7 +227,7 @@ V1 to V5 from the review of the revised plan, and R20 to R26 from the review of 
      - serious
      - A divider of 200 kOhm in all, 2.5 uA from VREFH. The bench feeds each pin through its own ammeter, and
        ``supply`` adds what VREFH and VREFL source to VDD and IBIAS.
-     - ``supply`` at tt: 256.5 uA extracted, of which VREFH 4.07 uA (``signoff sim``, commit 0031721)
+     - ``supply`` at tt: 275.65 uA, VDD, IBIAS, VREFH and VREFL together
    * - R23
      - The overload lasts 2 us from a preset state, so the states a held overload moves never get there.
      - serious
@@ -231,8 +240,7 @@ V1 to V5 from the review of the revised plan, and R20 to R26 from the review of 
      - Switched wells with the off devices outside the wells they pull on the LPF, demodulator, output-reset and
        CMFB output switches; trim gates with their bodies on the rails; the LPF transfer switches' NMOS on VSS
        with a slow n-well; a slow n-well pull-up in the core's switched-well gates.
-     - ``junction_forward`` row (``junctions`` bench at fast_hot): 181.9 mV extracted, the LPF's transfer
-       switch XX3T in the overload (``signoff sim``, commit 4fffcbb)
+     - ``junction_forward`` row (``junctions`` bench at fast_hot): 164.8 mV
    * - R25
      - The gain rests on incomplete settling.
      - serious, for the gain-drift row
@@ -248,4 +256,4 @@ V1 to V5 from the review of the revised plan, and R20 to R26 from the review of 
        1.30% FS.
      - serious
      - Drawn finger counts and a matched reference, complementary CMFB phases, a push-pull VMID follower.
-     - ``linearity_held`` at fast_hot: 0.2155% FS
+     - ``linearity_held`` at fast_hot: 0.2155% FS (``signoff sim``, commit eebe31c)

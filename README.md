@@ -161,10 +161,10 @@ The design notes give the CPU time of each bench of run F and the run under `tas
 
 ![10 kHz sine at tt](doc/img/sine_tt.png)
 
-The plot is the `sine` bench at tt (schematic) of `make run` in a fresh clone of 6d4092d with an empty HOME,
-drawn by the bench's own plot function from that run's data (24.42 mV/fF). The run covers half a tone
-period after a 2 us start, and the fit takes out the LPF's start transient. `make run` writes the same plot
-to `build/run/sine_tt.png`. The output carries the 1 MHz
+The plot is the `sine` bench at tt with the drawn core extracted, from `make run` at commit e96e175
+(code 13, 24.224 mV/fF, 27 ngspice CPU-minutes), drawn by the bench's own plot function from that run's
+data. The run covers half a tone period after a 2 us start, and the fit takes out the LPF's start
+transient. `make run` writes the same plot to `build/run/sine_tt.png`. The output carries the 1 MHz
 chopping ripple of the two windows, which the fit and the settling benches average out over whole periods.
 
 ![ca_core layout](doc/img/ca_core_layout.png)
