@@ -1297,3 +1297,14 @@ clean sign-off first, and `--only lock` judges nothing in a clone without the sh
 neither is in `make check`.
 The clean-clone `.ci/run` of commit db50204 with an empty HOME, pinned to two cores that other
 simulations shared, passed in 1 h 57 min with 123 CPU-minutes.
+
+## Channel benches timed out in a whole sign-off on shared cores
+
+The first whole `signoff run signoff/sanquil.toml` of the shipped design (`make signoff` on commit e96e175,
+8 cores, extracted core) gave no value for `settle` at slow_cold and fast_hot and for `sine` at fast_hot:
+each passed its 60-minute time-out. For most of that hour a clean-clone `.ci/run` shared the cores, up to
+sixteen ngspice runs on eight, and a bench's time-out counts wall time from its start, its waits for ngspice
+slots behind the other benches included. Alone, `settle` at tt took 5013 s of ngspice CPU for its three
+runs side by side, so each run is about half an hour of one core. Every channel bench's time-out is now
+180 minutes, as `startup` and `linearity_held` already had. The time-out only guards against a hung run; it
+judges no figure.
