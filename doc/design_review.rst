@@ -78,7 +78,7 @@ at its own trim code.
      - Command benches run their transients side by side, and long sweeps are make targets. On the
        extracted core the whole sign-off needs about 20 CPU-hours, so CI runs the drawn core's sign-off and
        the short channel benches, and ``make signoff`` runs every row (``ci_scope`` in ``signoff/pending``).
-     - The clean-clone ``.ci/run`` of commit e96e175 on 8 cores: 35 minutes, 108 CPU-minutes.
+     - As R17.
    * - S1
      - The charge amplifier cannot settle a 12.6 pF LPF input part set within the window.
      - serious
@@ -201,9 +201,7 @@ at its own trim code.
      - serious
      - The benches were cut to their figures and share one pool of slots. The larger channel doubles the CPU
        time per microsecond of the first cut, and the whole run fits only on an unloaded machine.
-     - ``.ci/run`` on a clean clone of e96e175: 35 minutes and 108 CPU-minutes on 8 cores. Commit db50204
-       under ``taskset -c 0,1``, sharing those cores with other runs: 1 h 57 min and 123 CPU-minutes. CI
-       holds only part of the channel's rows (``ci_scope`` in ``signoff/pending``).
+     - As R17.
    * - R20
      - The first drawn core is one 750 um row under a routing channel. INP carries 43.3 fF of wiring and each
        output about 150 fF, and the static gain at tt falls from 24.46 to 23.09 mV/fF extracted.

@@ -1302,9 +1302,10 @@ simulations shared, passed in 1 h 57 min with 123 CPU-minutes.
 
 The first whole `signoff run signoff/sanquil.toml` of the shipped design (`make signoff` on commit e96e175,
 8 cores, extracted core) gave no value for `settle` at slow_cold and fast_hot and for `sine` at fast_hot:
-each passed its 60-minute time-out. For most of that hour a clean-clone `.ci/run` shared the cores, up to
-sixteen ngspice runs on eight, and a bench's time-out counts wall time from its start, its waits for ngspice
-slots behind the other benches included. Alone, `settle` at tt took 5013 s of ngspice CPU for its three
-runs side by side, so each run is about half an hour of one core. Every channel bench's time-out is now
+each passed its 60-minute time-out. For the second half of that hour a clean-clone `.ci/run` shared the
+cores, up to sixteen ngspice runs on eight, and a bench's time-out counts wall time from its start, its waits
+for ngspice slots behind the other benches included. In the same run `settle` at tt, which ended ten minutes
+after the `.ci/run` started, took 5013 s of ngspice CPU for its three runs side by side, about half an hour
+of one core a run. Every channel bench's time-out is now
 180 minutes, as `startup` and `linearity_held` already had. The time-out only guards against a hung run; it
 judges no figure.
